@@ -1,0 +1,96 @@
+import os
+import sys
+
+KIT = "ihp-sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+DBU = 0.001
+GRID = 0.005
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "EmWind": (33, 0),
+    "MIM": (36, 0),
+    "PolyRes": (128, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+}
+
+# rule values in um, kit rule name beside each
+RULES = {
+    "Cnt.a": 0.16,     # contact size
+    "Cnt.b": 0.18,     # contact space
+    "Cnt.c": 0.07,     # Activ enclosure of Cont
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "Mn.a": 0.20,
+    "Mn.b": 0.21,
+    "V1.a": 0.19,      # via size, Via1 and Vian
+    "V1.b": 0.22,
+    "V1.c1": 0.05,     # metal end enclosure of a via
+    "pSD.c1": 0.03,
+    "NW.c": 0.31,      # NWell enclosure of N+Activ
+    "NBL.a": 1.00,
+    "NBL.e": 1.00,     # nBuLay space to unrelated N+Activ
+    "NBL.f": 0.50,     # nBuLay space to unrelated P+Activ
+    "npnG2.d": 1.21,   # unrelated NWell, nBuLay or N+Activ space to TRANS
+    "MIM.b": 0.60,
+}
+
+# kit model name to SG13_dev PCell name
+PCELLS = {
+    "npn13G2": "npn13G2",
+    "rppd": "rppd",
+    "cap_cmim": "cmim",
+    "sg13_lv_nmos": "nmos",
+}
+
+_loaded = False
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = os.path.join(root, KIT)
+    if not os.path.isdir(path):
+        raise RuntimeError(f"no {KIT} under PDK_ROOT ({root})")
+    return path
+
+
+def load_pcells():
+    global _loaded
+    if _loaded:
+        return
+    base = os.path.join(kit_root(), "libs.tech", "klayout", "python")
+    sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    _loaded = True
+
+
+def um(value):
+    """PCell parameter string for a length in metres."""
+    return f"{round(value * 1e6, 4):g}u"

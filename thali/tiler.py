@@ -1,0 +1,211 @@
+import klayout.db as db
+
+from thali import pdk
+from thali.rings import draw as draw_ring
+from thali.route import box, label, layer, snap, via
+
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.8
+CHANNEL_MARGIN = 0.5
+SPINE_PITCH = 0.8
+BUS_WIDTH = 0.6
+STRAP_WIDTH = 0.7
+COLUMN_GAP = 0.0
+
+# how each terminal leaves its device: a stub to a track above or below the row,
+# or a bus along the row on the next metal up
+PLANS = {"npn13G2": {"C": "above", "B": "below", "E": "along"}}
+
+PIN_LAYERS = ("Metal1.pin", "Metal2.pin")
+NEXT_METAL = {"Metal1": "Metal2", "Metal2": "Metal3"}
+
+
+def device_cell(layout, device):
+    pdk.load_pcells()
+    params = {}
+    for name, value in device.params.items():
+        params[name] = int(value) if name in ("Nx", "b", "ng") else pdk.um(value)
+    cell = layout.create_cell(pdk.PCELLS[device.model], pdk.PCELL_LIBRARY, params)
+    if cell is None:
+        raise RuntimeError(f"the kit's PCell library gave no {device.model}")
+    return cell
+
+
+def pins(layout, cell, terminals):
+    """Terminal to (metal, box), found from the PCell's own terminal labels."""
+    texts = {}
+    for shape in cell.shapes(layout.layer(63, 0)).each():
+        if shape.is_text():
+            texts[shape.text_string] = shape.dtext.position()
+    found = {}
+    for terminal in terminals:
+        if terminal not in texts:
+            continue
+        point = texts[terminal]
+        hits = []
+        for name in PIN_LAYERS:
+            for shape in cell.shapes(layer(layout, name)).each():
+                area = shape.dbbox()
+                if area.contains(point):
+                    hits.append((name.split(".")[0], area))
+        if len(hits) != 1:
+            raise RuntimeError(f"{cell.name}: terminal {terminal} sits on {len(hits)} pin shapes")
+        found[terminal] = hits[0]
+    return found
+
+
+def _span(cell, name, left, right, y, width):
+    box(cell, name, left, y - width / 2, right, y + width / 2)
+
+
+def tile(layout, array):
+    cell = layout.create_cell(array.name)
+    unit = device_cell(layout, array.device)
+    frame = unit.dbbox()
+    plan = PLANS[array.device.model]
+    terminal_pins = pins(layout, unit, plan)
+    labels = array.pattern.labels
+    dummy = array.pattern.dummy
+    rows = array.pattern.rows
+
+    # one track per net for each stubbed terminal
+    tracks = {}
+    for terminal, way in plan.items():
+        if way in ("above", "below"):
+            nets = []
+            for label_name in labels:
+                net = array.nets[label_name][terminal]
+                if net not in nets:
+                    nets.append(net)
+            tracks[terminal] = nets
+    above = sum(len(nets) for terminal, nets in tracks.items() if plan[terminal] == "above")
+    below = sum(len(nets) for terminal, nets in tracks.items() if plan[terminal] == "below")
+    channel_above = CHANNEL_MARGIN + above * TRACK_PITCH
+    channel_below = CHANNEL_MARGIN + below * TRACK_PITCH
+    column_pitch = frame.width() + COLUMN_GAP
+    row_pitch = channel_below + frame.height() + channel_above
+
+    # spines join the tracks and buses of several rows at the left side
+    spine_nets = []
+    if len(rows) > 1:
+        for terminal, way in plan.items():
+            if way == "along":
+                for label_name in labels:
+                    net = array.nets[label_name][terminal]
+                    if net not in spine_nets:
+                        spine_nets.append(net)
+        for terminal in tracks:
+            spine_nets += [net for net in tracks[terminal] if net not in spine_nets]
+    spine_x = {net: -CHANNEL_MARGIN - TRACK_WIDTH / 2 - index * SPINE_PITCH
+               for index, net in enumerate(spine_nets)}
+
+    segments = {}
+    dummies = []
+    for row_index, row in enumerate(rows):
+        y0 = row_index * row_pitch + channel_below - frame.bottom
+        track_y = {}
+        offset = {"above": y0 + frame.top + CHANNEL_MARGIN + TRACK_WIDTH / 2,
+                  "below": y0 + frame.bottom - CHANNEL_MARGIN - TRACK_WIDTH / 2}
+        step = {"above": TRACK_PITCH, "below": -TRACK_PITCH}
+        counter = {"above": 0, "below": 0}
+        for terminal, nets in tracks.items():
+            way = plan[terminal]
+            for net in nets:
+                track_y[(terminal, net)] = offset[way] + counter[way] * step[way]
+                counter[way] += 1
+
+        for column, label_name in enumerate(row):
+            x0 = column * column_pitch - frame.left
+            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x0, y0)))
+            placed = {terminal: (metal, area.moved(db.DVector(x0, y0)))
+                      for terminal, (metal, area) in terminal_pins.items()}
+            if label_name == dummy:
+                dummies.append((row_index, column, placed))
+                continue
+            for terminal, (metal, area) in placed.items():
+                net = array.nets[label_name][terminal]
+                way = plan[terminal]
+                x, centre_y = snap(area.center().x), snap(area.center().y)
+                if way == "along":
+                    upper = NEXT_METAL[metal]
+                    pad = db.DBox(x - BUS_WIDTH / 2, centre_y - BUS_WIDTH / 2,
+                                  x + BUS_WIDTH / 2, centre_y + BUS_WIDTH / 2)
+                    via(cell, metal, upper, pad)
+                    segments.setdefault((upper, net, row_index, centre_y), []).append(x)
+                    continue
+                y = track_y[(terminal, net)]
+                half = TRACK_WIDTH / 2
+                if way == "above":
+                    box(cell, metal, x - half, area.bottom, x + half, y + half)
+                else:
+                    box(cell, metal, x - half, y - half, x + half, area.top)
+                via(cell, metal, NEXT_METAL[metal], db.DBox(x - half, y - half, x + half, y + half))
+                segments.setdefault((NEXT_METAL[metal], net, row_index, y), []).append(x)
+
+    # tracks and buses, run out to their spine where there is one
+    ports = {}
+    for (metal, net, row_index, y), xs in segments.items():
+        width = BUS_WIDTH if metal == "Metal3" else TRACK_WIDTH
+        left, right = min(xs) - width / 2, max(xs) + width / 2
+        if net in spine_x:
+            left = min(left, spine_x[net] - TRACK_WIDTH / 2)
+            if metal == "Metal2":
+                x = spine_x[net]
+                via(cell, "Metal2", "Metal3", db.DBox(x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2,
+                                                      x + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2))
+        _span(cell, metal, left, right, y, width)
+        ports.setdefault(net, (metal, db.DBox(left, y - width / 2, right, y + width / 2)))
+
+    for net, x in spine_x.items():
+        ys = [y for (metal, n, _, y) in segments if n == net]
+        area = db.DBox(x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, max(ys) + TRACK_WIDTH / 2)
+        box(cell, "Metal3", area.left, area.bottom, area.right, area.top)
+        ports[net] = ("Metal3", area)
+
+    # rings around everything drawn so far
+    content = cell.dbbox()
+    bands = []
+    for ring in array.rings:
+        content, (tap_outer, tap_inner) = draw_ring(cell, ring, content)
+        bands.append((ring, tap_outer, tap_inner))
+        top_side = db.DBox(tap_outer.left, tap_outer.top - 0.5, tap_outer.right, tap_outer.top)
+        ports[ring.net] = ("Metal1", top_side)
+
+    # dummies: the terminals on the dummy net strapped and run out to the rings on that net
+    net = array.nets[dummy]["S"] if "S" in array.nets[dummy] else None
+    for row_index, column, placed in dummies:
+        tied = {t: placed[t] for t in placed if array.nets[dummy][t] == net}
+        _tie_dummy(cell, array, tied, net, column == 0, bands)
+
+    for net, (metal, area) in ports.items():
+        label(cell, metal, net, area)
+    return cell
+
+
+def _tie_dummy(cell, array, tied, net, left_end, bands):
+    rings = [(outer, inner) for ring, outer, inner in bands if ring.net == net]
+    if not rings:
+        raise ValueError(f"{array.name}: no ring carries the dummy net {net}")
+    metal1 = [area for metal, area in tied.values() if metal == "Metal1"]
+    metal2 = [area for metal, area in tied.values() if metal == "Metal2"]
+    if len(metal2) != 1:
+        raise ValueError(f"{array.name}: a dummy needs exactly one Metal2 pin on {net} to leave by")
+    pad = metal2[0]
+    x, y = snap(pad.center().x), snap(pad.center().y)
+    if metal1:
+        box(cell, "Metal1", x - STRAP_WIDTH / 2, min([a.bottom for a in metal1] + [y]),
+            x + STRAP_WIDTH / 2, max([a.top for a in metal1] + [y]))
+
+    # one Metal2 jumper out through every ring, landing on those of the dummy net
+    half = BUS_WIDTH / 2
+    outer = rings[-1][0]
+    if left_end:
+        box(cell, "Metal2", outer.left, y - half, x, y + half)
+    else:
+        box(cell, "Metal2", x, y - half, outer.right, y + half)
+    for tap_outer, tap_inner in rings:
+        if left_end:
+            landing = db.DBox(tap_outer.left, y - half, tap_inner.left, y + half)
+        else:
+            landing = db.DBox(tap_inner.right, y - half, tap_outer.right, y + half)
+        via(cell, "Metal1", "Metal2", landing)
