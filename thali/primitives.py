@@ -136,13 +136,12 @@ class Array:
 
     @property
     def ports(self):
+        """Signal nets in label and terminal order, then the ring nets."""
+        supplies = sorted({ring.net for ring in self.rings})
         seen = []
         for label in self.pattern.labels + [self.pattern.dummy]:
             for terminal in self.device.terminals:
                 net = self.nets[label][terminal]
-                if net is not None and net not in seen:
+                if net is not None and net not in seen and net not in supplies:
                     seen.append(net)
-        for ring in self.rings:
-            if ring.net not in seen:
-                seen.append(ring.net)
-        return seen
+        return seen + supplies

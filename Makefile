@@ -1,0 +1,23 @@
+PYTHON ?= python3
+BUILD ?= build
+
+.PHONY: all install layout test clean
+
+all: install layout
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+# only GDS and netlists from the sources in this folder; the faults rebuild with this
+layout:
+	$(PYTHON) -m thali.build --out $(BUILD)
+
+# signoff runs even when pytest fails, so that one run shows both
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q || status=1; \
+	signoff run signoff/tia.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,56 @@
+import klayout.db as db
+import pytest
+
+from thali import library, pdk, tiler
+
+
+@pytest.fixture(scope="module")
+def built():
+    cells = {}
+    for array in library.ARRAYS:
+        layout = db.Layout()
+        layout.dbu = pdk.DBU
+        layout.technology_name = pdk.TECHNOLOGY
+        cells[array.name] = (array, layout, tiler.tile(layout, array))
+    return cells
+
+
+def texts(layout, cell):
+    found = {}
+    for name in ("Metal1.text", "Metal2.text", "Metal3.text"):
+        for shape in cell.shapes(layout.layer(*pdk.LAYERS[name])).each():
+            found[shape.text_string] = name
+    return found
+
+
+def test_one_instance_per_position(built):
+    for array, layout, cell in built.values():
+        positions = sum(len(row) for row in array.pattern.rows)
+        instances = list(cell.each_inst())
+        assert len(instances) == positions
+        assert {inst.cell.name.split("$")[0] for inst in instances} == {"npn13G2"}
+        pitches = sorted({round(inst.dcplx_trans.disp.x, 3) for inst in instances})
+        steps = {round(b - a, 3) for a, b in zip(pitches, pitches[1:])}
+        assert len(steps) == 1
+
+
+def test_ports_labelled_in_top_cell(built):
+    for array, layout, cell in built.values():
+        assert set(texts(layout, cell)) == set(array.ports)
+
+
+def test_rings_are_closed_bands(built):
+    for array, layout, cell in built.values():
+        for name in ("nBuLay", "NWell", "pSD"):
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name])))
+            region.merge()
+            assert any(polygon.holes() > 0 for polygon in region.each()), name
+
+
+def test_pins_found_from_pcell_labels(built):
+    array, layout, cell = built["hbt_pair_2"]
+    unit = tiler.device_cell(layout, array.device)
+    found = tiler.pins(layout, unit, ("C", "B", "E"))
+    assert found["E"][0] == "Metal2"
+    assert found["C"][0] == found["B"][0] == "Metal1"
+    assert found["C"][1].center().y > found["E"][1].center().y > found["B"][1].center().y

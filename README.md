@@ -1,0 +1,32 @@
+# Thali
+
+Thali is a Python library of IHP SG13G2 layout primitives, and of the blocks built from them, for the analog front end of short-reach optical receivers. A primitive is an array of one kit device (npn13G2, rppd, cap_cmim or sg13_lv_nmos) described by a dataclass. The tiler draws the array with the kit's SG13_dev PCells through `klayout.db`, and the netlister writes its SPICE from the same dataclass. The first block is a differential shunt-feedback transimpedance amplifier for an 850 nm avalanche photodiode, followed in the next release by a CTLE and a limiting stage.
+
+## Set-up
+
+```
+make        # installs the package and builds every GDS, netlist and view into build/
+make test   # runs pytest, then signoff run signoff/tia.toml
+```
+
+`make layout` rebuilds only `build/gds` and `build/netlist` from the sources in the current folder. The planted faults use it.
+
+## Tools
+
+The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and plants the faults. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants` on every array, beside the layout invariants. It also needs KLayout, Magic, Netgen and ngspice, and the ihp-sg13g2 kit under `PDK_ROOT`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `thali/primitives.py` | Device, Pattern, Array and Ring dataclasses |
+| `thali/pdk.py` | layer table, rule values with the kit's rule names, PCell loading |
+| `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators |
+| `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
+| `thali/library.py` | the arrays that `make layout` builds |
+| `thali/invariants/` | KLayout LVS per array and the layout invariants (`python3 -m thali.invariants`) |
+| `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |
+| `tests/` | pytest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/*.patch` |
+| `docs/` | design notes and the design review table |
