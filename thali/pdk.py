@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
@@ -87,7 +89,17 @@ def load_pcells():
         return
     base = os.path.join(kit_root(), "libs.tech", "klayout", "python")
     sys.path[:0] = [base, os.path.join(base, "pycell4klayout-api", "source", "python")]
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit's library writes preprocessed modules under fixed names in the temp
+    # folder and deletes them, so two builds at once collide; each gets its own folder
+    private = tempfile.mkdtemp(prefix="thali-pcells-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     _loaded = True
 
 

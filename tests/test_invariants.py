@@ -1,0 +1,344 @@
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from thali import build, pdk
+from thali.invariants import InvariantError, layers, lvs
+from thali.invariants import centroid, edges
+from thali.invariants.devices import Placed, body_position, place
+from thali.invariants.gds import Geometry
+from thali.invariants.lvs import Extracted
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(REPO, "tests", "cases")
+FIGURES = ["lvs_mismatches", "centroid_offset_nm", "edges_without_dummy", "rings_missing", "inductors"]
+PAIR = "hbt_pair_2"
+
+
+# inputs
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("build"))
+    build.build(folder)
+    return folder
+
+
+def variant(built, folder, name=PAIR):
+    """A build folder holding one built cell, to be edited by the test."""
+    for sub in ("gds", "netlist"):
+        os.makedirs(os.path.join(folder, sub), exist_ok=True)
+    shutil.copy(os.path.join(built, "gds", name + ".gds"), os.path.join(folder, "gds"))
+    shutil.copy(os.path.join(built, "netlist", name + ".cdl"), os.path.join(folder, "netlist"))
+    with open(os.path.join(folder, "cells.txt"), "w") as handle:
+        handle.write(name + "\n")
+    return os.path.join(folder, "gds", name + ".gds")
+
+
+def edit(path, change):
+    layout = db.Layout()
+    layout.technology_name = pdk.TECHNOLOGY
+    layout.read(path)
+    change(layout, layout.top_cell())
+    layout.write(path)
+
+
+def instances_left_to_right(cell):
+    return sorted(cell.each_inst(), key=lambda instance: instance.dcplx_trans.disp.x)
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, "-m", "thali.invariants", "--build", folder,
+                             "--run-dir", os.path.join(folder, "lvs")],
+                            cwd=REPO, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=REPO))
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result, figures
+
+
+def failed(result, figures, words):
+    assert result.returncode != 0
+    assert figures == {}
+    assert words in result.stderr
+
+
+def device(name, x, y=0.0, nets=None, dummy=False, width=4900):
+    nets = nets or {"C": "C" + name[0], "B": "B" + name[0], "E": "E", "S": "VSS"}
+    left = round(x) - width // 2
+    return Placed(name, "npn13G2", nets, db.Box(left, round(y), left + width, round(y) + 5310), (x, y), "a", dummy)
+
+
+def pair(offset):
+    """ABBA in one row with the right-hand A moved by twice offset, so the centroids lie offset nm apart."""
+    return [device("A1", 0), device("B1", 6700), device("B2", 13400), device("A2", 20100 + 2 * offset)]
+
+
+# the built arrays
+
+def test_built_arrays_meet_every_row(built):
+    result, figures = run(built)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    printed = [line.split(" = ")[0] for line in lines if not line.startswith("#")]
+    assert printed == FIGURES
+    for name in FIGURES:
+        index = next(i for i, line in enumerate(lines) if line.startswith(name + " = "))
+        assert lines[index + 1].startswith("# ")
+    assert figures == {name: 0 for name in FIGURES}
+    assert "hbt_pair_2: sides BA,CA and BB,CB, 2 devices each" in result.stdout
+    assert "hbt_pair_4: sides BA,CA and BB,CB, 4 devices each" in result.stdout
+    assert "devices: 18 (npn13G2), arrays: 2" in result.stdout
+
+
+# centroid
+
+def spec_limit(name):
+    """The row's max from the block spec, following its include."""
+    path, specs = os.path.join(REPO, "signoff", "tia.toml"), []
+    while path:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        specs += table.get("spec", [])
+        path = table.get("include") and os.path.join(REPO, table["include"])
+    return next(spec["max"] for spec in specs if spec["name"] == name)
+
+
+def test_centroid_limit_passes_1_nm_and_fails_2_nm():
+    limit = spec_limit("centroid")
+    one, _ = centroid.figure({"a": pair(1)})
+    two, _ = centroid.figure({"a": pair(2)})
+    assert (one, two) == (1, 2)
+    assert one <= limit < two
+
+
+def test_centroid_takes_the_largest_in_either_order():
+    three, seven = pair(3), pair(7)
+    assert centroid.figure({"x": three, "y": seven})[0] == 7
+    assert centroid.figure({"x": seven, "y": three})[0] == 7
+
+
+def test_centroid_without_matched_sides_fails():
+    with pytest.raises(InvariantError):
+        centroid.figure({"a": pair(0)[:3]})
+    with pytest.raises(InvariantError):
+        centroid.figure({})
+
+
+def test_moved_device_gives_the_hand_calculated_offset(built, tmp_path):
+    # DABBAD: the second device from the left is on side A, whose other device is fourth;
+    # moving it 100 nm right moves side A's centroid by 100 / 2 = 50 nm, side B stays
+    path = variant(built, str(tmp_path))
+
+    def move(layout, top):
+        instance = instances_left_to_right(top)[1]
+        instance.transform(db.DTrans(db.DVector(0.1, 0)))
+
+    edit(path, move)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["centroid_offset_nm"] == pytest.approx(50, abs=0.01)
+
+
+# dummies at the row ends
+
+def test_rows_and_bare_ends():
+    row = [device("D1", 0, dummy=True), device("A1", 6700), device("B1", 13400), device("D2", 20100, dummy=True)]
+    assert edges.figure({"a": row})[0] == 0
+    assert edges.figure({"a": row[:-1]})[0] == 1
+    assert edges.figure({"a": row[1:-1]})[0] == 2
+    second = [device(item.name + "r", item.position[0], 9000, dummy=item.dummy) for item in row]
+    assert [len(found) for found in edges.rows(row + second)] == [4, 4]
+
+
+def test_row_end_without_dummy_is_counted(built, tmp_path):
+    path = variant(built, str(tmp_path))
+    edit(path, lambda layout, top: instances_left_to_right(top)[-1].delete())
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["edges_without_dummy"] == 1
+    assert figures["lvs_mismatches"] == 1
+
+
+# rings
+
+def test_pair_without_nbl_ring_counts_every_device(built, tmp_path):
+    path = variant(built, str(tmp_path))
+
+    def remove(layout, top):
+        for name in ("nBuLay", "NWell"):
+            top.shapes(layout.layer(*pdk.LAYERS[name])).clear()
+
+    edit(path, remove)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["rings_missing"] == 6
+    assert "has no closed nbl band on VCC around it" in result.stdout
+
+
+# inductors
+
+def test_placed_inductor2_is_counted(built, tmp_path):
+    path = variant(built, str(tmp_path))
+    pdk.load_pcells()
+    shapes = []
+
+    def plant(layout, top):
+        inductor = layout.create_cell("inductor2", pdk.PCELL_LIBRARY, {})
+        for name in ("IND", "IND.pin", "IND.text"):
+            shapes.append(inductor.shapes(layout.layer(*pdk.LAYERS[name])).size())
+        top.insert(db.DCellInstArray(inductor.cell_index(), db.DTrans(db.DVector(150, 0))))
+
+    edit(path, plant)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+
+    # one extracted inductor, the PCell's own marker, pin and text shapes, one placement
+    assert sum(shapes) > 0
+    assert figures["inductors"] == 1 + sum(shapes) + 1
+    assert "1 inductor devices" in result.stdout
+
+
+# lvs
+
+def test_dropped_netlist_device_is_a_mismatch(built, tmp_path):
+    variant(built, str(tmp_path))
+    netlist = os.path.join(str(tmp_path), "netlist", PAIR + ".cdl")
+    with open(netlist) as handle:
+        cards = [line for line in handle if not line.startswith("Q3 ")]
+    with open(netlist, "w") as handle:
+        handle.writelines(cards)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["lvs_mismatches"] == 1
+    assert "# hbt_pair_2: circuit hbt_pair_2/HBT_PAIR_2: NoMatch" in result.stdout
+
+
+def test_garbled_lvsdb_fails():
+    with pytest.raises(InvariantError, match="unreadable lvsdb"):
+        lvs.read(os.path.join(CASES, "garbled.lvsdb"), PAIR)
+
+
+def test_failed_tool_run_fails(built, tmp_path):
+    variant(built, str(tmp_path))
+    env = dict(os.environ, PYTHONPATH=REPO, PYTHON_EXE="false")
+    result = subprocess.run([sys.executable, "-m", "thali.invariants", "--build", str(tmp_path),
+                             "--run-dir", str(tmp_path / "lvs")], cwd=REPO, capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert "run_lvs.py exited" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_hung_tool_run_fails(built, tmp_path, monkeypatch):
+    gds = variant(built, str(tmp_path))
+    sleeper = tmp_path / "sleeper"
+    sleeper.write_text("#!/bin/sh\nsleep 30\n")
+    sleeper.chmod(0o755)
+    monkeypatch.setenv("PYTHON_EXE", str(sleeper))
+    monkeypatch.setattr(lvs, "HANG_GUARD", 1)
+    with pytest.raises(InvariantError, match="still running"):
+        lvs.run(gds, os.path.join(str(tmp_path), "netlist", PAIR + ".cdl"), PAIR, str(tmp_path / "lvs"))
+
+
+# inputs that must fail
+
+@pytest.mark.parametrize("broken, words", [
+    ("missing gds", "no such file"),
+    ("garbled gds", "unreadable GDS"),
+    ("missing cdl", "no such file"),
+    ("garbled cdl", "unreadable netlist"),
+])
+def test_missing_or_garbled_input_fails(built, tmp_path, broken, words):
+    gds = variant(built, str(tmp_path))
+    cdl = os.path.join(str(tmp_path), "netlist", PAIR + ".cdl")
+    target = gds if "gds" in broken else cdl
+    os.remove(target)
+    if broken.startswith("garbled"):
+        shutil.copy(os.path.join(CASES, "garbled." + target.rsplit(".", 1)[1]), target)
+    failed(*run(str(tmp_path)), words)
+
+
+def test_empty_cell_list_fails(built, tmp_path):
+    variant(built, str(tmp_path))
+    (tmp_path / "cells.txt").write_text("\n")
+    failed(*run(str(tmp_path)), "lists no cell")
+
+
+def test_cell_without_devices_fails(built, tmp_path):
+    path = variant(built, str(tmp_path))
+
+    def strip(layout, top):
+        for instance in list(top.each_inst()):
+            instance.delete()
+
+    edit(path, strip)
+    failed(*run(str(tmp_path)), "holds a kit device PCell")
+
+
+# hierarchy
+
+def test_renamed_top_cell_fails(built, tmp_path):
+    path = variant(built, str(tmp_path))
+    edit(path, lambda layout, top: setattr(top, "name", "pair_renamed"))
+    failed(*run(str(tmp_path)), "no cell hbt_pair_2")
+
+
+def test_renamed_array_cell_placed_mirrored_is_inspected_fully(built, tmp_path):
+    path = variant(built, str(tmp_path))
+
+    def wrap(layout, top):
+        top.name = "pair_core"
+        wrapper = layout.create_cell(PAIR)
+        wrapper.insert(db.DCellInstArray(top.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(10, 20))))
+
+    edit(path, wrap)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures == {name: 0 for name in FIGURES}
+    assert "hbt_pair_2/pair_core at m90 *1 10000,20000: sides BA,CA and BB,CB, 2 devices each" in result.stdout
+    assert "devices: 6 (npn13G2), arrays: 1" in result.stdout
+
+
+def test_flattened_array_is_inspected_fully(built, tmp_path):
+    path = variant(built, str(tmp_path))
+    edit(path, lambda layout, top: top.flatten(True))
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures == {name: 0 for name in FIGURES}
+    assert "hbt_pair_2: sides BA,CA and BB,CB, 2 devices each" in result.stdout
+    assert "hbt_pair_2: row lengths 6, dummies: 2" in result.stdout
+
+
+# device classes and layers
+
+def test_unknown_device_class_fails():
+    nets = {"C": "C", "B": "B", "E": "E", "S": "VSS"}
+    with pytest.raises(InvariantError, match="do not know"):
+        place([Extracted("$1", "nokit_npn", nets, (0, 0))], {}, None)
+    with pytest.raises(InvariantError, match="no marker layer"):
+        place([Extracted("$1", "rppd", {"A": "A", "B": "B"}, (0, 0))], {}, None)
+
+
+def test_missing_emitter_window_fails():
+    layout = db.Layout()
+    cell = layout.create_cell("lone")
+    frame = db.Box(0, 0, 4900, 5310)
+    cell.shapes(layout.layer(*pdk.LAYERS["TRANS"])).insert(frame)
+    cell.shapes(layout.layer(*pdk.LAYERS["EmWind"])).insert(db.Box(6000, 0, 6070, 900))
+    with pytest.raises(InvariantError, match="no EmWind 33/0 inside"):
+        body_position("npn13G2", frame, Geometry(cell))
+    cell.shapes(layout.layer(*pdk.LAYERS["EmWind"])).insert(db.Box(2415, 1980, 2485, 2880))
+    assert body_position("npn13G2", frame, Geometry(cell)) == (2450, 2430)
+
+
+def test_layer_numbers_agree_with_the_kit():
+    assert layers.check().endswith("sg13g2.lyp")
+    with pytest.raises(InvariantError, match="EmWind is \\(33, 0\\) here and \\(34, 0\\) in the kit"):
+        layers.check(os.path.join(CASES, "nokit.lyp"))

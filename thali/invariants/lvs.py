@@ -1,0 +1,111 @@
+import os
+import subprocess
+from collections import namedtuple
+
+import klayout.db as db
+
+from thali.invariants import InvariantError, kit_file
+
+# a hang guard, not a budget: a run takes seconds, and one that reaches this is a failed run
+HANG_GUARD = 1200
+
+Extracted = namedtuple("Extracted", "name kind nets origin")
+GOOD = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+
+
+def run(gds, cdl, cell, folder):
+    """Kit LVS of one cell in its own folder; returns the path of the lvsdb it wrote."""
+    os.makedirs(folder, exist_ok=True)
+    base = os.path.basename(gds).split(".")[0]
+    report = os.path.join(folder, base + ".lvsdb")
+    # a report left by an earlier run would pass for this one's if this run writes none
+    for stale in (report, os.path.join(folder, base + "_extracted.cir")):
+        if os.path.exists(stale):
+            os.remove(stale)
+    python = os.environ.get("PYTHON_EXE") or "python3"
+    command = [python, kit_file("lvs", "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={cell}",
+               f"--run_dir={folder}", "--no_simplify"]
+    log = os.path.join(folder, "run_lvs.out")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=HANG_GUARD)
+        except subprocess.TimeoutExpired:
+            raise InvariantError(f"{cell}: run_lvs.py still running after {HANG_GUARD} s, see {log}")
+        except OSError as error:
+            raise InvariantError(f"{cell}: run_lvs.py could not start with {python} ({error})")
+    if result.returncode != 0:
+        raise InvariantError(f"{cell}: run_lvs.py exited with {result.returncode}, see {log}")
+    if not os.path.isfile(report):
+        raise InvariantError(f"{cell}: run_lvs.py wrote no {report}, see {log}")
+    return report
+
+
+def read(path, cell):
+    """The lvsdb and the pair of circuits it holds for cell."""
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(path)
+    except RuntimeError as error:
+        raise InvariantError(f"{path}: unreadable lvsdb ({error})")
+    xref = lvs.xref()
+    if lvs.netlist() is None or lvs.reference is None or xref is None:
+        raise InvariantError(f"{path}: lvsdb holds no extraction, reference and cross-reference")
+    for pair in xref.each_circuit_pair():
+        if pair.first() is not None and pair.first().name == cell:
+            return lvs, pair
+    raise InvariantError(f"{path}: lvsdb compares no extracted circuit {cell}")
+
+
+def _name(item):
+    return "-" if item is None else item.expanded_name()
+
+
+def compare(lvs, pair):
+    """Matched net and device pairs by kind, and what the cross-reference does not match, as text."""
+    xref = lvs.xref()
+    matched, found = {"net": 0, "device": 0}, []
+    if pair.second() is None or pair.status() not in GOOD:
+        reference = "-" if pair.second() is None else pair.second().name
+        found.append(f"circuit {pair.first().name}/{reference}: {pair.status()}")
+    for kind, pairs in (("net", xref.each_net_pair(pair)), ("device", xref.each_device_pair(pair))):
+        for item in pairs:
+            if item.status() not in GOOD or (kind == "device" and None in (item.first(), item.second())):
+                found.append(f"{kind} {_name(item.first())}/{_name(item.second())}: {item.status()}")
+            else:
+                matched[kind] += 1
+    return matched, found
+
+
+def devices(lvs, cell, dbu):
+    """Extracted devices of cell, flattened, with their trans in database units of the GDS."""
+    netlist = lvs.netlist().dup()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(cell)
+    found = []
+    for device in circuit.each_device():
+        klass = device.device_class()
+        nets = {}
+        for terminal in klass.terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            nets[terminal.name] = None if net is None else net.expanded_name()
+        origin = (round(device.trans.disp.x / dbu), round(device.trans.disp.y / dbu))
+        found.append(Extracted(device.expanded_name(), klass.name, nets, origin))
+    return found
+
+
+def schematic(path, cell):
+    """Devices in the subcircuit cell of a netlist, read before any tool is run on it."""
+    if not os.path.isfile(path):
+        raise InvariantError(f"{path}: no such file")
+    netlist = db.Netlist()
+    try:
+        netlist.read(path, db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise InvariantError(f"{path}: unreadable netlist ({error})")
+    circuit = next((item for item in netlist.each_circuit() if item.name.lower() == cell.lower()), None)
+    if circuit is None:
+        raise InvariantError(f"{path}: no subcircuit {cell}")
+    count = sum(1 for _ in circuit.each_device())
+    if count == 0:
+        raise InvariantError(f"{path}: subcircuit {cell} holds no device")
+    return count
