@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who had only the requirements and the plan. Each finding below gave a failing case, and the plan was changed to meet it. The second review read the plan and the specification without simulating. Its cases were then checked by the shortest run or arithmetic that shows them, as noted in the table.
+The plan was reviewed before design work started, by reviewers who had only the requirements and the plan. Each finding below gave a failing case, and the plan was changed to meet it. The second review read the plan and the specification without simulating. Each of its cases was then checked on the part it concerns where that part exists, or by arithmetic where it does not, as the table notes.
 
 First review
 ------------
