@@ -6,7 +6,8 @@ from thali.pdk import GRID, LAYERS, RULES
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 4)
+    """Nearest grid point, ties upward; a pin centred on a half grid step must not snap by rounding noise."""
+    return round(math.floor(value / GRID + 0.5 + 1e-6) * GRID, 4)
 
 
 def layer(layout, name):

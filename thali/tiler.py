@@ -58,109 +58,113 @@ def _span(cell, name, left, right, y, width):
     box(cell, name, left, y - width / 2, right, y + width / 2)
 
 
+def _nets(array, terminal):
+    """Distinct nets of one terminal over the non-dummy labels, in label order."""
+    nets = []
+    for label_name in array.pattern.labels:
+        net = array.nets[label_name][terminal]
+        if net not in nets:
+            nets.append(net)
+    return nets
+
+
+def _track_rows(plan, tracks, frame, y0):
+    """Centre line of each (terminal, net) track of the row whose devices sit at y0."""
+    start = {"above": y0 + frame.top + CHANNEL_MARGIN + TRACK_WIDTH / 2,
+             "below": y0 + frame.bottom - CHANNEL_MARGIN - TRACK_WIDTH / 2}
+    step = {"above": TRACK_PITCH, "below": -TRACK_PITCH}
+    count = {"above": 0, "below": 0}
+    found = {}
+    for terminal, nets in tracks.items():
+        way = plan[terminal]
+        for net in nets:
+            found[(terminal, net)] = start[way] + count[way] * step[way]
+            count[way] += 1
+    return found
+
+
+def _connect(cell, plan, wiring, placed, track_y, row_index, segments):
+    """Stubs and vias from one device's pins to its tracks and bus."""
+    for terminal, (metal, area) in placed.items():
+        net = wiring[terminal]
+        upper = NEXT_METAL[metal]
+        x, centre_y = snap(area.center().x), snap(area.center().y)
+        if plan[terminal] == "along":
+            half = BUS_WIDTH / 2
+            via(cell, metal, upper, db.DBox(x - half, centre_y - half, x + half, centre_y + half))
+            segments.setdefault((upper, net, row_index, centre_y), []).append(x)
+            continue
+        y = track_y[(terminal, net)]
+        half = TRACK_WIDTH / 2
+        if plan[terminal] == "above":
+            box(cell, metal, x - half, area.bottom, x + half, y + half)
+        else:
+            box(cell, metal, x - half, y - half, x + half, area.top)
+        via(cell, metal, upper, db.DBox(x - half, y - half, x + half, y + half))
+        segments.setdefault((upper, net, row_index, y), []).append(x)
+
+
+def _run_tracks(cell, segments, spine_x):
+    """Tracks and buses, run out to their spine where there is one; returns a shape per net."""
+    ports = {}
+    half = TRACK_WIDTH / 2
+    for (metal, net, row_index, y), xs in segments.items():
+        width = BUS_WIDTH if metal == "Metal3" else TRACK_WIDTH
+        left, right = min(xs) - width / 2, max(xs) + width / 2
+        if net in spine_x:
+            x = spine_x[net]
+            left = min(left, x - half)
+            if metal == "Metal2":
+                via(cell, "Metal2", "Metal3", db.DBox(x - half, y - half, x + half, y + half))
+        _span(cell, metal, left, right, y, width)
+        ports.setdefault(net, (metal, db.DBox(left, y - width / 2, right, y + width / 2)))
+    for net, x in spine_x.items():
+        ys = [y for (_, other, _, y) in segments if other == net]
+        area = db.DBox(x - half, min(ys) - half, x + half, max(ys) + half)
+        box(cell, "Metal3", area.left, area.bottom, area.right, area.top)
+        ports[net] = ("Metal3", area)
+    return ports
+
+
 def tile(layout, array):
     cell = layout.create_cell(array.name)
     unit = device_cell(layout, array.device)
     frame = unit.dbbox()
     plan = PLANS[array.device.model]
     terminal_pins = pins(layout, unit, plan)
-    labels = array.pattern.labels
     dummy = array.pattern.dummy
     rows = array.pattern.rows
 
     # one track per net for each stubbed terminal
-    tracks = {}
-    for terminal, way in plan.items():
-        if way in ("above", "below"):
-            nets = []
-            for label_name in labels:
-                net = array.nets[label_name][terminal]
-                if net not in nets:
-                    nets.append(net)
-            tracks[terminal] = nets
+    tracks = {terminal: _nets(array, terminal) for terminal, way in plan.items() if way != "along"}
     above = sum(len(nets) for terminal, nets in tracks.items() if plan[terminal] == "above")
     below = sum(len(nets) for terminal, nets in tracks.items() if plan[terminal] == "below")
-    channel_above = CHANNEL_MARGIN + above * TRACK_PITCH
-    channel_below = CHANNEL_MARGIN + below * TRACK_PITCH
     column_pitch = frame.width() + COLUMN_GAP
-    row_pitch = channel_below + frame.height() + channel_above
+    row_pitch = frame.height() + 2 * CHANNEL_MARGIN + (above + below) * TRACK_PITCH
 
-    # spines join the tracks and buses of several rows at the left side
+    # spines join the buses and tracks of several rows at the left side, buses innermost
     spine_nets = []
     if len(rows) > 1:
-        for terminal, way in plan.items():
-            if way == "along":
-                for label_name in labels:
-                    net = array.nets[label_name][terminal]
-                    if net not in spine_nets:
-                        spine_nets.append(net)
-        for terminal in tracks:
-            spine_nets += [net for net in tracks[terminal] if net not in spine_nets]
+        for terminal in [t for t, way in plan.items() if way == "along"] + list(tracks):
+            spine_nets += [net for net in _nets(array, terminal) if net not in spine_nets]
     spine_x = {net: -CHANNEL_MARGIN - TRACK_WIDTH / 2 - index * SPINE_PITCH
                for index, net in enumerate(spine_nets)}
 
-    segments = {}
-    dummies = []
+    # devices, stubs and vias, row by row
+    segments, dummies = {}, []
     for row_index, row in enumerate(rows):
-        y0 = row_index * row_pitch + channel_below - frame.bottom
-        track_y = {}
-        offset = {"above": y0 + frame.top + CHANNEL_MARGIN + TRACK_WIDTH / 2,
-                  "below": y0 + frame.bottom - CHANNEL_MARGIN - TRACK_WIDTH / 2}
-        step = {"above": TRACK_PITCH, "below": -TRACK_PITCH}
-        counter = {"above": 0, "below": 0}
-        for terminal, nets in tracks.items():
-            way = plan[terminal]
-            for net in nets:
-                track_y[(terminal, net)] = offset[way] + counter[way] * step[way]
-                counter[way] += 1
-
+        y0 = row_index * row_pitch + CHANNEL_MARGIN + below * TRACK_PITCH - frame.bottom
+        track_y = _track_rows(plan, tracks, frame, y0)
         for column, label_name in enumerate(row):
             x0 = column * column_pitch - frame.left
             cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x0, y0)))
             placed = {terminal: (metal, area.moved(db.DVector(x0, y0)))
                       for terminal, (metal, area) in terminal_pins.items()}
             if label_name == dummy:
-                dummies.append((row_index, column, placed))
-                continue
-            for terminal, (metal, area) in placed.items():
-                net = array.nets[label_name][terminal]
-                way = plan[terminal]
-                x, centre_y = snap(area.center().x), snap(area.center().y)
-                if way == "along":
-                    upper = NEXT_METAL[metal]
-                    pad = db.DBox(x - BUS_WIDTH / 2, centre_y - BUS_WIDTH / 2,
-                                  x + BUS_WIDTH / 2, centre_y + BUS_WIDTH / 2)
-                    via(cell, metal, upper, pad)
-                    segments.setdefault((upper, net, row_index, centre_y), []).append(x)
-                    continue
-                y = track_y[(terminal, net)]
-                half = TRACK_WIDTH / 2
-                if way == "above":
-                    box(cell, metal, x - half, area.bottom, x + half, y + half)
-                else:
-                    box(cell, metal, x - half, y - half, x + half, area.top)
-                via(cell, metal, NEXT_METAL[metal], db.DBox(x - half, y - half, x + half, y + half))
-                segments.setdefault((NEXT_METAL[metal], net, row_index, y), []).append(x)
-
-    # tracks and buses, run out to their spine where there is one
-    ports = {}
-    for (metal, net, row_index, y), xs in segments.items():
-        width = BUS_WIDTH if metal == "Metal3" else TRACK_WIDTH
-        left, right = min(xs) - width / 2, max(xs) + width / 2
-        if net in spine_x:
-            left = min(left, spine_x[net] - TRACK_WIDTH / 2)
-            if metal == "Metal2":
-                x = spine_x[net]
-                via(cell, "Metal2", "Metal3", db.DBox(x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2,
-                                                      x + TRACK_WIDTH / 2, y + TRACK_WIDTH / 2))
-        _span(cell, metal, left, right, y, width)
-        ports.setdefault(net, (metal, db.DBox(left, y - width / 2, right, y + width / 2)))
-
-    for net, x in spine_x.items():
-        ys = [y for (metal, n, _, y) in segments if n == net]
-        area = db.DBox(x - TRACK_WIDTH / 2, min(ys) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2, max(ys) + TRACK_WIDTH / 2)
-        box(cell, "Metal3", area.left, area.bottom, area.right, area.top)
-        ports[net] = ("Metal3", area)
+                dummies.append((column, placed))
+            else:
+                _connect(cell, plan, array.nets[label_name], placed, track_y, row_index, segments)
+    ports = _run_tracks(cell, segments, spine_x)
 
     # rings around everything drawn so far
     content = cell.dbbox()
@@ -171,10 +175,10 @@ def tile(layout, array):
         top_side = db.DBox(tap_outer.left, tap_outer.top - 0.5, tap_outer.right, tap_outer.top)
         ports[ring.net] = ("Metal1", top_side)
 
-    # dummies: the terminals on the dummy net strapped and run out to the rings on that net
-    net = array.nets[dummy]["S"] if "S" in array.nets[dummy] else None
-    for row_index, column, placed in dummies:
-        tied = {t: placed[t] for t in placed if array.nets[dummy][t] == net}
+    # dummies: the terminals on the substrate net strapped and run out to the rings on that net
+    net = array.nets[dummy].get("S")
+    for column, placed in dummies:
+        tied = {terminal: placed[terminal] for terminal in placed if array.nets[dummy][terminal] == net}
         _tie_dummy(cell, array, tied, net, column == 0, bands)
 
     for net, (metal, area) in ports.items():
