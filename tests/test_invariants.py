@@ -183,6 +183,24 @@ def test_pair_without_nbl_ring_counts_every_device(built, tmp_path):
     assert "has no closed nbl band on VCC around it" in result.stdout
 
 
+def test_pair_without_outer_substrate_ring_counts_every_device(built, tmp_path):
+    path = variant(built, str(tmp_path))
+
+    def remove(layout, top):
+        wells = db.Region(top.shapes(layout.layer(*pdk.LAYERS["nBuLay"]))).bbox()
+        for name in ("Activ", "pSD"):
+            shapes = top.shapes(layout.layer(*pdk.LAYERS[name]))
+            outside = [shape for shape in shapes.each() if not wells.contains(shape.bbox().center())]
+            for shape in outside:
+                shapes.erase(shape)
+
+    edit(path, remove)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["rings_missing"] == 6
+    assert "has no closed substrate band on VSS around it" in result.stdout
+
+
 # inductors
 
 def test_placed_inductor2_is_counted(built, tmp_path):

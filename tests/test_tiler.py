@@ -54,3 +54,12 @@ def test_pins_found_from_pcell_labels(built):
     assert found["E"][0] == "Metal2"
     assert found["C"][0] == found["B"][0] == "Metal1"
     assert found["C"][1].center().y > found["E"][1].center().y > found["B"][1].center().y
+
+
+def test_snap_breaks_ties_upward():
+    from thali.route import snap
+    assert snap(-0.0075) == -0.005
+    assert snap(0.0075) == 0.01
+    assert snap(16.6325 - 1e-12) == snap(16.6325 + 1e-12) == 16.635
+    assert snap(1.2349) == 1.235
+    assert snap(1.2324) == 1.23
