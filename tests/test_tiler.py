@@ -63,3 +63,14 @@ def test_snap_breaks_ties_upward():
     assert snap(16.6325 - 1e-12) == snap(16.6325 + 1e-12) == 16.635
     assert snap(1.2349) == 1.235
     assert snap(1.2324) == 1.23
+
+
+def test_nbl_ring_narrower_than_nbl_a_is_refused():
+    from thali.primitives import Ring
+    from thali.rings import draw
+    layout = db.Layout()
+    cell = layout.create_cell("ring")
+    content = db.DBox(0, 0, 10, 10)
+    draw(cell, Ring("nbl", "VCC", 1.0, 1.0), content)
+    with pytest.raises(ValueError, match="NBL.a"):
+        draw(cell, Ring("nbl", "VCC", 0.99, 1.0), content)

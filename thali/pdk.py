@@ -46,20 +46,12 @@ RULES = {
     "Cnt.a": 0.16,     # contact size
     "Cnt.b": 0.18,     # contact space
     "Cnt.c": 0.07,     # Activ enclosure of Cont
-    "M1.a": 0.16,
-    "M1.b": 0.18,
-    "Mn.a": 0.20,
-    "Mn.b": 0.21,
     "V1.a": 0.19,      # via size, Via1 and Vian
     "V1.b": 0.22,
     "V1.c1": 0.05,     # metal end enclosure of a via
     "pSD.c1": 0.03,
     "NW.c": 0.31,      # NWell enclosure of N+Activ
     "NBL.a": 1.00,
-    "NBL.e": 1.00,     # nBuLay space to unrelated N+Activ
-    "NBL.f": 0.50,     # nBuLay space to unrelated P+Activ
-    "npnG2.d": 1.21,   # unrelated NWell, nBuLay or N+Activ space to TRANS
-    "MIM.b": 0.60,
 }
 
 # kit model name to SG13_dev PCell name

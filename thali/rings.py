@@ -29,6 +29,8 @@ def draw(cell, ring, content):
     The band starts ring.clearance outside content. Its width is the well or
     nBuLay band for an NBL ring and the p+ Activ band for a substrate ring.
     """
+    if ring.kind == "nbl" and ring.width < RULES["NBL.a"]:
+        raise ValueError(f"NBL ring of {ring.width} um is narrower than NBL.a ({RULES['NBL.a']} um)")
     inner = content.enlarged(ring.clearance, ring.clearance)
     outer = inner.enlarged(ring.width, ring.width)
 
