@@ -169,36 +169,29 @@ def test_row_end_without_dummy_is_counted(built, tmp_path):
 
 # rings
 
-def test_pair_without_nbl_ring_counts_every_device(built, tmp_path):
-    path = variant(built, str(tmp_path))
+def remove_nbl_band(layout, top):
+    for name in ("nBuLay", "NWell"):
+        top.shapes(layout.layer(*pdk.LAYERS[name])).clear()
 
-    def remove(layout, top):
-        for name in ("nBuLay", "NWell"):
-            top.shapes(layout.layer(*pdk.LAYERS[name])).clear()
 
-    edit(path, remove)
+def remove_outer_substrate_band(layout, top):
+    wells = db.Region(top.shapes(layout.layer(*pdk.LAYERS["nBuLay"]))).bbox()
+    for name in ("Activ", "pSD"):
+        shapes = top.shapes(layout.layer(*pdk.LAYERS[name]))
+        for shape in [shape for shape in shapes.each() if not wells.contains(shape.bbox().center())]:
+            shapes.erase(shape)
+
+
+@pytest.mark.parametrize("remove, words", [
+    (remove_nbl_band, "has no closed nbl band on VCC around it"),
+    (remove_outer_substrate_band, "has no closed substrate band on VSS around it"),
+])
+def test_pair_without_one_ring_counts_every_device(built, tmp_path, remove, words):
+    edit(variant(built, str(tmp_path)), remove)
     result, figures = run(str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures["rings_missing"] == 6
-    assert "has no closed nbl band on VCC around it" in result.stdout
-
-
-def test_pair_without_outer_substrate_ring_counts_every_device(built, tmp_path):
-    path = variant(built, str(tmp_path))
-
-    def remove(layout, top):
-        wells = db.Region(top.shapes(layout.layer(*pdk.LAYERS["nBuLay"]))).bbox()
-        for name in ("Activ", "pSD"):
-            shapes = top.shapes(layout.layer(*pdk.LAYERS[name]))
-            outside = [shape for shape in shapes.each() if not wells.contains(shape.bbox().center())]
-            for shape in outside:
-                shapes.erase(shape)
-
-    edit(path, remove)
-    result, figures = run(str(tmp_path))
-    assert result.returncode == 0, result.stderr
-    assert figures["rings_missing"] == 6
-    assert "has no closed substrate band on VSS around it" in result.stdout
+    assert words in result.stdout
 
 
 # inductors

@@ -8,7 +8,7 @@ The design review record (doc/design_review.rst) gives each finding's failing ca
 | DR2 halved input emitters may not cost bandwidth | ac bench on a patched TIA schematic at nine corners | open, the TIA schematic is not built | none yet |
 | DR3 no transimpedance window | halved_feedback fault | open, the feedback string and the TIA are not built | none yet |
 | DR4 separate ROW and ROW/schematic rows, invariant rows gate from the first array | the invariants bench holds hbt_pair_2 and reads every built array; the invariant rows left signoff/pending in the change that met them | met for the arrays built so far | CI signoff: array_lvs, centroid, edge_dummies, rings and inductors pass |
-| DR5 the ring rule names the NBL band | deleted_nbl_ring fault; `test_pair_without_nbl_ring_counts_every_device` in tests/test_invariants.py | met | CI signoff: deleted_nbl_ring caught by the rings row (18 devices); pytest |
+| DR5 the ring rule names the NBL band | deleted_nbl_ring fault; `test_pair_without_one_ring_counts_every_device` in tests/test_invariants.py | met | CI signoff: deleted_nbl_ring caught by the rings row (18 devices); pytest |
 | DR6 invariant figures never read zero by not recognising | removed_end_dummy, dropped_netlist_device and planted_inductor faults; the flattened, renamed, missing, garbled and unknown-class cases in tests/test_invariants.py | met | CI signoff: the three faults caught by edge_dummies, array_lvs and inductors; pytest |
 | DR7 ring contacts from plain shapes, not tap PCells | KLayout LVS of every array through `python3 -m thali.invariants` (array_lvs row) | met for hbt_pair_2 and hbt_pair_4 | CI signoff: array_lvs 0 |
 | DR8 CI timed on two cores | `.ci/run` under `taskset -c 0,1` | met | the closing note of each change |
