@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reviewers who had only the requirements and the plan. Each finding below gave a failing case, and the plan was changed to meet it. The second review read the plan and the specification without simulating. Each of its cases was then checked on the part it concerns where that part exists, or by arithmetic where it does not, as the table notes.
+The first review took place before design work started. Its reviewers read the requirements, the plan, the locked table and the pending list, and several ran small ngspice sweeps and one KLayout LVS run. Each finding below gave a failing case, and the plan was changed to meet it. The second review read the plan and the specification without simulating. Of its cases, SR1 was worked through by arithmetic only, SR2 was read against the plan and not run, because the rppd array does not exist yet, and SR3 is shown by the broken_centroid fault run.
 
 First review
 ------------
