@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: all install layout test clean
+.PHONY: all install layout models test clean
 
-all: install layout
+all: install layout models
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -11,6 +11,10 @@ install:
 # only GDS and netlists from the sources in this folder; the faults rebuild with this
 layout:
 	$(PYTHON) -m thali.build --out $(BUILD)
+
+# photodiode model and PRBS7 source, committed beside their generator
+models:
+	$(PYTHON) -m thali.photodiode --out $(BUILD)/models
 
 # signoff runs even when pytest fails, so that one run shows both
 test: all
