@@ -167,6 +167,17 @@ def test_row_end_without_dummy_is_counted(built, tmp_path):
     assert figures["lvs_mismatches"] == 1
 
 
+
+@pytest.mark.xfail(strict=True, reason="the edge check reads whether a row end is a dummy, not whether it sits at "
+                   "the array's pitch; listed as miss:edge_dummies:dummy_off_pitch")
+def test_end_dummy_off_pitch_is_counted(built, tmp_path):
+    path = variant(built, str(tmp_path), "hbt_pair_4")
+    edit(path, lambda layout, top: instances_left_to_right(top)[-1].transform(db.DTrans(0.5, 0)))
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["edges_without_dummy"] == 1
+
+
 # rings
 
 def remove_nbl_band(layout, top):
