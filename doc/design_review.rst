@@ -1,100 +1,133 @@
 Design review
 =============
 
-The first review took place before design work started. Its reviewers read the requirements, the plan, the locked table and the pending list, and several ran small ngspice sweeps and one KLayout LVS run. Each finding below gave a failing case, and the plan was changed to meet it. The second review read the plan and the specification without simulating. Of its cases, SR1 was worked through by arithmetic only, SR2 was read against the plan and not run, because the rppd array does not exist yet, and SR3 is shown by the broken_centroid fault run.
+The plan was reviewed twice before design work. In the first review (DR1 to DR11) the reviewers read the requirements, the plan, the locked table and the pending list, and several ran small ngspice sweeps and one KLayout LVS run. The second review (SR1 to SR3) read the plan against the specification with no simulation. The offset loop that SR1 added was read once more, partly with ngspice runs of ideal elements (OL1 to OL5). Each row gives the failing case, the change made, what covers it and its state.
 
-First review
-------------
+A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was worked through by arithmetic only, and SR2 was read against the plan and has not been run, because no rppd array exists yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 32 20
+   :widths: 5 27 7 24 19 18
 
    * - ID
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
+     - State
    * - DR1
-     - One tailed pair with the photodiode and 50 fF reached 6.8 GHz at tt and grounded emitters 7.6 GHz at hbt wcs, 85 C. The loop gain of one stage is only 2 to 4 at 1.5 V.
+     - One tailed pair with the photodiode and 50 fF reached 6.8 GHz at tt, and grounded emitters 7.6 GHz at hbt wcs, 85 C. The loop gain of one stage is only 2 to 4 at 1.5 V.
      - serious
-     - Forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
+     - A forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
      - ac bench on the TIA schematic at nine corners
+     - open, the TIA schematic is not built
    * - DR2
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
      - The fault is tried on a patched schematic at nine corners. If it is not caught it stays a listed miss, and the sizing is not moved.
-     - signoff sim of the ac bench on the patched schematic
+     - ``signoff sim`` of the ac bench on the patched schematic
+     - open, the TIA schematic is not built
    * - DR3
      - A 56 dBohm to 60 dBohm window forced Rf down and cost bandwidth, eye and noise margin.
      - serious
      - No window. Rf is sized for the rows, and halved_feedback is a listed miss if the lowest corner stays above 61 dBohm.
      - halved_feedback fault run
+     - open, the feedback pair and the TIA are not built
    * - DR4
      - A wildcard pending row hid a schematic regression, and invariant rows tied to the TIA could not gate before it existed.
      - serious
      - Separate ROW and ROW/schematic rows. Invariant rows name no cell, and the invariants bench holds an array.
      - every signoff run, with the pending list narrowed in the change that meets a row
+     - met for the arrays built so far. CI signoff, 2026-12-20: array_lvs, centroid, edge_dummies, rings and inductors pass
    * - DR5
      - With the NBL ring deleted, the pair still lies inside the substrate ring, so an "any ring" rule reads 0.
      - serious
      - Every npn13G2 must lie inside a closed nBuLay band on VCC, inside a closed p+ band on VSS.
-     - deleted_nbl_ring fault, and a unit case with only the substrate rings left
+     - deleted_nbl_ring fault, and ``test_pair_without_one_ring_counts_every_device``
+     - met. CI signoff, 2026-12-20: deleted_nbl_ring caught by the rings row
    * - DR6
      - Flattened or renamed arrays, a wrong class name or a wrong layer number made the invariant figures read 0.
      - serious
      - The command prints what it inspected and fails when it recognises fewer arrays than were built or than the hierarchy holds.
-     - removed_end_dummy, dropped_netlist_device and planted_inductor faults, unit cases with a flattened and a renamed array
+     - removed_end_dummy, dropped_netlist_device and planted_inductor faults, and the flattened, renamed, missing, garbled and unknown-class cases of the invariant tests
+     - met. CI signoff, 2026-12-20: the three faults caught by edge_dummies, array_lvs and inductors
    * - DR7
      - An ntap1 PCell extracts in the kit's KLayout LVS as a device with a well net of its own.
      - serious
-     - Ring contacts are drawn from plain Activ, pSD, Cont and Metal1 shapes.
+     - Ring contacts are drawn from plain Activ, nSD, pSD, Cont and Metal1 shapes.
      - KLayout LVS of every array (array_lvs row)
+     - met for hbt_pair_2 and hbt_pair_4. CI signoff, 2026-12-20: array_lvs 0
    * - DR8
      - 28 minutes on 8 cores became about 78 minutes on 2.
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
-     - the timing in each closing note
+     - that timing, given in each closing note
+     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, in the closing note of the photodiode change
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
      - ``power_mw`` is -i(VCC) times vdd.
      - op bench on a resistor load against the hand value
+     - open, the op bench is not built
    * - DR10
      - A patch to the sizing code left the unpatched GDS in the copy, so no fault was caught.
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
+     - met for the five faults built so far. CI signoff, 2026-12-20: 5 of 5 caught
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious
      - The photodiode is a cell with no layout and its SPICE as schematic.
-     - signoff sim of the photodiode bench beside a hand calculation
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 32 20
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+     - ``signoff sim`` of the photodiode bench, and ``test_bandwidth_against_hand``
+     - met. CI signoff, 2026-12-20: photodiode_bandwidth 5.707 GHz against 5.77 GHz by hand
    * - SR1
-     - Only INP receives photocurrent, so its 67 uA mean moves the differential output by about 67 uA times the transimpedance (68 mV at 1.02 kohm) in one sign. The eye's inner height still passes, while a limiting stage that slices at zero sees every zero at its threshold. Held by that arithmetic; no TIA exists yet to simulate.
-     - serious for the next release
-     - The TIA must remove the mean photocurrent with a slow loop whose cutoff lies well below the PRBS7 content, and the eye bench must find at least 20 mV of opening on each side of zero. Carried in the pending row of the TIA cell.
-     - not built yet (TIA and eye bench)
+     - Only INP receives photocurrent, so its 67 uA mean moves the differential output by about 68 mV at 1.02 kohm in one sign. The inner eye still passes, while a slicer at zero sees every zero at its threshold.
+     - serious
+     - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
+     - eye bench at nine corners on the schematic and after extraction, and the eye script's tests
+     - open, the loop is not built (unbuilt:block:offset_loop). The eye about zero is built in ``thali/eye.py``
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious
-     - Both sides' feedback and load segments go in one common-centroid rppd array with end dummies. The centroid figure groups any array's devices by side, not only HBTs.
-     - not built yet (rppd array); carried in its pending row
+     - Every matched pair is one ``rppd_pair`` array with both sides interleaved, and the centroid check finds a resistor side by its series path.
+     - the centroid row over the rppd pair, with a broken order that must fail
+     - open, not built (unbuilt:array:rppd_pair)
    * - SR3
      - The invariants bench read one cell, so a broken two-row pair outside that cell would ship with its DRC and LVS clean.
      - serious
      - The invariants command inspects every cell that ``make layout`` lists in ``build/cells.txt`` and fails on a missing one.
      - broken_centroid fault, planted in hbt_pair_4 while the bench holds hbt_pair_2
+     - met. CI signoff, 2026-12-20: broken_centroid caught by the centroid row (3350 nm)
+   * - OL1
+     - With the loop's DC gain T0 at 1 the leftover offset is 33.5 mV and the eye about zero 37.1 mV, although the inner eye is 104 mV.
+     - serious
+     - The leftover offset at 67 uA is at most 5 mV at every corner (T0 of about 12 or more), and the closed-loop high-pass corner is at most 1 MHz.
+     - op bench (``loop_offset_mv``) at nine corners, and the eye bench
+     - open, the loop is not built
+   * - OL2
+     - With the filter ahead of the gain, a 2.5 nV/rtHz loop amplifier at T0 of 12 adds 1.12 uA rms of input noise and carries supply ripple.
+     - serious
+     - The loop's dominant pole is the last element before the correction device, and its share of the input noise is at most 0.3 uA rms.
+     - noise bench with the loop in and out at the worst corner
+     - open, the loop is not built
+   * - OL3
+     - Without ``--no_simplify`` the kit's KLayout deck merges series rppd segments and parallel HBTs, so a resistor side has nothing to walk.
+     - serious
+     - The per-array LVS keeps ``--no_simplify``, and a unit case with merged devices must fail.
+     - that unit case
+     - in part. ``thali/invariants/lvs.py`` runs with ``--no_simplify``. The merged-segment case comes with the rppd pair
+   * - OL4
+     - ``offset_mv`` had moved to 67 uA, where a sink on one input corrects one sign only.
+     - minor
+     - ``offset_mv`` stays at no photocurrent, the correction works in both directions, and the leftover offset at 67 uA is its own figure.
+     - the Monte Carlo op bench
+     - open, the op bench is not built
+   * - OL5
+     - "The lowest one above zero" ignores a one at -5 mV, so ones at +45 mV and -5 mV with zeros at -45 mV read 90 mV, and the sense of a one was not fixed.
+     - serious
+     - ``eye_mv`` is 2 x min(lowest one, minus the highest zero) at the best phase, and OUTP rises with photocurrent.
+     - the eye script's tests with one bit on the wrong side and with the outputs swapped
+     - met for the script. ``pytest tests/test_eye.py``, 2026-12-20: both cases negative
+
+The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

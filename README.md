@@ -5,7 +5,7 @@ Thali is a Python library of IHP SG13G2 layout primitives, and of the blocks bui
 ## Set-up
 
 ```
-make        # installs the package and builds every GDS, netlist and view into build/
+make        # installs the package and builds every GDS, netlist, model and view into build/
 make test   # runs pytest, then signoff run signoff/tia.toml
 ```
 
@@ -27,6 +27,10 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
 | `thali/library.py` | the arrays that `make layout` builds |
 | `thali/invariants/` | KLayout LVS per array and the layout invariants (`python3 -m thali.invariants`) |
+| `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
+| `thali/eye.py` | eye and Vce figures of a transient run (`python3 -m thali.eye`) |
+| `models/` | photodiode model and PRBS7 photocurrent source, generated and committed |
+| `benches/` | ngspice testbenches |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |
 | `tests/` | pytest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/*.patch` |
-| `docs/` | design notes and the design review table |
+| `doc/` | design notes and the design review table |
