@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work. In the first review (DR1 to DR11) the reviewers read the requirements, the plan, the locked table and the pending list, and several ran small ngspice sweeps and one KLayout LVS run. The second review (SR1 to SR3) read the plan against the specification with no simulation. The offset loop that SR1 added was read once more, partly with ngspice runs of ideal elements (OL1 to OL5). Each row gives the failing case, the change made, what covers it and its state.
+The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. Each row gives the failing case, the change made, what covers it and its state.
 
-A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was worked through by arithmetic only, and SR2 was read against the plan and has not been run, because no rppd array exists yet.
+A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown here without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean. SR2 was read against the plan and has not been run, because no rppd array exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - Only INP receives photocurrent, so its 67 uA mean moves the differential output by about 68 mV at 1.02 kohm in one sign. The inner eye still passes, while a slicer at zero sees every zero at its threshold.
      - serious
      - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
-     - eye bench at nine corners on the schematic and after extraction, and the eye script's tests
-     - open, the loop is not built (unbuilt:block:offset_loop). The eye about zero is built in ``thali/eye.py``
+     - eye bench at nine corners on the schematic and after extraction, the eye script's tests, and ``test_one_sided_output_fails_about_zero``
+     - open, the loop is not built (unbuilt:block:offset_loop). The eye about zero is built in ``thali/eye.py``, and ``pytest tests/test_photodiode.py``, 2026-12-20, reads a one-sided output as negative
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious
