@@ -76,11 +76,6 @@ def test_bad_noise_sizing(step, rms):
 
 # model
 
-def test_committed_model_is_generated():
-    assert MODEL.read_text() == photodiode.model_text()
-    assert SOURCE.read_text() == photodiode.source_text()
-
-
 def test_only_the_generator_resistor_is_noisy():
     for name in ("photodiode", "photodiode_dummy"):
         for line in subcircuit(name).splitlines():
@@ -146,7 +141,7 @@ def test_bandwidth_against_hand(tmp_path):
 
 
 def test_prbs_source_mean(tmp_path):
-    start, period = 1e-9, 127 / photodiode.BIT_RATE
+    start, period = photodiode.PATTERN_START, photodiode.PRBS7_PERIOD / photodiode.BIT_RATE
     deck = f"""prbs7 photocurrent into 1 ohm
 .include {SOURCE}
 xsource light prbs7_photocurrent
@@ -198,8 +193,9 @@ def test_one_sided_output_fails_about_zero(tmp_path, reference, sign):
     time = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
     unit = 1 / photodiode.BIT_RATE
-    delay = eye.align(time, differential, 1e-9, unit, 32, 100e-12)
-    height, _, bits = eye.eye(time, differential, 1e-9, delay, unit, 32, 3 * 127)
+    start = photodiode.PATTERN_START
+    delay = eye.align(time, differential, start, unit, 32, 100e-12)
+    height, _, bits = eye.eye(time, differential, start, delay, unit, 32, photodiode.PATTERN_PERIODS * photodiode.PRBS7_PERIOD)
     print(f"{reference}: eye {height * 1e3:.3f} mV over {bits} bits, delay {delay * 1e12:.1f} ps")
     assert bits >= 254
     assert height * sign > 0

@@ -5,9 +5,8 @@ import sys
 
 import numpy as np
 
-from thali.photodiode import BIT_RATE, prbs7
+from thali.photodiode import BIT_RATE, PATTERN_PERIODS, PATTERN_START, PRBS7_PERIOD as PERIOD, prbs7
 
-PERIOD = 127
 MIN_BITS = 2 * PERIOD
 
 # bit counts within this fraction of a bit are taken as whole, so that a record
@@ -138,8 +137,8 @@ def main(argv=None):
                                      description="vertical eye of the TIA outputs and the largest Vce")
     parser.add_argument("--file", default="eye.txt", help="wrdata output, within SIGNOFF_DIR")
     parser.add_argument("--rate", type=float, default=BIT_RATE, help="bit rate (b/s)")
-    parser.add_argument("--start", type=float, default=1e-9, help="start of the pattern (s)")
-    parser.add_argument("--periods", type=int, default=3, help="pattern periods in the stimulus, after which it holds")
+    parser.add_argument("--start", type=float, default=PATTERN_START, help="start of the pattern (s)")
+    parser.add_argument("--periods", type=int, default=PATTERN_PERIODS, help="pattern periods in the stimulus, after which it holds")
     parser.add_argument("--max-delay", type=float, default=100e-12, help="largest delay searched (s)")
     parser.add_argument("--phases", type=int, default=32, help="sampling phases in one bit")
     args = parser.parse_args(argv)

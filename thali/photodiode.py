@@ -23,6 +23,11 @@ RESPONSIVITY = 0.067
 # stimulus of the reference receiver's eye (Section III)
 OPTICAL_POWER_DBM = 0.0
 BIT_RATE = 20e9
+PRBS7_PERIOD = 127
+
+# the source holds the mean until the pattern starts, then runs whole periods
+PATTERN_START = 1e-9
+PATTERN_PERIODS = 3
 
 # trnoise sample step, and the resistor temperature of the .noise generator
 NOISE_STEP = 1e-12
@@ -36,7 +41,7 @@ def photocurrent(power_dbm=OPTICAL_POWER_DBM, responsivity=RESPONSIVITY):
     return 1e-3 * 10 ** (power_dbm / 10) * responsivity
 
 
-def prbs7(length=127, state=0x7F):
+def prbs7(length=PRBS7_PERIOD, state=0x7F):
     if not 0 < state < 128:
         raise ValueError(f"state {state} must be a non-zero 7-bit value")
     bits = []
@@ -58,9 +63,8 @@ def trnoise_density(amplitude, step, frequency):
     return 2 * amplitude**2 * step * np.sinc(np.asarray(frequency) * step) ** 4
 
 
-def after_pole_rms(density, pole=TRANSIT_POLE, low=0.0, high=None):
-    high = high if high is not None else 1e3 * pole
-    frequency = np.geomspace(max(low, pole * 1e-6), high, 20001)
+def after_pole_rms(density, pole=TRANSIT_POLE):
+    frequency = np.geomspace(1e-6 * pole, 1e3 * pole, 20001)
     spectrum = density(frequency) / (1 + (frequency / pole) ** 2)
     return math.sqrt(np.trapezoid(spectrum, frequency))
 
@@ -136,9 +140,9 @@ def passive_lines():
 
 
 # PRBS7 photocurrent from 0 to twice the mean, held at the mean until `start`
-def prbs_points(periods=3, start=1e-9, edge=5e-12, rate=BIT_RATE, mean=None):
+def prbs_points(periods=PATTERN_PERIODS, start=PATTERN_START, edge=5e-12, rate=BIT_RATE, mean=None):
     mean = photocurrent() if mean is None else mean
-    bits = prbs7(127 * periods)
+    bits = prbs7(PRBS7_PERIOD * periods)
     interval = 1 / rate
     points = [(0.0, mean), (start, mean)]
     level = mean
@@ -154,7 +158,7 @@ def prbs_points(periods=3, start=1e-9, edge=5e-12, rate=BIT_RATE, mean=None):
     return points
 
 
-def source_text(periods=3, start=1e-9):
+def source_text(periods=PATTERN_PERIODS, start=PATTERN_START):
     points = prbs_points(periods, start)
     rows = [f"+ {number(time)} {number(value)}" for time, value in points]
     lines = [
