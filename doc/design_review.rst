@@ -3,7 +3,7 @@ Design review
 
 The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. Each row gives the failing case, the change made, what covers it and its state.
 
-A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown here without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean. SR2 was read against the plan and has not been run, because no rppd array exists yet.
+A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown here without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean. SR2 was read against the plan and has not been run, because no rppd array is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -19,20 +19,20 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - One tailed pair with the photodiode and 50 fF reached 6.8 GHz at tt, and grounded emitters 7.6 GHz at hbt wcs, 85 C. The loop gain of one stage is only 2 to 4 at 1.5 V.
      - serious
      - A forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
-     - ac bench on the TIA schematic at nine corners
-     - open, the TIA schematic is not built
+     - ac bench on the TIA schematic at nine corners, and ``test_loop_gain_at_least_eight``
+     - met on the schematic. CI signoff, 2026-12-20: bandwidth/schematic at least 9.26 GHz (ss_rwcs_hwcs). ``pytest tests/test_tia.py``, 2026-12-20: loop gain 11.4 at ss_rwcs_hwcs by hand (TIA, Hand comparisons)
    * - DR2
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
      - The fault is tried on a patched schematic at nine corners. If it is not caught it stays a listed miss, and the sizing is not moved.
-     - ``signoff sim`` of the ac bench on the patched schematic
-     - open, the TIA schematic is not built
+     - halved_input_emitters fault on the schematic in CI signoff, and ``signoff sim`` of the ac bench on the patched copy at nine corners
+     - listed miss (tia:faults:halved_input_emitters). ``signoff sim``, 2026-12-20: with one emitter a side the slowest corner reads 9.13 GHz against 9.26 GHz (TIA, Transistor-level faults on the schematic)
    * - DR3
      - A 56 dBohm to 60 dBohm window forced Rf down and cost bandwidth, eye and noise margin.
      - serious
      - No window. Rf is sized for the rows, and halved_feedback is a listed miss if the lowest corner stays above 61 dBohm.
-     - halved_feedback fault run
-     - open, the feedback pair and the TIA are not built
+     - halved_feedback and halved_feedback_bandwidth fault runs in CI signoff
+     - met for the window: transimpedance/schematic 62.88 dBohm to 65.10 dBohm, CI signoff, 2026-12-20. halved_feedback is a listed miss (56.94 dBohm at its lowest corner), and halved_feedback_bandwidth catches the same patch by the bandwidth row (6.72 GHz)
    * - DR4
      - A wildcard pending row hid a schematic regression, and invariant rows tied to the TIA could not gate before it existed.
      - serious
@@ -67,14 +67,14 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
      - ``power_mw`` is -i(VCC) times vdd.
-     - op bench on a resistor load against the hand value
-     - open, the op bench is not built
+     - op bench on the TIA schematic, and ``test_power_against_bias_currents`` against the bias currents by hand
+     - met. CI signoff, 2026-12-20: power/schematic 6.67 mW to 8.67 mW. ``pytest tests/test_tia.py``, 2026-12-20: 4.7 % to 4.9 % under the hand value at three corners
    * - DR10
      - A patch to the sizing code left the unpatched GDS in the copy, so no fault was caught.
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
-     - met for the five faults built so far. CI signoff, 2026-12-20: 5 of 5 caught
+     - met for the eight fault entries built so far. CI signoff, 2026-12-20: 6 of 8 caught, and halved_feedback and halved_input_emitters are listed misses
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious
@@ -92,7 +92,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - Every matched pair is one ``rppd_pair`` array with both sides interleaved, and the centroid check finds a resistor side by its series path.
      - the centroid row over the rppd pair, with a broken order that must fail
-     - open, not built (unbuilt:array:rppd_pair)
+     - open. The ``rppd_pair`` dataclass and its series netlist exist at the TIA's sizes, and the array is not drawn yet (unbuilt:array:rppd_pair)
    * - SR3
      - The invariants bench read one cell, so a broken two-row pair outside that cell would ship with its DRC and LVS clean.
      - serious
@@ -122,7 +122,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - minor
      - ``offset_mv`` stays at no photocurrent, the correction works in both directions, and the leftover offset at 67 uA is its own figure.
      - the Monte Carlo op bench
-     - open, the op bench is not built
+     - open. The op bench prints power and headroom, and ``offset_mv`` comes with the loop
    * - OL5
      - "The lowest one above zero" ignores a one at -5 mV, so ones at +45 mV and -5 mV with zeros at -45 mV read 90 mV, and the sense of a one was not fixed.
      - serious

@@ -95,7 +95,8 @@ def test_built_arrays_meet_every_row(built):
     assert figures == {name: 0 for name in FIGURES}
     assert "hbt_pair_2: sides BA,CA and BB,CB, 2 devices each" in result.stdout
     assert "hbt_pair_4: sides BA,CA and BB,CB, 4 devices each" in result.stdout
-    assert "devices: 18 (npn13G2), arrays: 2" in result.stdout
+    assert "hbt_split_pair_2: sides BA,CA,EA and BB,CB,EB, 2 devices each" in result.stdout
+    assert "devices: 24 (npn13G2), arrays: 3" in result.stdout
 
 
 # centroid

@@ -1,4 +1,5 @@
 from thali import library, netlist
+from thali.primitives import Block, Device, Instance
 
 
 def pair():
@@ -34,3 +35,52 @@ def test_values():
     assert netlist.value("le", 0.9e-6) == "0.9u"
     assert netlist.value("Nx", 2.0) == "2"
     assert netlist.value("w", 10e-6) == "10u"
+
+
+def feedback(segments=4):
+    unit = Device("rppd", {"w": 2e-6, "l": 3.2e-6, "b": 0})
+    return library.rppd_pair("feedback", segments, unit, ("OUTP", "INP"), ("OUTN", "INN"))
+
+
+def path(cards, start, end):
+    """Nets visited from start to end through two-terminal cards, or None if there is no single path."""
+    links = {}
+    for card in cards:
+        words = card.split()
+        links.setdefault(words[1], []).append(words[2])
+    visited = [start]
+    while visited[-1] != end:
+        following = links.get(visited[-1], [])
+        if len(following) != 1:
+            return None
+        visited.append(following[0])
+    return visited
+
+
+def test_series_sides_run_port_to_port():
+    cards = netlist.subcircuit(feedback()).splitlines()[1:-1]
+    assert len(cards) == 10
+    assert path(cards, "OUTP", "INP") == ["OUTP", "A_1", "A_2", "A_3", "INP"]
+    assert path(cards, "OUTN", "INN") == ["OUTN", "B_1", "B_2", "B_3", "INN"]
+    assert cards[0].startswith("XR1 VSS R1_B VSS rppd")
+    assert cards[-1].startswith("XR10 VSS R10_B VSS rppd")
+
+
+def test_halved_series_pair():
+    cards = netlist.subcircuit(feedback(2)).splitlines()[1:-1]
+    assert path(cards, "OUTP", "INP") == ["OUTP", "A_1", "INP"]
+    assert len(cards) == 6
+
+
+def test_block_writes_each_array_once(tmp_path):
+    array = feedback()
+    block = Block("two", ("OUTP", "INP", "OUTN", "INN", "VSS"), (
+        Instance("left", array, {port: port for port in array.ports}),
+        Instance("right", array, {port: port for port in array.ports}),
+    ))
+    target = tmp_path / "two.spice"
+    netlist.write_block(block, target)
+    text = target.read_text()
+    assert text.count(".subckt feedback ") == 1
+    assert "xleft OUTP INP OUTN INN VSS feedback" in text
+    assert text.rstrip().endswith(".ends two")

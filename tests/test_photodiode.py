@@ -1,31 +1,13 @@
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
+from spice import ROOT, figure, ngspice
 
 from thali import eye, photodiode
 
-ROOT = Path(__file__).parent.parent
 MODEL = ROOT / "models" / "photodiode.spice"
 SOURCE = ROOT / "models" / "prbs7.spice"
-
-
-def ngspice(folder, deck):
-    path = Path(folder) / "deck.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output
-    return output
-
-
-def figure(output, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
-    assert match, f"{name} missing from\n{output}"
-    return float(match.group(1))
 
 
 def subcircuit(name):
@@ -199,3 +181,9 @@ def test_one_sided_output_fails_about_zero(tmp_path, reference, sign):
     print(f"{reference}: eye {height * 1e3:.3f} mV over {bits} bits, delay {delay * 1e12:.1f} ps")
     assert bits >= 254
     assert height * sign > 0
+
+
+def test_mean_photocurrent_parameter():
+    text = photodiode.photocurrent_text()
+    assert re.search(r"^\.param photocurrent=6\.7e-05$", text, re.MULTILINE)
+    assert (ROOT / "models" / "photocurrent.spice").read_text() == text

@@ -1,6 +1,6 @@
 import pytest
 
-from thali.primitives import Array, Device, Pattern, Ring
+from thali.primitives import Array, Block, Device, Instance, Pattern, Ring
 
 UNIT = {"Nx": 1, "le": 0.9e-6, "we": 0.07e-6}
 NETS = {
@@ -83,3 +83,43 @@ def test_common_centroid_positions():
         rows = [row for _, row in pattern.positions(label)]
         assert sum(columns) / len(columns) == 2.5
         assert sum(rows) / len(rows) == 0.5
+
+
+def test_series_only_for_rppd():
+    with pytest.raises(ValueError, match=r"Array\.series: only rppd"):
+        pair(series=True)
+
+
+def resistor():
+    nets = {"A": {"A": "P", "B": "N", "S": "VSS"}, "D": {"A": "VSS", "B": None, "S": "VSS"}}
+    return Array("string", Device("rppd", {"w": 1e-6, "l": 2e-6, "b": 0}), Pattern(("DAAD",)), nets,
+                 (Ring("substrate", "VSS", 1.0, 1.0),), series=True)
+
+
+def test_instance_must_wire_every_port():
+    array = resistor()
+    assert array.ports == ["P", "N", "VSS"]
+    Instance("x", array, {"P": "IN", "N": "OUT", "VSS": "VSS"})
+    with pytest.raises(ValueError, match=r"Instance\.nets: x wires"):
+        Instance("x", array, {"P": "IN", "VSS": "VSS"})
+    with pytest.raises(ValueError, match=r"Instance\.nets: x has an empty"):
+        Instance("x", array, {"P": "IN", "N": "", "VSS": "VSS"})
+    with pytest.raises(ValueError, match=r"Instance\.name"):
+        Instance("x 1", array, {"P": "IN", "N": "OUT", "VSS": "VSS"})
+
+
+def test_bad_block():
+    array = resistor()
+    first = Instance("first", array, {"P": "IN", "N": "MID", "VSS": "VSS"})
+    second = Instance("second", array, {"P": "MID", "N": "OUT", "VSS": "VSS"})
+    block = Block("chain", ("IN", "OUT", "VSS"), (first, second))
+    assert block.arrays == [array]
+    assert block.nets == ["IN", "MID", "OUT", "VSS"]
+    with pytest.raises(ValueError, match=r"Block\.instances: instance names used twice"):
+        Block("chain", ("IN", "VSS"), (first, first))
+    with pytest.raises(ValueError, match=r"Block\.ports: ports \['SPARE'\] reach no instance"):
+        Block("chain", ("IN", "OUT", "VSS", "SPARE"), (first, second))
+    other = Array("string", Device("rppd", {"w": 2e-6, "l": 2e-6, "b": 0}), array.pattern, array.nets,
+                  array.rings, series=True)
+    with pytest.raises(ValueError, match=r"Block\.instances: two different arrays are named string"):
+        Block("chain", ("IN", "OUT", "VSS"), (first, Instance("second", other, second.nets)))

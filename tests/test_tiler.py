@@ -74,3 +74,17 @@ def test_nbl_ring_narrower_than_nbl_a_is_refused():
     draw(cell, Ring("nbl", "VCC", 1.0, 1.0), content)
     with pytest.raises(ValueError, match="NBL.a"):
         draw(cell, Ring("nbl", "VCC", 0.99, 1.0), content)
+
+
+# the split pair's two emitter buses run side by side on Metal3 and must not touch
+def test_split_emitter_buses_are_apart(built):
+    array, layout, cell = built["hbt_split_pair_2"]
+    metal3 = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Metal3"])))
+    metal3.merge()
+    labels = {}
+    for shape in cell.shapes(layout.layer(*pdk.LAYERS["Metal3.text"])).each():
+        labels[shape.text_string] = shape.text.position()
+    assert {"EA", "EB"} <= set(labels)
+    owners = [polygon for polygon in metal3.each()
+              if any(polygon.inside(labels[net]) or polygon.bbox().contains(labels[net]) for net in ("EA", "EB"))]
+    assert len(owners) == 2

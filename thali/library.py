@@ -3,16 +3,17 @@ from thali.primitives import Array, Device, Pattern, Ring
 HBT_UNIT = Device("npn13G2", {"Nx": 1, "le": 0.9e-6, "we": 0.07e-6})
 
 
-def hbt_pair(name, rows, unit=HBT_UNIT):
-    """Common-centroid npn13G2 pair with a dummy at each row end, sides A and B on a shared emitter.
+def hbt_pair(name, rows, unit=HBT_UNIT, emitters=("E", "E")):
+    """Common-centroid npn13G2 pair with a dummy at each row end, sides A and B on a shared
+    emitter, or each on its own where the two emitters differ (for a degenerated pair).
 
     A dummy has its base and emitter on VSS and its collector open. The kit's KLayout
     extraction drops a device whose terminals are all on one net, so a fully shorted
     dummy would be invisible to LVS.
     """
     nets = {
-        "A": {"C": "CA", "B": "BA", "E": "E", "S": "VSS"},
-        "B": {"C": "CB", "B": "BB", "E": "E", "S": "VSS"},
+        "A": {"C": "CA", "B": "BA", "E": emitters[0], "S": "VSS"},
+        "B": {"C": "CB", "B": "BB", "E": emitters[1], "S": "VSS"},
         "D": {"C": None, "B": "VSS", "E": "VSS", "S": "VSS"},
     }
     # the inner p+ ring ties the HBTs' own substrate, which the NBL band cuts off in extraction
@@ -22,8 +23,92 @@ def hbt_pair(name, rows, unit=HBT_UNIT):
     return Array(name, unit, Pattern(rows), nets, rings)
 
 
+def rppd_pair(name, segments, unit, side_a, side_b):
+    """Two matched rppd strings, each a series of equal segments between its two nets.
+
+    The segments of both sides alternate in ABBA groups along one row, so a side's
+    centroid is the row's centre. A dummy segment at each end has one end on VSS and
+    the other open, as the HBT dummies have, so that LVS keeps it.
+    """
+    if segments < 2 or segments % 2:
+        raise ValueError(f"rppd_pair.segments: {name} needs an even count of 2 or more, got {segments}")
+    nets = {
+        "A": {"A": side_a[0], "B": side_a[1], "S": "VSS"},
+        "B": {"A": side_b[0], "B": side_b[1], "S": "VSS"},
+        "D": {"A": "VSS", "B": None, "S": "VSS"},
+    }
+    row = "D" + "ABBA" * (segments // 2) + "D"
+    return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),),
+                 series=True)
+
+
+def rppd_string(name, segments, unit, ends):
+    """One rppd string of equal segments in series, with a dummy segment at each end."""
+    if segments < 1:
+        raise ValueError(f"rppd_string.segments: {name} needs at least one segment, got {segments}")
+    nets = {"A": {"A": ends[0], "B": ends[1], "S": "VSS"}, "D": {"A": "VSS", "B": None, "S": "VSS"}}
+    return Array(name, unit, Pattern(("D" + "A" * segments + "D",)), nets,
+                 (Ring("substrate", "VSS", width=1.0, clearance=1.0),), series=True)
+
+
+def cmim_array(name, rows, columns, unit, sides):
+    """cap_cmim units inside a border of dummy units.
+
+    sides maps a label to its (top plate, bottom plate) nets. One side puts every unit in
+    parallel. Two sides, A and B, alternate as ABBA in even rows and BAAB in odd rows, so
+    both centroids are the array's centre when the columns are a multiple of four.
+    Dummies have their top plate on VSS and their bottom plate on VCC.
+    """
+    labels = sorted(sides)
+    if labels not in (["A"], ["A", "B"]):
+        raise ValueError(f"cmim_array.sides: {name} takes side A, or sides A and B, got {labels}")
+    if len(labels) == 2 and columns % 4:
+        raise ValueError(f"cmim_array.columns: {name} needs a multiple of four for two sides, got {columns}")
+    if rows < 1 or columns < 1:
+        raise ValueError(f"cmim_array.rows: {name} needs at least one row and column")
+    inner = []
+    for row in range(rows):
+        order = "ABBA" if row % 2 == 0 else "BAAB"
+        inner.append("".join(order[column % 4] if len(labels) == 2 else "A" for column in range(columns)))
+    border = "D" * (columns + 2)
+    pattern = Pattern((border, *("D" + text + "D" for text in inner), border))
+    nets = {label: {"T": top, "B": bottom} for label, (top, bottom) in sides.items()}
+    nets["D"] = {"T": "VSS", "B": "VCC"}
+    return Array(name, unit, pattern, nets)
+
+
+def nmos_mirror(name, unit, gate, outputs):
+    """sg13_lv_nmos mirror: one diode-connected reference unit R in the middle of one row.
+
+    outputs maps a label to its (drain net, unit count); every count must be even. Half of
+    each output's units lie on either side of R, mirrored about it, and the labels are
+    interleaved. A dummy unit at each end has gate, source and bulk on VSS and an open drain.
+    """
+    half = {}
+    for label, (_, count) in outputs.items():
+        if count < 2 or count % 2:
+            raise ValueError(f"nmos_mirror.outputs: {name} needs an even count for {label}, got {count}")
+        half[label] = count // 2
+    left = dict(half)
+    right = []
+    while any(left.values()):
+        label = max(left, key=lambda key: (left[key] / half[key], key))
+        right.append(label)
+        left[label] -= 1
+    row = "D" + "".join(reversed(right)) + "R" + "".join(right) + "D"
+    nets = {label: {"D": drain, "G": gate, "S": "VSS", "B": "VSS"} for label, (drain, _) in outputs.items()}
+    nets["R"] = {"D": gate, "G": gate, "S": "VSS", "B": "VSS"}
+    nets["D"] = {"D": None, "G": "VSS", "S": "VSS", "B": "VSS"}
+    return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),))
+
+
+def find(name):
+    return next(array for array in ARRAYS if array.name == name)
+
+
 # every array that make layout builds
 ARRAYS = [
     hbt_pair("hbt_pair_2", ("DABBAD",)),
     hbt_pair("hbt_pair_4", ("DABBAD", "DBAABD")),
+    hbt_pair("hbt_split_pair_2", ("DABBAD",), emitters=("EA", "EB")),
 ]

@@ -12,12 +12,25 @@ def value(name, number):
 
 
 def devices(array):
-    """(index, label, {terminal: net}) for every pattern position, dummies included."""
+    """(index, label, {terminal: net}) for every pattern position, dummies included.
+
+    In a series array the segments of one label run from its A net to its B net in
+    pattern order, through inner nets named after the label (A_1, A_2, ...).
+    """
+    counts = {label: sum(row.count(label) for row in array.pattern.rows) for label in array.pattern.labels}
+    seen = dict.fromkeys(counts, 0)
     index = 0
     for row in array.pattern.rows:
         for label in row:
             index += 1
-            yield index, label, array.nets[label]
+            wiring = array.nets[label]
+            if array.series and label in counts:
+                seen[label] += 1
+                step, last = seen[label], counts[label]
+                wiring = {**wiring,
+                          "A": wiring["A"] if step == 1 else f"{label}_{step - 1}",
+                          "B": wiring["B"] if step == last else f"{label}_{step}"}
+            yield index, label, wiring
 
 
 def _card(array, prefix, index, wiring):
@@ -41,3 +54,20 @@ def write(array, path, form="kit"):
     with open(path, "w") as handle:
         handle.write(f"* {array.name}, written by thali.netlist\n")
         handle.write(subcircuit(array, form))
+
+
+def block_subcircuit(block):
+    lines = [f".subckt {block.name} {' '.join(block.ports)}"]
+    for instance in block.instances:
+        nets = " ".join(instance.nets[port] for port in instance.array.ports)
+        lines.append(f"x{instance.name} {nets} {instance.array.name}")
+    lines.append(f".ends {block.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write_block(block, path, form="kit"):
+    with open(path, "w") as handle:
+        handle.write(f"* {block.name} and its arrays, written by thali.netlist\n")
+        for array in block.arrays:
+            handle.write("\n" + subcircuit(array, form))
+        handle.write("\n" + block_subcircuit(block))

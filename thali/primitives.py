@@ -109,6 +109,7 @@ class Array:
     pattern: Pattern
     nets: dict
     rings: tuple = ()
+    series: bool = False
 
     def __post_init__(self):
         if not self.name.isidentifier():
@@ -124,6 +125,8 @@ class Array:
                 _fail("Array", "nets", f"label {label} has an empty net name")
             if label != self.pattern.dummy and None in wiring.values():
                 _fail("Array", "nets", f"label {label} leaves a terminal open; only dummies may")
+        if self.series and self.device.model != "rppd":
+            _fail("Array", "series", f"only rppd segments can be joined in series, not {self.device.model}")
         rings = tuple(self.rings)
         object.__setattr__(self, "rings", rings)
         if any(not isinstance(ring, Ring) for ring in rings):
@@ -145,3 +148,57 @@ class Array:
                 if net is not None and net not in seen and net not in supplies:
                     seen.append(net)
         return seen + supplies
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    array: Array
+    nets: dict
+
+    def __post_init__(self):
+        if not self.name.isidentifier():
+            _fail("Instance", "name", f"not an instance name: {self.name!r}")
+        if set(self.nets) != set(self.array.ports):
+            _fail("Instance", "nets", f"{self.name} wires {sorted(self.nets)}, {self.array.name} has {sorted(self.array.ports)}")
+        if not all(isinstance(net, str) and net for net in self.nets.values()):
+            _fail("Instance", "nets", f"{self.name} has an empty net name")
+        object.__setattr__(self, "nets", MappingProxyType(dict(self.nets)))
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    ports: tuple
+    instances: tuple
+
+    def __post_init__(self):
+        if not self.name.isidentifier():
+            _fail("Block", "name", f"not a cell name: {self.name!r}")
+        object.__setattr__(self, "ports", tuple(self.ports))
+        object.__setattr__(self, "instances", tuple(self.instances))
+        names = [instance.name for instance in self.instances]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            _fail("Block", "instances", f"instance names used twice: {repeated}")
+        arrays = {}
+        for instance in self.instances:
+            other = arrays.setdefault(instance.array.name, instance.array)
+            if other != instance.array:
+                _fail("Block", "instances", f"two different arrays are named {instance.array.name}")
+        used = {net for instance in self.instances for net in instance.nets.values()}
+        unused = [port for port in self.ports if port not in used]
+        if unused:
+            _fail("Block", "ports", f"ports {unused} reach no instance")
+
+    @property
+    def arrays(self):
+        """Each array once, in the order of first use."""
+        seen = {}
+        for instance in self.instances:
+            seen.setdefault(instance.array.name, instance.array)
+        return list(seen.values())
+
+    @property
+    def nets(self):
+        return sorted({net for instance in self.instances for net in instance.nets.values()})

@@ -9,6 +9,7 @@ TRACK_PITCH = 0.8
 CHANNEL_MARGIN = 0.5
 SPINE_PITCH = 0.8
 BUS_WIDTH = 0.6
+BUS_PITCH = 0.9
 STRAP_WIDTH = 0.7
 COLUMN_GAP = 0.0
 
@@ -83,13 +84,26 @@ def _track_rows(plan, tracks, frame, y0):
     return found
 
 
-def _connect(cell, plan, wiring, placed, track_y, row_index, segments):
+def _bus_offsets(array, plan):
+    """Where a bus terminal has several nets (split emitters), each net's bus sits at its own
+    height across the pin, so that the buses run side by side."""
+    offsets = {}
+    for terminal, way in plan.items():
+        if way == "along":
+            nets = _nets(array, terminal)
+            for index, net in enumerate(nets):
+                offsets[(terminal, net)] = (index - (len(nets) - 1) / 2) * BUS_PITCH
+    return offsets
+
+
+def _connect(cell, plan, wiring, placed, track_y, row_index, segments, offsets):
     """Stubs and vias from one device's pins to its tracks and bus."""
     for terminal, (metal, area) in placed.items():
         net = wiring[terminal]
         upper = NEXT_METAL[metal]
         x, centre_y = snap(area.center().x), snap(area.center().y)
         if plan[terminal] == "along":
+            centre_y = snap(centre_y + offsets[(terminal, net)])
             half = BUS_WIDTH / 2
             via(cell, metal, upper, db.DBox(x - half, centre_y - half, x + half, centre_y + half))
             segments.setdefault((upper, net, row_index, centre_y), []).append(x)
@@ -151,6 +165,7 @@ def tile(layout, array):
                for index, net in enumerate(spine_nets)}
 
     # devices, stubs and vias, row by row
+    offsets = _bus_offsets(array, plan)
     segments, dummies = {}, []
     for row_index, row in enumerate(rows):
         y0 = row_index * row_pitch + CHANNEL_MARGIN + below * TRACK_PITCH - frame.bottom
@@ -163,7 +178,7 @@ def tile(layout, array):
             if label_name == dummy:
                 dummies.append((column, placed))
             else:
-                _connect(cell, plan, array.nets[label_name], placed, track_y, row_index, segments)
+                _connect(cell, plan, array.nets[label_name], placed, track_y, row_index, segments, offsets)
     ports = _run_tracks(cell, segments, spine_x)
 
     # rings around everything drawn so far

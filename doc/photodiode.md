@@ -1,6 +1,6 @@
 # Photodiode model
 
-The TIA is designed against the silicon avalanche photodiode of A 20 Gb/s CMOS Single-Chip 850 nm Optical Receiver, at the 9.4 V bias where that device has its highest SNR (Section II, Table I). `models/photodiode.spice` holds the equivalent circuit as subcircuit `photodiode` and the same passive network without sources as `photodiode_dummy`, which loads the second TIA input. Both files in `models/` are written by `python3 -m thali.photodiode` from the values in `thali/photodiode.py`, and signoff's rebuilt check compares the committed copies with the ones that `make` writes into `build/models/`.
+The TIA is designed against the silicon avalanche photodiode of A 20 Gb/s CMOS Single-Chip 850 nm Optical Receiver, at the 9.4 V bias where that device has its highest SNR (Section II, Table I). `models/photodiode.spice` holds the equivalent circuit as subcircuit `photodiode` and the same passive network without sources as `photodiode_dummy`, which loads the second TIA input. The files in `models/` (the model, the PRBS7 source and the mean photocurrent as the parameter `photocurrent`, which the TIA benches take through signoff's `[spice]` include) are written by `python3 -m thali.photodiode` from the values in `thali/photodiode.py`, and signoff's rebuilt check compares the committed copies with the ones that `make` writes into `build/models/`.
 
 ## Circuit
 
