@@ -69,7 +69,7 @@ def test_mirror_is_symmetric_about_the_reference():
     assert array.nets["R"]["D"] == array.nets["R"]["G"] == "bias"
 
 
-@pytest.mark.parametrize("count", [0, 3])
-def test_mirror_needs_even_counts(count):
+@pytest.mark.parametrize("label, count", [("A", 0), ("A", 3), ("R", 2), ("D", 2)])
+def test_bad_mirror_output(label, count):
     with pytest.raises(ValueError, match=r"nmos_mirror\.outputs"):
-        library.nmos_mirror("mirror", NMOS, "bias", {"A": ("e1", count)})
+        library.nmos_mirror("mirror", NMOS, "bias", {label: ("e1", count)})

@@ -86,6 +86,8 @@ def nmos_mirror(name, unit, gate, outputs):
     """
     half = {}
     for label, (_, count) in outputs.items():
+        if label in ("R", "D"):
+            raise ValueError(f"nmos_mirror.outputs: {name} keeps R for the reference and D for dummies, got {label}")
         if count < 2 or count % 2:
             raise ValueError(f"nmos_mirror.outputs: {name} needs an even count for {label}, got {count}")
         half[label] = count // 2
