@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, in the closing note of the photodiode change
+     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, 159 s at the TIA schematic change (its closing note)
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
