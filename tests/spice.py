@@ -1,23 +1,25 @@
-import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+from thali import pdk
 
-# (mos, resistor and capacitor, hbt, temperature) of the specification's corners
-CORNERS = {
-    "tt": ("tt", "typ", "typ", 27),
-    "ss_rwcs_hwcs": ("ss", "wcs", "wcs", 85),
-    "ff_rbcs_hbcs": ("ff", "bcs", "bcs", 0),
-}
+ROOT = Path(__file__).parent.parent
+
+
+def spec_corner(name):
+    """The specification's corner, as the locked limits give it."""
+    with open(ROOT / "signoff" / "tia.limits.toml", "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return next(entry for entry in corners if entry["name"] == name)
 
 
 def ngspice(folder, deck):
     folder = Path(folder)
+    models = Path(pdk.kit_root()) / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {MODELS / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+        f"osdi {models / 'osdi' / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")))
     path = folder / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
@@ -33,14 +35,14 @@ def figure(output, name):
     return float(match.group(1))
 
 
-def kit_header(corner):
-    mos, resistor, hbt, temperature = CORNERS[corner]
-    models = MODELS / "models"
+def kit_header(name):
+    entry = spec_corner(name)
+    models = Path(pdk.kit_root()) / "libs.tech" / "ngspice" / "models"
     return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{mos}",
-        f".lib {models / 'cornerRES.lib'} res_{resistor}",
-        f".lib {models / 'cornerCAP.lib'} cap_{resistor}",
-        f".lib {models / 'cornerHBT.lib'} hbt_{hbt}",
-        f".temp {temperature}",
-        ".param vdd=1.5",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{entry['process']}",
+        f".lib {models / 'cornerRES.lib'} res_{entry.get('res', 'typ')}",
+        f".lib {models / 'cornerCAP.lib'} cap_{entry.get('cap', 'typ')}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{entry.get('hbt', 'typ')}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
     ]) + "\n"

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 import pytest
-from spice import ROOT, figure, kit_header, ngspice
+from spice import ROOT, figure, kit_header, ngspice, spec_corner
 
 from thali import netlist, photodiode
 from thali.blocks import tia
@@ -17,7 +17,6 @@ END_OHM_UM = 35.0
 WIDTH_GROWTH_UM = 0.006
 EMISSION = 1.018
 EMITTER_OHMS = {"tt": 7.13 * 4, "ss_rwcs_hwcs": 7.13 * 4 * 1.27, "ff_rbcs_hbcs": 7.13 * 4 * 0.73}
-TEMPERATURE = {"tt": 27, "ss_rwcs_hwcs": 85, "ff_rbcs_hbcs": 0}
 
 
 def side_resistance(array, corner):
@@ -30,7 +29,7 @@ def side_resistance(array, corner):
 
 def side_transconductance(currents, corner):
     """Transconductance seen at the base of one side's parallel Nx=1 units."""
-    thermal = BOLTZMANN * (TEMPERATURE[corner] + 273.15) / CHARGE
+    thermal = BOLTZMANN * (spec_corner(corner)["temp"] + 273.15) / CHARGE
     total = sum(currents)
     return 1 / (EMISSION * thermal / total + EMITTER_OHMS[corner] / len(currents))
 
@@ -124,9 +123,10 @@ def test_loop_gain_at_least_eight(run):
 # VCC delivers through the feedback resistor
 def test_power_against_bias_currents(run):
     corner, _, output = run
-    reference = (1.5 - figure(output, "bias")) / side_resistance(tia.bias_resistor, corner)
+    supply = spec_corner(corner)["vdd"]
+    reference = (supply - figure(output, "bias")) / side_resistance(tia.bias_resistor, corner)
     units = sum(len(row) - row.count("D") for row in tia.mirror.pattern.rows)
-    hand = 1.5 * (units * reference + photodiode.photocurrent())
+    hand = supply * (units * reference + photodiode.photocurrent())
     simulated = figure(output, "power")
     print(f"{corner}: reference {reference * 1e6:.1f} uA x {units}, hand {hand * 1e3:.3f} mW, "
           f"simulated {simulated * 1e3:.3f} mW")

@@ -85,6 +85,5 @@ def test_split_emitter_buses_are_apart(built):
     for shape in cell.shapes(layout.layer(*pdk.LAYERS["Metal3.text"])).each():
         labels[shape.text_string] = shape.text.position()
     assert {"EA", "EB"} <= set(labels)
-    owners = [polygon for polygon in metal3.each()
-              if any(polygon.inside(labels[net]) or polygon.bbox().contains(labels[net]) for net in ("EA", "EB"))]
+    owners = [polygon for polygon in metal3.each() if any(polygon.inside(labels[net]) for net in ("EA", "EB"))]
     assert len(owners) == 2
