@@ -33,6 +33,14 @@ meas ac corner_hz when response=reference/sqrt(2) fall=1
 let bw_ghz = corner_hz / 1e9
 echo "bw_ghz = $&bw_ghz"
 
+* high-pass corner of the offset loop, below the 100 MHz value
+ac dec 50 1k 100meg
+let low = mag(v(OUTP) - v(OUTN))
+let midband = low[length(low) - 1]
+meas ac highpass_hz when low=midband/sqrt(2) rise=1
+let highpass_mhz = highpass_hz / 1e6
+echo "highpass_mhz = $&highpass_mhz"
+
 * TIA alone: current into the cathode node, no transit-time pole
 alter iphoto acmag=0
 alter iinject acmag=1

@@ -20,6 +20,10 @@ chold_n hold_n 0 1
 eanode_n anode_n 0 hold_n 0 1
 ewell_n well_n 0 hold_n 0 1
 
+* open until the run without the offset loop
+roff_p xdut.loop_gp 0 1e12
+roff_n xdut.loop_gn 0 1e12
+
 .control
 set num_threads=1
 
@@ -32,5 +36,18 @@ set transimpedance = "$&reference"
 noise v(OUTP,OUTN) iphoto dec 50 1meg 10g
 let in_rms_ua = onoise_total / $transimpedance * 1e6
 echo "in_rms_ua = $&in_rms_ua"
+set closed = "$&in_rms_ua"
+
+* same, with the correction gates held at ground, so that the offset loop sinks nothing
+alter roff_p 1
+alter roff_n 1
+ac lin 1 100meg 100meg
+let reference = mag(v(OUTP) - v(OUTN))
+set transimpedance = "$&reference"
+noise v(OUTP,OUTN) iphoto dec 50 1meg 10g
+let in_open_ua = onoise_total / $transimpedance * 1e6
+echo "in_open_ua = $&in_open_ua"
+let loop_noise_ua = sqrt($closed^2 - in_open_ua^2)
+echo "loop_noise_ua = $&loop_noise_ua"
 .endc
 .end

@@ -73,3 +73,17 @@ def test_mirror_is_symmetric_about_the_reference():
 def test_bad_mirror_output(label, count):
     with pytest.raises(ValueError, match=r"nmos_mirror\.outputs"):
         library.nmos_mirror("mirror", NMOS, "bias", {label: ("e1", count)})
+
+
+def test_nmos_pair_sides_and_dummies():
+    array = library.nmos_pair("pair", ("DABBAD",), NMOS, sources=("SP", "SN"))
+    assert centroid(array.pattern, "A") == centroid(array.pattern, "B")
+    assert array.nets["A"]["S"] == "SP" and array.nets["B"]["S"] == "SN"
+    assert array.nets["D"] == {"D": None, "G": "VSS", "S": "VSS", "B": "VSS"}
+    assert array.ports == ["DA", "GA", "SP", "DB", "GB", "SN", "VSS"]
+    assert [ring.kind for ring in array.rings] == ["substrate"]
+
+
+def test_nmos_pair_needs_dummy_ends():
+    with pytest.raises(ValueError, match=r"Pattern\.rows"):
+        library.nmos_pair("pair", ("ABBA",), NMOS)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from spice import ROOT, figure, kit_header, ngspice, spec_corner
 
-from thali import netlist, photodiode
+from thali import eye, netlist, photodiode
 from thali.blocks import tia
 
 BOLTZMANN = 1.380649e-23
@@ -15,16 +15,30 @@ CHARGE = 1.602176634e-19
 SHEET = {"tt": 260.0, "ss_rwcs_hwcs": 286.0, "ff_rbcs_hbcs": 234.0}
 END_OHM_UM = 35.0
 WIDTH_GROWTH_UM = 0.006
+BEND_UM = (2 / 1.85, 0.18)
 EMISSION = 1.018
 EMITTER_OHMS = {"tt": 7.13 * 4, "ss_rwcs_hwcs": 7.13 * 4 * 1.27, "ff_rbcs_hbcs": 7.13 * 4 * 0.73}
+
+# cap_cmim area and perimeter terms (capacitors_mod.lib, cornerCAP.lib)
+CAP_AREA = {"tt": 1.5e-15, "ss_rwcs_hwcs": 1.1 * 1.5e-15, "ff_rbcs_hbcs": 0.9 * 1.5e-15}
+CAP_PERIMETER = 40e-18
 
 
 def side_resistance(array, corner):
     """Series resistance of side A of an rppd array, from its segments and the kit's sheet value."""
     width = array.device.params["w"] * 1e6
-    length = array.device.params["l"] * 1e6
+    bends = array.device.params["b"]
+    effective = (bends + 1) * array.device.params["l"] * 1e6 + (BEND_UM[0] * (width + WIDTH_GROWTH_UM) + BEND_UM[1]) * bends
     segments = sum(row.count("A") for row in array.pattern.rows)
-    return segments * (SHEET[corner] * length / (width + WIDTH_GROWTH_UM) + 2 * END_OHM_UM / width)
+    return segments * (SHEET[corner] * effective / (width + WIDTH_GROWTH_UM) + 2 * END_OHM_UM / width)
+
+
+def side_capacitance(array, corner):
+    """Capacitance of side A of a cap_cmim array, from its units and the kit's area and perimeter terms."""
+    width = array.device.params["w"] * 1e6
+    length = array.device.params["l"] * 1e6
+    units = sum(row.count("A") for row in array.pattern.rows)
+    return units * (CAP_AREA[corner] * width * length + CAP_PERIMETER * 2 * (width + length))
 
 
 def side_transconductance(currents, corner):
@@ -39,12 +53,25 @@ def bench_lines():
     return text[text.index("vvcc"):text.index(".control")]
 
 
+def units(array, label):
+    """Netlist numbers of the units of one side, as the netlister counts them."""
+    return [index for index, position in enumerate("".join(array.pattern.rows), 1) if position == label]
+
+
 def probes():
     lines = []
-    for instance in ("input_pair", "gain_pair"):
-        for unit in (2, 3, 4, 5):
-            name = f"ic_{instance}_{unit}"
-            lines += [f"let {name} = @q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]", f'echo "{name} = $&{name}"']
+
+    def echo(name, expression):
+        lines.extend([f"let {name} = {expression}", f'echo "{name} = $&{name}"'])
+
+    for instance, array in (("input_pair", tia.input_pair), ("gain_pair", tia.gain_pair),
+                            ("sense_pair", tia.sense_pair), ("loop_pair", tia.loop_pair)):
+        for unit in units(array, "A") + units(array, "B"):
+            echo(f"ic_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]")
+            echo(f"ib_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ib]")
+    for unit in units(tia.correction, "A") + units(tia.correction, "B"):
+        for parameter in ("gm", "gmb", "gds", "ids"):
+            echo(f"{parameter}_correction_{unit}", f"@n.xdut.xcorrection.xm{unit}.nsg13_lv_nmos[{parameter}]")
     return "\n".join(lines)
 
 
@@ -54,19 +81,35 @@ DECK = """* hand comparisons of the TIA
 .include {root}/models/photocurrent.spice
 .include {root}/build/netlist/tia.spice
 {bench}
+* both correction gates tied to their common mode for the last run
+rtie_p xdut.loop_gp tie 1e12
+rtie_n xdut.loop_gn tie 1e12
+vtie tie 0 dc 0
 .control
 op
+let common = (v(xdut.loop_gp) + v(xdut.loop_gn)) / 2
+set common = "$&common"
 {probes}
 let power = -i(vvcc) * v(VCC)
 echo "power = $&power"
 let bias = v(xdut.bias)
 echo "bias = $&bias"
+let loop_bias = v(xdut.loop_bias)
+echo "loop_bias = $&loop_bias"
+let source_p = v(xdut.loop_sp)
+echo "source_p = $&source_p"
+let source_n = v(xdut.loop_sn)
+echo "source_n = $&source_n"
 let offset = v(OUTP) - v(OUTN)
 echo "offset = $&offset"
+let sense_input = v(xdut.loop_inp)
+echo "sense_input = $&sense_input"
 ac dec 100 100meg 100g
 let response = mag(v(OUTP) - v(OUTN))
 let zt = response[0]
 echo "zt = $&zt"
+let sense = real(v(OUTP)[0] - v(OUTN)[0])
+echo "sense = $&sense"
 meas ac corner_hz when response=zt/sqrt(2) fall=1
 echo "bw = $&corner_hz"
 alter iphoto acmag=0
@@ -74,6 +117,22 @@ alter iinject acmag=1
 ac dec 100 100meg 100g
 let alone = mag(v(OUTP) - v(OUTN))
 wrdata alone.txt alone
+alter iinject acmag=0
+alter iphoto acmag=1
+ac dec 50 1k 100meg
+let low = mag(v(OUTP) - v(OUTN))
+let midband = low[length(low) - 1]
+meas ac highpass when low=midband/sqrt(2) rise=1
+let dc_ratio = midband / low[0]
+echo "dc_ratio = $&dc_ratio"
+alter vtie dc = $common
+alter rtie_p 1
+alter rtie_n 1
+op
+let tied_source_p = v(xdut.loop_sp)
+echo "tied_source_p = $&tied_source_p"
+let tied_source_n = v(xdut.loop_sn)
+echo "tied_source_n = $&tied_source_n"
 .endc
 .end
 """
@@ -89,14 +148,19 @@ def run(request, tmp_path_factory):
     return corner, folder, output
 
 
-def loop_gain(corner, output):
-    def side(instance, units):
-        return side_transconductance([figure(output, f"ic_{instance}_{unit}") for unit in units], corner)
+def side_gm(output, corner, instance, array, label):
+    return side_transconductance([figure(output, f"ic_{instance}_{unit}") for unit in units(array, label)], corner)
 
-    first = (side("input_pair", (2, 5)) + side("input_pair", (3, 4))) / 2
+
+def loop_gain(corner, output):
+    def side(instance, array, label):
+        return side_gm(output, corner, instance, array, label)
+
+    first = (side("input_pair", tia.input_pair, "A") + side("input_pair", tia.input_pair, "B")) / 2
     # half of the resistor between the second pair's emitters degenerates each side
     half = side_resistance(tia.degeneration, corner) / 2
-    second = (1 / (1 / side("gain_pair", (2, 5)) + half) + 1 / (1 / side("gain_pair", (3, 4)) + half)) / 2
+    second = (1 / (1 / side("gain_pair", tia.gain_pair, "A") + half)
+              + 1 / (1 / side("gain_pair", tia.gain_pair, "B") + half)) / 2
     feedback = side_resistance(tia.feedback, corner)
     first_load = side_resistance(tia.first_load, corner)
     second_load = side_resistance(tia.second_load, corner)
@@ -125,11 +189,15 @@ def test_power_against_bias_currents(run):
     corner, _, output = run
     supply = spec_corner(corner)["vdd"]
     reference = (supply - figure(output, "bias")) / side_resistance(tia.bias_resistor, corner)
-    units = sum(len(row) - row.count("D") for row in tia.mirror.pattern.rows)
-    hand = supply * (units * reference + photodiode.photocurrent())
+    count = sum(len(row) - row.count("D") for row in tia.mirror.pattern.rows)
+    loop_reference = (supply - figure(output, "loop_bias")) / side_resistance(tia.loop_bias_resistor, corner)
+    loop_count = sum(len(row) - row.count("D") for row in tia.loop_mirror.pattern.rows)
+    correction = (figure(output, "source_n") / side_resistance(tia.correction_n_degeneration, corner)
+                  + figure(output, "source_p") / side_resistance(tia.correction_p_degeneration, corner))
+    hand = supply * (count * reference + loop_count * loop_reference + correction + photodiode.photocurrent())
     simulated = figure(output, "power")
-    print(f"{corner}: reference {reference * 1e6:.1f} uA x {units}, hand {hand * 1e3:.3f} mW, "
-          f"simulated {simulated * 1e3:.3f} mW")
+    print(f"{corner}: reference {reference * 1e6:.1f} uA x {count}, loop {loop_reference * 1e6:.1f} uA x {loop_count}, "
+          f"correction {correction * 1e6:.1f} uA, hand {hand * 1e3:.3f} mW, simulated {simulated * 1e3:.3f} mW")
     assert simulated == pytest.approx(hand, rel=0.08)
 
 
@@ -193,14 +261,169 @@ def test_ports_and_named_hbt_nets():
             assert len(wired) >= 3 and set(wired.values()) <= nets
 
 
-# with no offset loop yet, the mean photocurrent moves OUTP above OUTN by about its product
-# with the transimpedance
+# above the offset loop's corner, photocurrent out of INP raises OUTP over OUTN
 def test_outp_rises_with_photocurrent(run):
-    corner, _, output = run
-    offset = figure(output, "offset")
-    assert offset == pytest.approx(photodiode.photocurrent() * figure(output, "zt"), rel=0.2)
+    _, _, output = run
+    assert figure(output, "sense") > 0.9 * figure(output, "zt")
 
 
 def test_feedback_segments():
     for label in ("A", "B"):
         assert sum(row.count(label) for row in tia.feedback.pattern.rows) == tia.FEEDBACK_SEGMENTS
+
+
+# offset loop
+
+def side_input_resistance(output, corner, instance, array, label):
+    thermal = BOLTZMANN * (spec_corner(corner)["temp"] + 273.15) / CHARGE
+    return EMISSION * thermal / sum(figure(output, f"ib_{instance}_{unit}") for unit in units(array, label))
+
+
+def pair_gain(output, corner, instance, array, load_resistance):
+    """Differential gain of an HBT pair into resistive loads, each side at its own current."""
+    gm_a = side_gm(output, corner, instance, array, "A")
+    gm_b = side_gm(output, corner, instance, array, "B")
+    return 2 * load_resistance / (1 / gm_a + 1 / gm_b)
+
+
+def correction_conductance(output, corner, label, degeneration):
+    """Drain current per gate volt of one correction side, degenerated, with its body effect."""
+    numbers = units(tia.correction, label)
+    gm = sum(figure(output, f"gm_correction_{unit}") for unit in numbers)
+    others = sum(figure(output, f"gmb_correction_{unit}") + figure(output, f"gds_correction_{unit}") for unit in numbers)
+    return gm / (1 + (gm + others) * side_resistance(degeneration, corner))
+
+
+def offset_loop_gain(corner, output):
+    """DC gain T0 around the offset loop at the operating point, from the devices' currents."""
+    def input_resistance(instance, array):
+        return (side_input_resistance(output, corner, instance, array, "A")
+                + side_input_resistance(output, corner, instance, array, "B"))
+
+    # the sense input's rppd against the first pair's base resistance, and the second pair's
+    # base resistance across the first pair's loads
+    sense = input_resistance("sense_pair", tia.sense_pair)
+    divider = sense / (sense + 2 * side_resistance(tia.sense_input, corner))
+    load = 1 / (1 / side_resistance(tia.sense_load, corner) + 2 / input_resistance("loop_pair", tia.loop_pair))
+    first = divider * pair_gain(output, corner, "sense_pair", tia.sense_pair, load)
+    second = pair_gain(output, corner, "loop_pair", tia.loop_pair, side_resistance(tia.loop_load, corner))
+    correction = (correction_conductance(output, corner, "A", tia.correction_p_degeneration)
+                  + correction_conductance(output, corner, "B", tia.correction_n_degeneration)) / 2
+    return first * second * correction * figure(output, "zt"), (first, second, correction)
+
+
+# The correction pair sinks more from INN than from INP with its gates at one voltage, so
+# the loop has only the rest of the mean photocurrent to remove.
+def test_leftover_offset_against_loop_gain(run):
+    corner, _, output = run
+    gain, (first, second, correction) = offset_loop_gain(corner, output)
+    imbalance = (figure(output, "tied_source_n") / side_resistance(tia.correction_n_degeneration, corner)
+                 - figure(output, "tied_source_p") / side_resistance(tia.correction_p_degeneration, corner))
+    hand = (photodiode.photocurrent() - imbalance) * figure(output, "zt") / (1 + gain)
+    simulated = figure(output, "offset")
+    print(f"{corner}: sense gain {first:.1f} x {second:.1f}, correction {correction * 1e3:.4f} mS, T0 {gain:.1f}, "
+          f"imbalance {imbalance * 1e6:.1f} uA, hand {hand * 1e3:.3f} mV, simulated {simulated * 1e3:.3f} mV")
+    assert simulated == pytest.approx(hand, rel=0.3)
+
+
+# a pole at the filter, so the closed loop turns up at the filter corner times 1 + T0
+def test_highpass_corner_against_loop_gain(run):
+    corner, _, output = run
+    gain, _ = offset_loop_gain(corner, output)
+    resistance = side_resistance(tia.loop_load, corner) + side_resistance(tia.loop_filter, corner)
+    # the gates' capacitors to VSS add half their value across the gates
+    capacitance = side_capacitance(tia.loop_capacitor, corner) + side_capacitance(tia.loop_common, corner) / 2
+    filter_corner = 1 / (2 * math.pi * 2 * resistance * capacitance)
+    hand = filter_corner * (1 + gain)
+    simulated = figure(output, "highpass")
+    print(f"{corner}: ratio {figure(output, 'dc_ratio'):.2f}, filter corner {filter_corner / 1e3:.2f} kHz, T0 {gain:.1f}, hand {hand / 1e6:.3f} MHz, "
+          f"simulated {simulated / 1e6:.3f} MHz")
+    assert simulated == pytest.approx(hand, rel=0.3)
+
+
+OFFSET_DECK = """* offset of each sign with no photocurrent
+{header}
+.include {root}/models/photodiode.spice
+.include {root}/models/photocurrent.spice
+.include {root}/build/netlist/tia.spice
+{bench}
+* correction gates to ground for the runs without the offset loop
+roff_p xdut.loop_gp 0 1e12
+roff_n xdut.loop_gn 0 1e12
+.control
+alter iphoto dc=0
+{runs}
+.endc
+.end
+"""
+
+
+# A current out of INP or into it stands in for a mismatch offset of either sign. The loop
+# must take back at least three quarters of the offset that each leaves with the loop open,
+# with the INN side sinking more for a current out of INP and the INP side for one into it.
+def echo_lines(name, expression):
+    return f'let {name} = {expression}\necho "{name} = $&{name}"'
+
+
+@pytest.mark.parametrize("current", [10e-6, -10e-6], ids=["out_of_inp", "into_inp"])
+def test_offset_of_each_sign_is_corrected(tmp_path, current):
+    runs = ["alter iinject dc=0", "op", echo_lines("neutral", "v(OUTP) - v(OUTN)"),
+            echo_lines("neutral_gates", "v(xdut.loop_gn) - v(xdut.loop_gp)")]
+    for name, switches in (("closed", []), ("open", ["alter roff_p 1", "alter roff_n 1"])):
+        runs += switches + [f"alter iinject dc={current}", "op", echo_lines(name, "v(OUTP) - v(OUTN)"),
+                            echo_lines(f"{name}_gates", "v(xdut.loop_gn) - v(xdut.loop_gp)")]
+    output = ngspice(tmp_path, OFFSET_DECK.format(header=kit_header("tt"), root=ROOT, bench=bench_lines(),
+                                                  runs="\n".join(runs)))
+    neutral, closed, opened = figure(output, "neutral"), figure(output, "closed"), figure(output, "open")
+    shift = figure(output, "closed_gates") - figure(output, "neutral_gates")
+    print(f"{current * 1e6:+.0f} uA: open loop {opened * 1e3:.2f} mV, closed loop {closed * 1e3:.2f} mV "
+          f"against {neutral * 1e3:.2f} mV with none, gate difference moved {shift * 1e3:.1f} mV")
+    assert opened * current > 0 and abs(opened) > 12e-3
+    assert abs(closed - neutral) < abs(opened) / 4
+    assert shift * current > 0
+
+
+EYE_DECK = """* eye of the TIA, photodiode noise off
+{header}
+.include {root}/models/photodiode.spice
+.include {root}/models/photocurrent.spice
+.include {root}/models/prbs7.spice
+.include {root}/build/netlist/tia.spice
+{bench}
+.control
+tran 1p 20.05n 0 1p
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata eye.txt v(OUTP) v(OUTN)
+.endc
+.end
+"""
+
+
+# The eye is judged about zero with OUTP as the output that rises with photocurrent: the
+# pattern and the output must correlate positively at the delay found, and the same record
+# read with the outputs swapped must give a negative eye.
+def test_eye_sign_against_outp_polarity(tmp_path):
+    text = (ROOT / "benches" / "eye.sp").read_text()
+    bench = text[text.index("vvcc"):text.index(".control")].replace("light photodiode\n", "light photodiode noise=0\n")
+    assert "noise=0" in bench
+    ngspice(tmp_path, EYE_DECK.format(header=kit_header("tt"), root=ROOT, bench=bench))
+    columns = eye.read(tmp_path / "eye.txt")
+    time = eye.column(columns, "time")
+    differential = eye.column(columns, "v(outp)") - eye.column(columns, "v(outn)")
+    unit, start, length = 1 / photodiode.BIT_RATE, photodiode.PATTERN_START, photodiode.PATTERN_PERIODS * photodiode.PRBS7_PERIOD
+
+    delay = eye.align(time, differential, start, unit, 32, 100e-12)
+    bits = np.arange(int((time[-1] - start - delay) / unit) - 1)
+    samples = np.interp(start + delay + (bits + 0.5) * unit, time, differential)
+    stimulus = 2.0 * eye.pattern(0, bits.size) - 1
+    correlation = np.mean((samples - samples.mean()) * stimulus)
+
+    height, _, _ = eye.eye(time, differential, start, delay, unit, 32, length)
+    swapped, _, _ = eye.eye(time, -differential, start, eye.align(time, -differential, start, unit, 32, 100e-12),
+                            unit, 32, length)
+    print(f"delay {delay * 1e12:.1f} ps, correlation {correlation * 1e3:.1f} mV, eye {height * 1e3:.1f} mV, "
+          f"swapped {swapped * 1e3:.1f} mV")
+    assert correlation > 0
+    assert height > 0 > swapped

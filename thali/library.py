@@ -104,6 +104,19 @@ def nmos_mirror(name, unit, gate, outputs):
     return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),))
 
 
+def nmos_pair(name, rows, unit, sources=("SA", "SB")):
+    """Common-centroid sg13_lv_nmos pair with a dummy at each row end, each side on its own
+    source so that it can be degenerated. A dummy has gate, source and bulk on VSS and an
+    open drain, as in the mirror.
+    """
+    nets = {
+        "A": {"D": "DA", "G": "GA", "S": sources[0], "B": "VSS"},
+        "B": {"D": "DB", "G": "GB", "S": sources[1], "B": "VSS"},
+        "D": {"D": None, "G": "VSS", "S": "VSS", "B": "VSS"},
+    }
+    return Array(name, unit, Pattern(rows), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),))
+
+
 def find(name):
     return next(array for array in ARRAYS if array.name == name)
 

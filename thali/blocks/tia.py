@@ -42,6 +42,51 @@ decoupling = library.cmim_array("tia_decoupling", 4, 8, Device("cap_cmim", {"w":
                                 {"A": ("VCC", "VSS")})
 
 
+# offset loop: two HBT pairs amplify the output offset, an RC at the correction gates
+# is the loop's dominant pole, and a degenerated NMOS pair sinks the correction from
+# INP and INN
+sense_input = library.rppd_pair("tia_sense_input", 2, Device("rppd", {"w": 0.5e-6, "l": 20e-6, "b": 0}),
+                                side_a=("OUTP", "loop_inp"), side_b=("OUTN", "loop_inn"))
+sense_pair = library.find("hbt_pair_4")
+sense_load = library.rppd_pair("tia_sense_load", 2, Device("rppd", {"w": 1e-6, "l": 45e-6, "b": 0}),
+                               side_a=("VCC", "loop_c1a"), side_b=("VCC", "loop_c1b"))
+loop_pair = library.find("hbt_pair_2")
+loop_load = library.rppd_pair("tia_loop_load", 2, Device("rppd", {"w": 1e-6, "l": 45e-6, "b": 0}),
+                              side_a=("VCC", "loop_c2a"), side_b=("VCC", "loop_c2b"))
+
+# 500 kohm a side into 8.2 pF between the gates, a pole near 17 kHz with the loads and the
+# capacitors below. The resistor is two folded segments a side, because a chain of many
+# short rppd segments left ngspice's noise analysis unstable above 8 GHz.
+loop_filter = library.rppd_pair("tia_loop_filter", 2, Device("rppd", {"w": 0.5e-6, "l": 60e-6, "b": 7}),
+                                side_a=("loop_c2a", "loop_gn"), side_b=("loop_c2b", "loop_gp"))
+loop_capacitor = library.cmim_array("tia_loop_capacitor", 6, 9, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
+                                    {"A": ("loop_gp", "loop_gn")})
+
+# 1.2 pF from each gate to VSS. The correction pair has no tail, so it does not reject a
+# common-mode move of its gates, which the second pair's tail passes on as the pair is
+# steered. Without these the loop peaked by 1.6 dB at 2.5 MHz.
+loop_common = library.cmim_array("tia_loop_common", 2, 8, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
+                                 {"A": ("loop_gp", "VSS"), "B": ("loop_gn", "VSS")})
+
+# The mean photocurrent always leaves INP, so the INN side sinks about 75 uA through
+# 7.4 kohm while the INP side, behind 50 kohm, only has to cover mismatch of either sign.
+# Short channels keep Cgs from bypassing the degeneration, and with it the channel's
+# noise, below 10 GHz.
+correction = library.nmos_pair("tia_correction", ("DABBAD",),
+                               Device("sg13_lv_nmos", {"w": 2e-6, "l": 0.13e-6, "ng": 1}),
+                               sources=("loop_sp", "loop_sn"))
+correction_n_degeneration = library.rppd_string("tia_correction_n_degeneration", 2,
+                                                Device("rppd", {"w": 1e-6, "l": 14e-6, "b": 0}), ends=("loop_sn", "VSS"))
+correction_p_degeneration = library.rppd_string("tia_correction_p_degeneration", 4,
+                                                Device("rppd", {"w": 0.5e-6, "l": 24e-6, "b": 0}), ends=("loop_sp", "VSS"))
+
+# loop bias: 44 kohm into one unit of about 23 uA, twice into each pair's tail
+loop_bias_resistor = library.rppd_string("tia_loop_bias_resistor", 4, Device("rppd", {"w": 0.5e-6, "l": 21.1e-6, "b": 0}),
+                                         ends=("VCC", "loop_bias"))
+loop_mirror = library.nmos_mirror("tia_loop_mirror", Device("sg13_lv_nmos", {"w": 2e-6, "l": 0.5e-6, "ng": 1}), "loop_bias",
+                                  {"A": ("loop_e1", 2), "B": ("loop_e2", 2)})
+
+
 def place(name, array, **nets):
     """An instance whose ports keep their own names as nets unless renamed."""
     return Instance(name, array, {port: nets.get(port, port) for port in array.ports})
@@ -59,4 +104,17 @@ TIA = Block("tia", PORTS, (
     place("bias_resistor", bias_resistor),
     place("mirror", mirror),
     place("decoupling", decoupling),
+    place("sense_input", sense_input),
+    place("sense_pair", sense_pair, CA="loop_c1a", BA="loop_inp", E="loop_e1", CB="loop_c1b", BB="loop_inn"),
+    place("sense_load", sense_load),
+    place("loop_pair", loop_pair, CA="loop_c2a", BA="loop_c1a", E="loop_e2", CB="loop_c2b", BB="loop_c1b"),
+    place("loop_load", loop_load),
+    place("loop_filter", loop_filter),
+    place("loop_capacitor", loop_capacitor),
+    place("loop_common", loop_common),
+    place("correction", correction, DA="INP", GA="loop_gp", DB="INN", GB="loop_gn"),
+    place("correction_n_degeneration", correction_n_degeneration),
+    place("correction_p_degeneration", correction_p_degeneration),
+    place("loop_bias_resistor", loop_bias_resistor),
+    place("loop_mirror", loop_mirror),
 ))
