@@ -3,7 +3,7 @@ Design review
 
 The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. Each row gives the failing case, the change made, what covers it and its state.
 
-A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown here without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean. SR2 was read against the plan and has not been run, because no rppd array is drawn yet.
+A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2 was read against the plan and has not been run, because no rppd array is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +20,19 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - A forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
      - ac bench on the TIA schematic at nine corners, and ``test_loop_gain_at_least_eight``
-     - met on the schematic. CI signoff, 2026-12-20: bandwidth/schematic at least 9.26 GHz (ss_rwcs_hwcs). ``pytest tests/test_tia.py``, 2026-12-20: loop gain 11.4 at ss_rwcs_hwcs by hand (TIA, Hand comparisons)
+     - met on the schematic. CI signoff, 2026-12-20: bandwidth/schematic at least 9.10 GHz (ss_rwcs_hwcs) with the offset loop in. ``pytest tests/test_tia.py``, 2026-12-20: loop gain 11.3 at ss_rwcs_hwcs by hand (TIA, Hand comparisons)
    * - DR2
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
      - The fault is tried on a patched schematic at nine corners. If it is not caught it stays a listed miss, and the sizing is not moved.
      - halved_input_emitters fault on the schematic in CI signoff, and ``signoff sim`` of the ac bench on the patched copy at nine corners
-     - listed miss (tia:faults:halved_input_emitters). ``signoff sim``, 2026-12-20: with one emitter a side the slowest corner reads 9.13 GHz against 9.26 GHz (TIA, Transistor-level faults on the schematic)
+     - listed miss (tia:faults:halved_input_emitters). ``signoff sim``, 2026-12-20: with one emitter a side the slowest corner reads 8.87 GHz against 9.10 GHz (TIA, Transistor-level faults on the schematic)
    * - DR3
      - A 56 dBohm to 60 dBohm window forced Rf down and cost bandwidth, eye and noise margin.
      - serious
      - No window. Rf is sized for the rows, and halved_feedback is a listed miss if the lowest corner stays above 61 dBohm.
      - halved_feedback and halved_feedback_bandwidth fault runs in CI signoff
-     - met for the window: transimpedance/schematic 62.88 dBohm to 65.10 dBohm, CI signoff, 2026-12-20. halved_feedback is a listed miss (56.94 dBohm at its lowest corner), and halved_feedback_bandwidth catches the same patch by the bandwidth row (6.72 GHz)
+     - met for the window: transimpedance/schematic 62.93 dBohm to 65.14 dBohm, CI signoff, 2026-12-20. halved_feedback is a listed miss (56.95 dBohm at its lowest corner), and halved_feedback_bandwidth catches the same patch by the bandwidth row (6.88 GHz)
    * - DR4
      - A wildcard pending row hid a schematic regression, and invariant rows tied to the TIA could not gate before it existed.
      - serious
@@ -68,13 +68,13 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``power_mw`` is -i(VCC) times vdd.
      - op bench on the TIA schematic, and ``test_power_against_bias_currents`` against the bias currents by hand
-     - met. CI signoff, 2026-12-20: power/schematic 6.67 mW to 8.67 mW. ``pytest tests/test_tia.py``, 2026-12-20: 4.7 % to 4.9 % under the hand value at three corners
+     - met. CI signoff, 2026-12-20: power/schematic 6.85 mW to 8.89 mW with the offset loop in. ``pytest tests/test_tia.py``, 2026-12-20: 5.6 % to 6.0 % under the hand value at three corners
    * - DR10
      - A patch to the sizing code left the unpatched GDS in the copy, so no fault was caught.
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
-     - met for the eight fault entries built so far. CI signoff, 2026-12-20: 6 of 8 caught, and halved_feedback and halved_input_emitters are listed misses
+     - met for the nine fault entries built so far. CI signoff, 2026-12-20: 7 of 9 caught, and halved_feedback and halved_input_emitters are listed misses
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious
@@ -86,7 +86,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
      - eye bench at nine corners on the schematic and after extraction, the eye script's tests, and ``test_one_sided_output_fails_about_zero``
-     - open, the loop is not built (unbuilt:block:offset_loop). The eye about zero is built in ``thali/eye.py``, and ``pytest tests/test_photodiode.py``, 2026-12-20, reads a one-sided output as negative
+     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 125.8 mV or more about zero at nine corners, and removed_correction, which deletes the correction pair, caught by the same row (-53.8 mV to -77.8 mV in ``signoff sim``). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious
@@ -103,14 +103,14 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - With the loop's DC gain T0 at 1 the leftover offset is 33.5 mV and the eye about zero 37.1 mV, although the inner eye is 104 mV.
      - serious
      - The leftover offset at 67 uA is at most 5 mV at every corner (T0 of about 12 or more), and the closed-loop high-pass corner is at most 1 MHz.
-     - op bench (``loop_offset_mv``) at nine corners, and the eye bench
-     - open, the loop is not built
+     - op bench (``loop_offset_mv``) at nine corners, the ac bench's ``highpass_mhz``, the eye bench, and ``test_leftover_offset_against_loop_gain`` and ``test_highpass_corner_against_loop_gain``
+     - met on the schematic. ``signoff sim``, 2026-12-20: leftover offset 0.38 mV to 2.18 mV, high-pass corner 0.21 MHz to 0.77 MHz, T0 17.0 to 44.1 by hand at three corners (TIA, Offset loop)
    * - OL2
      - With the filter ahead of the gain, a 2.5 nV/rtHz loop amplifier at T0 of 12 adds 1.12 uA rms of input noise and carries supply ripple.
      - serious
      - The loop's dominant pole is the last element before the correction device, and its share of the input noise is at most 0.3 uA rms.
-     - noise bench with the loop in and out at the worst corner
-     - open, the loop is not built
+     - noise bench with the loop in and out, at every corner
+     - met on the schematic. ``signoff sim``, 2026-12-20: the loop's dominant pole is the RC at the correction gates, and its share is 0.222 uA to 0.260 uA rms, the most at ff_rbcs_hwcs, the worst corner of the input noise row (TIA, Offset loop)
    * - OL3
      - Without ``--no_simplify`` the kit's KLayout deck merges series rppd segments and parallel HBTs, so a resistor side has nothing to walk.
      - serious
@@ -121,13 +121,13 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - ``offset_mv`` had moved to 67 uA, where a sink on one input corrects one sign only.
      - minor
      - ``offset_mv`` stays at no photocurrent, the correction works in both directions, and the leftover offset at 67 uA is its own figure.
-     - the Monte Carlo op bench
-     - open. The op bench prints power and headroom, and ``offset_mv`` comes with the loop
+     - the Monte Carlo op bench, and ``test_offset_of_each_sign_is_corrected``
+     - met. The op bench prints ``offset_mv`` with no photocurrent and ``loop_offset_mv`` at 67 uA. ``pytest tests/test_tia.py``, 2026-12-20: offsets of +16.7 mV and -16.7 mV with the loop open are brought back by 15 and by 6. The output_offset stretch row reads -8.28 mV (3 sigma of 40 samples) in ``signoff sim``, 2026-12-20
    * - OL5
      - "The lowest one above zero" ignores a one at -5 mV, so ones at +45 mV and -5 mV with zeros at -45 mV read 90 mV, and the sense of a one was not fixed.
      - serious
      - ``eye_mv`` is 2 x min(lowest one, minus the highest zero) at the best phase, and OUTP rises with photocurrent.
-     - the eye script's tests with one bit on the wrong side and with the outputs swapped
-     - met for the script. ``pytest tests/test_eye.py``, 2026-12-20: both cases negative
+     - the eye script's tests with one bit on the wrong side and with the outputs swapped, and ``test_eye_sign_against_outp_polarity`` on the TIA
+     - met. ``pytest tests/test_eye.py``, 2026-12-20: both cases negative. ``pytest tests/test_tia.py``, 2026-12-20: the TIA's eye at tt is +180.7 mV with OUTP rising and -217.6 mV with the outputs swapped
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

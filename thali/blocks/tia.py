@@ -45,8 +45,13 @@ decoupling = library.cmim_array("tia_decoupling", 4, 8, Device("cap_cmim", {"w":
 # offset loop: two HBT pairs amplify the output offset, an RC at the correction gates
 # is the loop's dominant pole, and a degenerated NMOS pair sinks the correction from
 # INP and INN
+
+# 21 kohm a side and 0.6 pF across keep the data out of the sense pairs above 6 MHz.
+# Without them the second pair swung from rail to rail during the eye run.
 sense_input = library.rppd_pair("tia_sense_input", 2, Device("rppd", {"w": 0.5e-6, "l": 20e-6, "b": 0}),
                                 side_a=("OUTP", "loop_inp"), side_b=("OUTN", "loop_inn"))
+sense_filter = library.cmim_array("tia_sense_filter", 1, 4, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
+                                  {"A": ("loop_inp", "loop_inn")})
 sense_pair = library.find("hbt_pair_4")
 sense_load = library.rppd_pair("tia_sense_load", 2, Device("rppd", {"w": 1e-6, "l": 45e-6, "b": 0}),
                                side_a=("VCC", "loop_c1a"), side_b=("VCC", "loop_c1b"))
@@ -105,6 +110,7 @@ TIA = Block("tia", PORTS, (
     place("mirror", mirror),
     place("decoupling", decoupling),
     place("sense_input", sense_input),
+    place("sense_filter", sense_filter),
     place("sense_pair", sense_pair, CA="loop_c1a", BA="loop_inp", E="loop_e1", CB="loop_c1b", BB="loop_inn"),
     place("sense_load", sense_load),
     place("loop_pair", loop_pair, CA="loop_c2a", BA="loop_c1a", E="loop_e2", CB="loop_c2b", BB="loop_c1b"),

@@ -25,13 +25,13 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/pdk.py` | layer table, rule values with the kit's rule names, PCell loading |
 | `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators |
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
-| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror) and the arrays that `make layout` draws |
+| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the arrays that `make layout` draws |
 | `thali/blocks/tia.py` | TIA topology and sizing, from which `make layout` writes `build/netlist/tia.spice` |
 | `thali/invariants/` | KLayout LVS per array and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
 | `thali/eye.py` | eye and Vce figures of a transient run (`python3 -m thali.eye`) |
 | `models/` | photodiode model, PRBS7 photocurrent source and mean photocurrent, generated and committed |
-| `benches/` | ngspice testbenches: `ac.sp`, `noise.sp` and `op.sp` of the TIA, and `photodiode.sp` |
+| `benches/` | ngspice testbenches: `ac.sp`, `noise.sp`, `op.sp` and `eye.sp` of the TIA, and `photodiode.sp` |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |
 | `tests/` | pytest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/*.patch` |
 | `doc/` | design notes of the TIA and the photodiode, and the design review table |

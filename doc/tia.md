@@ -1,6 +1,6 @@
 # TIA
 
-The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout will place. The block has no layout yet, so signoff holds the schematic to the specification's rows (the `ROW/schematic` items).
+The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout will place. The block has no layout yet, so signoff holds the schematic to the specification's rows (the `ROW/schematic` items).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -26,11 +26,30 @@ The loop's dominant pole is set at the first-stage collectors. A series 240 ohm 
 
 The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing of this design step without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB in its `signoff sim` runs, with 9.84 GHz at the slowest corner. The 60 ohm between the second pair's emitters narrows the loop gain to 11.4 to 19.9 and the peaking to 2.9 dB to 5.4 dB, for 0.6 GHz less at the slowest corner. The resistor carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
 
-At tt the first-stage collectors sit at 1.27 V and 1.22 V, the outputs at 1.31 V and 1.20 V and the inputs at 1.19 V and 1.20 V, with the mean photocurrent and no offset loop. The inputs follow the outputs less the feedback drop, so the input pair's tail keeps 0.32 V or more and the second pair's tails 0.37 V or more at every corner.
+At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors sit at 1.25 V, the outputs at 1.26 V and the inputs at 1.11 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit 0.14 V under the outputs and the input pair's tail keeps 0.24 V or more at every corner (see Headroom).
 
 The bias is 3.8 kohm of rppd (`tia_bias_resistor`) into one diode-connected sg13_lv_nmos unit, mirrored 8 times into the first tail and 6 times into each second-stage tail (`tia_mirror`). The current therefore moves with the resistor and MOS corners, from about 220 uA to 285 uA in the reference unit. A cap_cmim array of 9.1 pF decouples VCC to VSS.
 
-The offset loop of the next step adds its correction device at INP and INN. A correction current that leaves DC in a feedback resistor moves that input down by 1.8 mV per uA, which the input pair's tail headroom of 0.32 V can take for a few tens of microamperes.
+## Offset loop
+
+Only INP receives photocurrent, so without correction the 67 uA mean would leave OUTP about 110 mV above OUTN (A 20 Gb/s CMOS Single-Chip 850 nm Optical Receiver, Section III, removes it the same way). The loop senses OUTP and OUTN, amplifies their difference, filters it and sinks a correction current from INN, or from INP for an offset of the other sign.
+
+| Stage | Arrays | Bias | Nets |
+|---|---|---|---|
+| sense input | `tia_sense_input` (20.8 kohm a side), `tia_sense_filter` (0.61 pF across) | none | OUTP, OUTN to loop_inp, loop_inn |
+| first gain pair | `hbt_pair_4`, `tia_sense_load` (23.4 kohm a side) | 2 units of `tia_loop_mirror`, 47 uA at tt | loop_c1a, loop_c1b, loop_e1 |
+| second gain pair | `hbt_pair_2`, `tia_loop_load` (23.4 kohm a side) | 2 units of `tia_loop_mirror`, 47 uA at tt | loop_c2a, loop_c2b, loop_e2 |
+| filter | `tia_loop_filter` (499 kohm a side), `tia_loop_capacitor` (8.19 pF across), `tia_loop_common` (1.21 pF from each gate to VSS) | none | loop_gn, loop_gp |
+| correction | `tia_correction` (sg13_lv_nmos, w 2 um, l 0.13 um, two units a side), `tia_correction_n_degeneration` (7.4 kohm), `tia_correction_p_degeneration` (49.9 kohm) | none | drains INP and INN, sources loop_sp and loop_sn |
+| loop bias | `tia_loop_bias_resistor` (43.9 kohm), reference unit of `tia_loop_mirror` | 23 uA at tt | loop_bias |
+
+Photocurrent raises OUTP, which lowers loop_c1a and raises loop_c2a. The filter takes loop_c2a to the gate at INN, so the INN side sinks more and OUTN rises to meet OUTP. The 20 Gb/s data is kept out of the gain pairs by the sense input, whose pole lies at 6 MHz. Without it the second pair swung from rail to rail during the eye run.
+
+The loop's dominant pole is the filter at the correction gates, the last element before the correction device, as the design review requires (OL2). The resistor of each side is two rppd segments folded with seven bends. A first sizing with 24 short segments a side made ngspice's noise analysis unstable above 8 GHz (the noise of the filter resistors then read 3.2 mV at the output, where it is filtered to nothing), and two, four or eight segments a side gave the same stable result. The gates' capacitors to VSS hold their common mode. The correction pair has no tail, so a common-mode move of its gates, which the second pair passes on as it is steered, changes the correction current. Without `tia_loop_common` the closed loop peaked by 1.6 dB at 2.5 MHz.
+
+The correction pair is built for the mean photocurrent, which always leaves INP. With both gates at one voltage the INN side, behind 7.4 kohm, sinks 46 uA more than the INP side, behind 49.9 kohm, so the loop's gain acts only on the rest of the 67 uA. The INP side carries a few microamperes, which keeps its noise small, and still covers a mismatch offset of either sign. The price is an offset of -2.7 mV to -4.6 mV with no photocurrent, where the loop has to hold back that imbalance. The degeneration resistors set the correction's noise, and short channels keep Cgs from bypassing them below 10 GHz. An earlier sizing of this step with a tailed pair and equal degeneration on both sides had a loop noise share of 0.29 uA and a leftover offset of 5.7 mV at its worst corners in `signoff sim`.
+
+The correction currents pass through the feedback resistors, about 75 uA on each side at the mean photocurrent. The pair is an `nmos_pair` array, which exists as a dataclass with its netlist and is not drawn yet, like the other sg13_lv_nmos arrays.
 
 ## Sizing
 
@@ -49,86 +68,144 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 | `tia_compensation` | cap_cmim | 4 um x 4 um | `DABBAD` inside a row of dummies above and below | 49 fF a side |
 | `tia_decoupling` | cap_cmim | 10 um x 10 um | 4 x 8 units inside a border of dummies | 9.1 pF with the dummies |
 | `tia_mirror` | sg13_lv_nmos | w 10 um, l 0.5 um, ng 2 | 1 reference R, 8 A, 6 B, 6 C, interleaved and mirrored about R | 250 uA a unit at tt |
+| `tia_sense_input` | rppd | w 0.5 um, l 20 um | `DABBAD` | 20.8 kohm a side |
+| `tia_sense_filter` | cap_cmim | 10 um x 10 um | 1 x 4 units inside a border of dummies | 0.61 pF |
+| `hbt_pair_4` (first gain pair of the loop) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD`, `DBAABD` | 4 emitters a side |
+| `tia_sense_load` | rppd | w 1 um, l 45 um | `DABBAD` | 23.4 kohm a side |
+| `hbt_pair_2` (second gain pair of the loop) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD` | 2 emitters a side |
+| `tia_loop_load` | rppd | w 1 um, l 45 um | `DABBAD` | 23.4 kohm a side |
+| `tia_loop_filter` | rppd | w 0.5 um, l 60 um, b 7 | `DABBAD` | 499 kohm a side |
+| `tia_loop_capacitor` | cap_cmim | 10 um x 10 um | 6 x 9 units inside a border of dummies | 8.19 pF |
+| `tia_loop_common` | cap_cmim | 10 um x 10 um | 2 x 8 units, sides in ABBA and BAAB rows, inside a border of dummies | 1.21 pF a side |
+| `tia_correction` | sg13_lv_nmos | w 2 um, l 0.13 um, ng 1 | `DABBAD`, sources apart | 2 units a side |
+| `tia_correction_n_degeneration` | rppd | w 1 um, l 14 um | `DAAD` | 7.38 kohm |
+| `tia_correction_p_degeneration` | rppd | w 0.5 um, l 24 um | `DAAAAD` | 49.9 kohm |
+| `tia_loop_bias_resistor` | rppd | w 0.5 um, l 21.1 um | `DAAAAD` | 43.9 kohm |
+| `tia_loop_mirror` | sg13_lv_nmos | w 2 um, l 0.5 um, ng 1 | `DABRBAD` | 23 uA a unit at tt |
 
-The npn13G2 arrays are drawn and signed off (drc, lvs, pex and the invariant rows). The rppd, cap_cmim and sg13_lv_nmos arrays exist as dataclasses with their netlists, and are drawn in the arrays step. Dummies have one terminal open or on a supply, so that LVS keeps them, and in the cap_cmim arrays they add to the decoupling between VCC and VSS.
+The npn13G2 arrays are drawn and signed off (drc, lvs, pex and the invariant rows). The rppd, cap_cmim and sg13_lv_nmos arrays exist as dataclasses with their netlists, and are drawn in the arrays step. The folded filter segments use the kit's bend parameter b, whose length the resistance above includes. Dummies have one terminal open or on a supply, so that LVS keeps them, and in the cap_cmim arrays they add to the decoupling between VCC and VSS.
 
 ## Headroom
 
-From `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, at the mean photocurrent of 67 uA with no offset loop. Voltages are in volts. The largest Vce is the largest of the four sides. The sg13_lv_nmos drains are the tail nodes and their gates the mirror gate, so no NMOS terminal is above 0.61 V, under the 1.32 V that the 1.2 V devices allow.
+From `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, at the mean photocurrent of 67 uA with the offset loop closed. Voltages are in volts. The largest Vce is the largest of the four sides of the two main pairs. The mirror drains are the tail nodes and their gates the mirror gate. The correction gate at INN is the highest sg13_lv_nmos terminal, at 1.28 V or less, under the 1.32 V that the 1.2 V devices allow. The loop tails are the drains of `tia_loop_mirror`.
 
-| Corner | VBE input pair | VBE second pair | input tail | second tails | largest Vce | mirror gate |
-|---|---|---|---|---|---|---|
-| tt | 0.838 | 0.847 | 0.351 | 0.397 | 0.935 | 0.549 |
-| ss_rwcs_hwcs | 0.793 | 0.803 | 0.396 | 0.446 | 0.901 | 0.581 |
-| ss_rwcs_hbcs | 0.847 | 0.853 | 0.351 | 0.406 | 0.946 | 0.582 |
-| ss_rbcs_hwcs | 0.801 | 0.814 | 0.402 | 0.440 | 0.896 | 0.607 |
-| ss_rbcs_hbcs | 0.853 | 0.861 | 0.357 | 0.401 | 0.938 | 0.604 |
-| ff_rwcs_hwcs | 0.799 | 0.810 | 0.366 | 0.414 | 0.910 | 0.496 |
-| ff_rwcs_hbcs | 0.851 | 0.858 | 0.322 | 0.375 | 0.952 | 0.496 |
-| ff_rbcs_hwcs | 0.807 | 0.821 | 0.372 | 0.408 | 0.904 | 0.522 |
-| ff_rbcs_hbcs | 0.857 | 0.865 | 0.328 | 0.370 | 0.943 | 0.517 |
+| Corner | VBE input pair | VBE second pair | input tail | second tails | largest Vce | mirror gate | INP | correction gate at INN | loop tails |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.840 | 0.861 | 0.272 | 0.395 | 0.983 | 0.549 | 1.113 | 1.184 | 0.533, 0.211 |
+| ss_rwcs_hwcs | 0.797 | 0.821 | 0.315 | 0.442 | 0.948 | 0.581 | 1.112 | 1.250 | 0.611, 0.281 |
+| ss_rwcs_hbcs | 0.849 | 0.866 | 0.270 | 0.403 | 0.998 | 0.582 | 1.119 | 1.282 | 0.522, 0.226 |
+| ss_rbcs_hwcs | 0.805 | 0.829 | 0.329 | 0.437 | 0.938 | 0.607 | 1.134 | 1.160 | 0.609, 0.291 |
+| ss_rbcs_hbcs | 0.854 | 0.872 | 0.285 | 0.398 | 0.985 | 0.604 | 1.139 | 1.192 | 0.520, 0.233 |
+| ff_rwcs_hwcs | 0.801 | 0.827 | 0.280 | 0.414 | 0.960 | 0.496 | 1.082 | 1.163 | 0.582, 0.210 |
+| ff_rwcs_hbcs | 0.852 | 0.870 | 0.237 | 0.375 | 1.008 | 0.496 | 1.089 | 1.198 | 0.493, 0.157 |
+| ff_rbcs_hwcs | 0.809 | 0.836 | 0.295 | 0.409 | 0.949 | 0.522 | 1.104 | 1.071 | 0.580, 0.224 |
+| ff_rbcs_hbcs | 0.858 | 0.876 | 0.251 | 0.371 | 0.995 | 0.517 | 1.109 | 1.106 | 0.491, 0.167 |
 
-The worst corners are ff_rwcs_hbcs for the input tail (0.322 V) and the largest Vce (0.952 V, against the 1.5 V limit of the vce_max row), and ss_rbcs_hwcs for the mirror gate (0.607 V). The vce_max row itself is judged on the eye bench of the offset loop step.
+The input pair's tail is lowest at ff_rwcs_hbcs (0.237 V), 85 mV under its value without the loop, because the correction current now flows in the INN feedback resistor as well. The second gain pair of the loop has its tail at 0.157 V there. The eye bench judges the largest Vce of every current-carrying npn13G2 over the transient run (see Results).
 
 ## Results on the schematic
 
-From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic` and `op --schematic`, 2026-12-20. The CI run of `signoff run signoff/tia.toml` gives the same values in `build/signoff/tia/spec/values.csv`. The limits are the specification's: transimpedance at least 55 dBohm, bandwidth at least 8 GHz, input noise at most 1.5 uA rms and power at most 15 mW. Peaking (2 dB to 5 dB) and PSRR (at least 30 dB) are stretch rows.
+From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --schematic` and `eye --schematic`, 2026-12-20, on the netlist of this step. The limits are the specification's: transimpedance at least 55 dBohm, bandwidth at least 8 GHz, input noise at most 1.5 uA rms, power at most 15 mW, eye at least 40 mV about zero and Vce at most 1.5 V. Peaking (2 dB to 5 dB) and PSRR (at least 30 dB) are stretch rows.
 
-| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Peaking (dB) | PSRR (dB) |
-|---|---|---|---|---|---|---|
-| tt | 64.11 | 11.68 | 0.671 | 7.61 | 4.22 | 41.9 |
-| ss_rwcs_hwcs | 64.60 | 9.26 | 0.763 | 6.75 | 2.94 | 38.9 |
-| ss_rwcs_hbcs | 65.03 | 12.41 | 0.587 | 6.67 | 4.65 | 41.4 |
-| ss_rbcs_hwcs | 62.88 | 9.91 | 0.801 | 7.85 | 3.06 | 40.7 |
-| ss_rbcs_hbcs | 63.38 | 13.05 | 0.595 | 7.81 | 4.96 | 43.3 |
-| ff_rwcs_hwcs | 64.70 | 9.76 | 0.776 | 7.45 | 3.30 | 40.1 |
-| ff_rwcs_hbcs | 65.10 | 13.15 | 0.579 | 7.40 | 5.09 | 42.8 |
-| ff_rbcs_hwcs | 62.98 | 10.43 | 0.805 | 8.67 | 3.40 | 41.8 |
-| ff_rbcs_hbcs | 63.45 | 13.87 | 0.588 | 8.66 | 5.39 | 44.6 |
+| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64.15 | 11.41 | 0.738 | 7.80 | 156.5 | 1.070 | 4.18 | 45.2 |
+| ss_rwcs_hwcs | 64.66 | 9.10 | 0.819 | 6.94 | 149.1 | 1.042 | 2.98 | 44.4 |
+| ss_rwcs_hbcs | 65.08 | 12.19 | 0.651 | 6.85 | 176.2 | 1.091 | 4.66 | 45.7 |
+| ss_rbcs_hwcs | 62.93 | 9.73 | 0.863 | 8.07 | 130.0 | 1.019 | 3.01 | 45.4 |
+| ss_rbcs_hbcs | 63.42 | 13.04 | 0.655 | 8.02 | 154.2 | 1.066 | 4.90 | 46.7 |
+| ff_rwcs_hwcs | 64.75 | 9.52 | 0.833 | 7.63 | 159.2 | 1.059 | 3.27 | 43.7 |
+| ff_rwcs_hbcs | 65.14 | 12.79 | 0.643 | 7.57 | 182.8 | 1.101 | 5.02 | 45.1 |
+| ff_rbcs_hwcs | 63.02 | 10.17 | 0.869 | 8.89 | 125.8 | 1.034 | 3.31 | 44.8 |
+| ff_rbcs_hbcs | 63.48 | 13.69 | 0.648 | 8.86 | 145.3 | 1.104 | 5.27 | 46.1 |
 
 | Row | Worst | Corner | Margin |
 |---|---|---|---|
-| transimpedance | 62.88 dBohm | ss_rbcs_hwcs | 7.9 dB |
-| bandwidth | 9.26 GHz | ss_rwcs_hwcs | 16 % |
-| input_noise | 0.805 uA rms | ff_rbcs_hwcs | 46 % |
-| power | 8.67 mW | ff_rbcs_hwcs | 42 % |
+| transimpedance | 62.93 dBohm | ss_rbcs_hwcs | 7.9 dB |
+| bandwidth | 9.10 GHz | ss_rwcs_hwcs | 14 % |
+| input_noise | 0.869 uA rms | ff_rbcs_hwcs | 42 % |
+| power | 8.89 mW | ff_rbcs_hwcs | 41 % |
+| eye_opening | 125.8 mV | ff_rbcs_hwcs | 86 mV |
+| vce_max | 1.104 V | ff_rbcs_hbcs | 0.40 V |
 
-The peaking stretch row is missed at ff_rwcs_hbcs (5.09 dB) and ff_rbcs_hbcs (5.39 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 16 % margin is kept for the parasitics of the layout.
+The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
+
+The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
 
 Bandwidth is lowest at the HBT wcs corners at 85 C and transimpedance lowest at resistor bcs, as the crossed corners intend.
 
+### Offset loop
+
+From the same runs. The leftover offset is OUTP - OUTN at 67 uA (`loop_offset_mv`), and the offset with no photocurrent is `offset_mv`, both with the loop closed. The high-pass corner is where the response to photocurrent, swept down from 100 MHz, falls 3 dB under its 100 MHz value. The noise bench integrates the same output noise a second time with both correction gates held at ground, so that the correction pair sinks nothing, and the loop's share is the root of the difference of the squares.
+
+| Corner | Leftover at 67 uA (mV) | Offset with none (mV) | High-pass corner (MHz) | Input noise, loop in (uA rms) | Loop out (uA rms) | Loop's share (uA rms) |
+|---|---|---|---|---|---|---|
+| tt | 0.95 | -3.20 | 0.45 | 0.738 | 0.697 | 0.240 |
+| ss_rwcs_hwcs | 2.18 | -4.30 | 0.21 | 0.819 | 0.779 | 0.251 |
+| ss_rwcs_hbcs | 1.30 | -2.67 | 0.35 | 0.651 | 0.612 | 0.222 |
+| ss_rbcs_hwcs | 1.25 | -4.53 | 0.37 | 0.863 | 0.824 | 0.259 |
+| ss_rbcs_hbcs | 0.75 | -2.75 | 0.63 | 0.655 | 0.616 | 0.225 |
+| ff_rwcs_hwcs | 1.38 | -4.36 | 0.27 | 0.833 | 0.795 | 0.250 |
+| ff_rwcs_hbcs | 0.80 | -2.75 | 0.44 | 0.643 | 0.602 | 0.225 |
+| ff_rbcs_hwcs | 0.64 | -4.56 | 0.45 | 0.869 | 0.829 | 0.260 |
+| ff_rbcs_hbcs | 0.38 | -2.81 | 0.77 | 0.648 | 0.607 | 0.226 |
+
+The leftover offset is at most 2.18 mV against the 5 mV that the design review asks for (OL1), the high-pass corner at most 0.77 MHz against 1 MHz, and the loop's share of the input noise at most 0.260 uA rms against 0.3 uA (OL2), at ff_rbcs_hwcs, which is also the worst corner for the input noise row.
+
+The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, the samples lie between -6.56 mV and -0.29 mV with a sigma of 1.73 mV, and the row reads -8.28 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.79 mV over the same samples. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
+
+### Run-to-run spread of the eye
+
+`trnoise` does not repeat from run to run, so the eye figure moves between runs. Five runs of `signoff sim signoff/tia.toml eye --schematic --corner ff_rbcs_hwcs`, 2026-12-20, gave 134.0 mV, 137.4 mV, 141.3 mV, 141.3 mV and 134.0 mV, and the nine-corner run above 125.8 mV at that corner. Over all six the sigma is 5.6 mV. The lowest of them clears 40 mV by 85.8 mV, 15 times that sigma, against the five times that the photodiode model's noise note asks for.
+
 ## Hand comparisons
 
-`pytest tests/test_tia.py` runs the TIA schematic with the kit's models at three corners and compares each figure with a hand value.
+`pytest tests/test_tia.py` runs the TIA schematic with the kit's models at three corners and compares each figure with a hand value. The figures below are from its run on 2026-12-20.
 
 | Corner | Loop gain A | Rf A/(1+A) | Transimpedance | Power by hand | Power | Two-pole bandwidth | Bandwidth |
 |---|---|---|---|---|---|---|---|
-| tt | 15.4 | 1689 ohm | 1606 ohm | 8.00 mW | 7.61 mW | 11.75 GHz | 11.68 GHz |
-| ss_rwcs_hwcs | 11.4 | 1806 ohm | 1698 ohm | 7.08 mW | 6.75 mW | 9.33 GHz | 9.26 GHz |
-| ff_rbcs_hbcs | 19.9 | 1555 ohm | 1488 ohm | 9.09 mW | 8.66 mW | 14.11 GHz | 13.87 GHz |
+| tt | 15.3 | 1688 ohm | 1613 ohm | 8.29 mW | 7.80 mW | 11.47 GHz | 11.41 GHz |
+| ss_rwcs_hwcs | 11.3 | 1806 ohm | 1710 ohm | 7.35 mW | 6.94 mW | 9.12 GHz | 9.10 GHz |
+| ff_rbcs_hbcs | 19.5 | 1554 ohm | 1493 ohm | 9.42 mW | 8.86 mW | 13.84 GHz | 13.69 GHz |
 
 - The loop gain is the product of the two stages' gains. Each side's transconductance is 1/(nF VT/Ic + RE) from the collector currents of the operating point, with the kit's nF of 1.018 and its emitter resistance at the corner. The second pair's side adds half the degeneration resistor, and its load is the collector load in parallel with Rf. The resistances are computed from the segments. The simulated transimpedance lies 4 % to 6 % under Rf A/(1+A), from the photodiode's own shunt path and the second pair's input resistance. The test allows 8 %.
-- The power by hand is 1.5 V times 21 reference currents plus the 67 uA mean photocurrent, which VCC delivers through the feedback resistor. The reference current is (1.5 V minus the mirror gate) over the bias resistor. The mirror's outputs sit 0.15 V to 0.25 V under its gate, so they carry about 5 % less than the reference. The test allows 8 %.
-- The two-pole bandwidth is the -3 dB point of the transit-time pole times a second-order loop whose damping and natural frequency are fitted to the TIA-alone peak (damping 0.28 to 0.39, natural frequency 9.7 GHz to 15.4 GHz). It agrees within 2 %. The test allows 5 %.
+- The power by hand is 1.5 V times the sum of 21 reference currents of `tia_mirror`, 5 of `tia_loop_mirror`, the correction currents and the 67 uA mean photocurrent, which VCC delivers through the feedback resistors. Each reference current is (1.5 V minus its mirror gate) over its bias resistor, and each correction current is its source voltage over its degeneration. The mirrors' outputs sit under their gates and carry less than the references, so the simulation lies 5.6 % to 6.0 % under. The test allows 8 %.
+- The two-pole bandwidth is the -3 dB point of the transit-time pole times a second-order loop whose damping and natural frequency are fitted to the TIA-alone peak (damping 0.28 to 0.38, natural frequency 9.3 GHz to 14.7 GHz). It agrees within 2 %. The test allows 5 %.
 
-The sign of the output is checked there too. With the mean photocurrent and no offset loop, OUTP sits above OUTN by about the mean photocurrent times the transimpedance (110 mV at tt, against 108 mV).
+| Corner | First gain pair | Second gain pair | Correction (mS) | T0 | Simulated 1 + T0 | Imbalance (uA) | Leftover by hand | Leftover | Filter corner | High-pass by hand | High-pass |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.4 | 16.0 | 0.0584 | 30.8 | 30.93 | 46.4 | 1.05 mV | 0.95 mV | 17.3 kHz | 0.550 MHz | 0.448 MHz |
+| ss_rwcs_hwcs | 16.1 | 11.7 | 0.0530 | 17.0 | 17.42 | 40.6 | 2.52 mV | 2.18 mV | 14.3 kHz | 0.257 MHz | 0.212 MHz |
+| ff_rbcs_hbcs | 23.6 | 19.3 | 0.0648 | 44.1 | 43.99 | 54.5 | 0.42 mV | 0.38 mV | 21.4 kHz | 0.964 MHz | 0.771 MHz |
+
+- T0 is the product of the two gain pairs' differential gains, the correction pair's conductance and the transimpedance. Each pair's gain is twice its load over 1/gmA + 1/gmB, with the sides' transconductances as above. The first pair's gain includes its input resistance against the sense input's rppd and the second pair's input resistance across its loads. The correction conductance is the mean of the two sides' gm/(1 + (gm + gmb + gds) RS), from the devices' operating point. The simulated 1 + T0 is the ratio of the response at 100 MHz to the response at 1 kHz, and agrees within 3 %.
+- The imbalance is the correction current into INN less that into INP with both gates held at their common mode, from a second operating point of the same deck. The leftover by hand is (67 uA less the imbalance) times the transimpedance over 1 + T0. It lies 9 % to 15 % over the simulated leftover. The test allows 30 %.
+- The filter corner is 1/(2 pi 2 (R_load + R_filter) C), with C the capacitor across the gates plus half of each gate's capacitor to VSS. The high-pass corner by hand is the filter corner times 1 + T0, and the simulation lies 18 % to 20 % under it. The hand value takes the filter as the loop's only pole. The sense filter at 6 MHz and the gates' common-mode path add phase near the loop's crossover, which lowers the -3 dB point: without `tia_loop_common` the simulated response peaked by 1.6 dB at 2.5 MHz, and with it and no sense filter it lay 12 % to 15 % under the hand value. The test allows 30 %.
+
+Three more tests cover the loop's sense and range:
+
+- Above the loop's corner, photocurrent out of INP raises OUTP over OUTN at 100 MHz at all three corners.
+- With no photocurrent at tt, a current of 10 uA out of INP and one of 10 uA into INP stand in for mismatch offsets of either sign. With the correction gates held at ground they leave +16.7 mV and -16.7 mV. With the loop closed the output moves from its -3.20 mV to -2.11 mV and -6.03 mV, a reduction by 15 and by 6, and the gate difference moves by +174 mV and -156 mV, so each side takes the correction of its own sign. The test requires a reduction by at least 4.
+- The eye of a transient run at tt with the photodiode's noise off is +180.7 mV with OUTP as the rising output, and -217.6 mV with the outputs swapped, and the output correlates positively with the pattern at the delay found.
 
 ## Transistor-level faults on the schematic
 
-Both faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`. The runs below are `signoff sim signoff/tia.toml ac --schematic` on a patched copy, 2026-12-20.
+The faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`. The runs below are `signoff sim signoff/tia.toml ac --schematic` on a patched copy of this step's netlist, 2026-12-20.
 
 | Corner | Halved feedback: transimpedance (dBohm) | Halved feedback: bandwidth (GHz) | One emitter a side: transimpedance (dBohm) | One emitter a side: bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 58.14 | 7.75 | 63.81 | 11.36 |
-| ss_rwcs_hwcs | 58.68 | 11.25 | 64.22 | 9.13 |
-| ss_rwcs_hbcs | 59.05 | 7.35 | 64.82 | 12.28 |
-| ss_rbcs_hwcs | 56.94 | 8.90 | 62.44 | 9.61 |
-| ss_rbcs_hbcs | 57.39 | 6.81 | 63.14 | 12.64 |
-| ff_rwcs_hwcs | 58.77 | 11.87 | 64.33 | 9.57 |
-| ff_rwcs_hbcs | 59.11 | 7.19 | 64.90 | 12.96 |
-| ff_rbcs_hwcs | 57.04 | 8.61 | 62.55 | 10.06 |
-| ff_rbcs_hbcs | 57.45 | 6.72 | 63.21 | 13.40 |
+| tt | 58.16 | 8.38 | 63.85 | 10.99 |
+| ss_rwcs_hwcs | 58.70 | 11.45 | 64.28 | 8.87 |
+| ss_rwcs_hbcs | 59.07 | 7.79 | 64.87 | 11.94 |
+| ss_rbcs_hwcs | 56.95 | 10.37 | 62.48 | 9.35 |
+| ss_rbcs_hbcs | 57.40 | 7.00 | 63.17 | 12.59 |
+| ff_rwcs_hwcs | 58.80 | 12.06 | 64.38 | 9.21 |
+| ff_rwcs_hbcs | 59.13 | 7.54 | 64.93 | 12.46 |
+| ff_rbcs_hwcs | 57.05 | 10.04 | 62.58 | 9.70 |
+| ff_rbcs_hbcs | 57.47 | 6.88 | 63.24 | 13.15 |
 
-Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the design's lowest corner is 62.88 dBohm, so the halved copy still reads 56.94 dBohm and the transimpedance row does not catch it. Its bandwidth falls to 6.7 GHz to 7.8 GHz at tt and the four HBT bcs corners. The entry `halved_feedback_bandwidth` catches it there. The entry `halved_feedback` stays under its pending row, as the design review expected for a design above 61 dBohm at every corner.
+Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the design's lowest corner is 62.93 dBohm, so the halved copy still reads 56.95 dBohm and the transimpedance row does not catch it. Its bandwidth falls to 6.9 GHz to 7.8 GHz at the four HBT bcs corners. The entry `halved_feedback_bandwidth` catches it there. The entry `halved_feedback` stays under its pending row, as the design review expected for a design above 61 dBohm at every corner.
 
-With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.26 GHz to 9.13 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
+With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.10 GHz to 8.87 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
+
+The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -53.8 mV to -77.8 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold, and the eye row catches it.
