@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -391,7 +392,7 @@ EYE_DECK = """* eye of the TIA, photodiode noise off
 .include {root}/build/netlist/tia.spice
 {bench}
 .control
-tran 1p 20.05n 0 1p
+tran 2p 20.05n 0 2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -399,6 +400,13 @@ wrdata eye.txt v(OUTP) v(OUTN)
 .endc
 .end
 """
+
+
+def test_eye_bench_steps_at_the_trnoise_step():
+    text = (ROOT / "benches" / "eye.sp").read_text()
+    match = re.search(r"^tran (\S+)p (\S+)n 0 (\S+)p$", text, re.MULTILINE)
+    assert match, "no tran line in benches/eye.sp"
+    assert float(match.group(3)) * 1e-12 == pytest.approx(photodiode.NOISE_STEP)
 
 
 # The eye is judged about zero with OUTP as the output that rises with photocurrent: the

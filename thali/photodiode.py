@@ -30,7 +30,7 @@ PATTERN_START = 1e-9
 PATTERN_PERIODS = 3
 
 # trnoise sample step, and the resistor temperature of the .noise generator
-NOISE_STEP = 1e-12
+NOISE_STEP = 2e-12
 GENERATOR_KELVIN = 300.0
 GENERATOR_OHMS = 1e3
 

@@ -34,13 +34,13 @@ The photocurrent is computed from the optical power and the responsivity (`photo
 
 The noise is one white source added to the photocurrent ahead of the transit-time pole. The single pole has a noise bandwidth of pi/2 times 5.8 GHz, so the one-sided density that gives 3.6 uA rms after it is 1.42e-21 A^2/Hz.
 
-In `.tran` the source is `trnoise` with a 1 ps step. Its samples are linearly interpolated, so its one-sided density is 2 A^2 T sinc^4(f T), and an amplitude of 26.9 uA gives 3.6 uA after the pole (`trnoise_amplitude()`). In `.noise` the same density comes from the thermal noise of a 1 kohm resistor driving a behavioural current source. Its gain is scaled by the square root of 300 K over the simulation temperature, so the density is the same at every corner. The parameter `noise=0` turns both forms off, as the noise bench's amplifier figure requires.
+In `.tran` the source is `trnoise` with a 2 ps step, and the eye bench takes no larger time step than that. Its samples are linearly interpolated, so its one-sided density is 2 A^2 T sinc^4(f T), and an amplitude of 19.2 uA gives 3.6 uA after the pole (`trnoise_amplitude()`). A 1 ps step, used first, gave the same eye with the noise off and took 1.7 times as long. In `.noise` the same density comes from the thermal noise of a 1 kohm resistor driving a behavioural current source. Its gain is scaled by the square root of 300 K over the simulation temperature, so the density is the same at every corner. The parameter `noise=0` turns both forms off, as the noise bench's amplifier figure requires.
 
 ngspice's `trnoise` does not repeat from run to run, even with `rndseed` set, so a transient rms differs by about 1% between runs.
 
 | Figure | Value | Run |
 |---|---|---|
-| `.tran` rms after the pole, 1 ns to 61 ns | 3.548 uA | `pytest -s tests/test_photodiode.py::test_trnoise_against_noise_analysis`, 2026-12-20 |
+| `.tran` rms after the pole, 1 ns to 61 ns | 3.572 uA | `pytest -s tests/test_photodiode.py::test_trnoise_against_noise_analysis`, 2026-12-20, 2 ps step |
 | `.noise` integral after the pole, 16.7 MHz to 500 GHz | 3.583 uA | the same run |
 | photocurrent at 0 dBm and 0.067 A/W | 67.0 uA | `test_photocurrent_from_power` |
 

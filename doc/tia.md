@@ -12,7 +12,7 @@ The TIA is a differential shunt-feedback transimpedance amplifier of two cascade
 
 ## Topology
 
-The photodiode's 5.8 GHz transit-time pole must be lifted to an overall 8 GHz, so the closed loop has to peak where that pole rolls off. One gain stage has a loop gain of only 2 to 4 at 1.5 V and cannot do this. Two cascaded pairs give a loop gain of 11.4 at ss_rwcs_hwcs, 15.4 at tt and 19.9 at ff_rbcs_hbcs, the three corners where it is computed by hand (see Hand comparisons).
+The photodiode's 5.8 GHz transit-time pole must be lifted to an overall 8 GHz, so the closed loop has to peak where that pole rolls off. One gain stage has a loop gain of only 2 to 4 at 1.5 V and cannot do this. Two cascaded pairs give a loop gain of 11.3 at ss_rwcs_hwcs, 15.3 at tt and 19.5 at ff_rbcs_hbcs, the three corners where it is computed by hand (see Hand comparisons).
 
 | Stage | Array | Bias | Load | Collectors |
 |---|---|---|---|---|
@@ -24,9 +24,9 @@ Photocurrent leaves INP, so INP falls, c1a rises, c1b falls and OUTP rises. OUTP
 
 The loop's dominant pole is set at the first-stage collectors. A series 240 ohm (`tia_zero`) and 50 fF (`tia_compensation`) from each collector to VCC form that pole and the zero that damps it. Both are passive and follow only the resistor and capacitor corners. The 50 fF output loads sit inside the loop, where with the 167 ohm collector loads alone they make a pole at 19 GHz.
 
-The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing of this design step without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB in its `signoff sim` runs, with 9.84 GHz at the slowest corner. The 60 ohm between the second pair's emitters narrows the loop gain to 11.4 to 19.9 and the peaking to 2.9 dB to 5.4 dB, for 0.6 GHz less at the slowest corner. The resistor carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
+The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing of this design step without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB in its `signoff sim` runs, with 9.84 GHz at the slowest corner. The 60 ohm between the second pair's emitters narrows the loop gain to 11.3 to 19.5 and the peaking to 3.0 dB to 5.3 dB in this step's runs, for about 0.6 GHz less at the slowest corner. The resistor carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
 
-At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors sit at 1.25 V, the outputs at 1.26 V and the inputs at 1.11 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit 0.14 V under the outputs and the input pair's tail keeps 0.24 V or more at every corner (see Headroom).
+At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors and the outputs sit at 1.25 V and the inputs at 1.11 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit 0.14 V under the outputs and the input pair's tail keeps 0.237 V or more at every corner (see Headroom).
 
 The bias is 3.8 kohm of rppd (`tia_bias_resistor`) into one diode-connected sg13_lv_nmos unit, mirrored 8 times into the first tail and 6 times into each second-stage tail (`tia_mirror`). The current therefore moves with the resistor and MOS corners, from about 220 uA to 285 uA in the reference unit. A cap_cmim array of 9.1 pF decouples VCC to VSS.
 
@@ -109,15 +109,15 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 
 | Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64.15 | 11.41 | 0.738 | 7.80 | 156.5 | 1.070 | 4.18 | 45.2 |
-| ss_rwcs_hwcs | 64.66 | 9.10 | 0.819 | 6.94 | 149.1 | 1.042 | 2.98 | 44.4 |
-| ss_rwcs_hbcs | 65.08 | 12.19 | 0.651 | 6.85 | 176.2 | 1.091 | 4.66 | 45.7 |
-| ss_rbcs_hwcs | 62.93 | 9.73 | 0.863 | 8.07 | 130.0 | 1.019 | 3.01 | 45.4 |
-| ss_rbcs_hbcs | 63.42 | 13.04 | 0.655 | 8.02 | 154.2 | 1.066 | 4.90 | 46.7 |
-| ff_rwcs_hwcs | 64.75 | 9.52 | 0.833 | 7.63 | 159.2 | 1.059 | 3.27 | 43.7 |
-| ff_rwcs_hbcs | 65.14 | 12.79 | 0.643 | 7.57 | 182.8 | 1.101 | 5.02 | 45.1 |
-| ff_rbcs_hwcs | 63.02 | 10.17 | 0.869 | 8.89 | 125.8 | 1.034 | 3.31 | 44.8 |
-| ff_rbcs_hbcs | 63.48 | 13.69 | 0.648 | 8.86 | 145.3 | 1.104 | 5.27 | 46.1 |
+| tt | 64.15 | 11.41 | 0.738 | 7.80 | 155.7 | 1.071 | 4.18 | 45.2 |
+| ss_rwcs_hwcs | 64.66 | 9.10 | 0.819 | 6.94 | 142.7 | 1.042 | 2.98 | 44.4 |
+| ss_rwcs_hbcs | 65.08 | 12.19 | 0.651 | 6.85 | 161.9 | 1.090 | 4.66 | 45.7 |
+| ss_rbcs_hwcs | 62.93 | 9.73 | 0.863 | 8.07 | 130.3 | 1.018 | 3.01 | 45.4 |
+| ss_rbcs_hbcs | 63.42 | 13.04 | 0.655 | 8.02 | 149.7 | 1.065 | 4.90 | 46.7 |
+| ff_rwcs_hwcs | 64.75 | 9.52 | 0.833 | 7.63 | 155.4 | 1.061 | 3.27 | 43.7 |
+| ff_rwcs_hbcs | 65.14 | 12.79 | 0.643 | 7.57 | 166.2 | 1.107 | 5.02 | 45.1 |
+| ff_rbcs_hwcs | 63.02 | 10.17 | 0.869 | 8.89 | 125.7 | 1.041 | 3.31 | 44.8 |
+| ff_rbcs_hbcs | 63.48 | 13.69 | 0.648 | 8.86 | 147.4 | 1.091 | 5.27 | 46.1 |
 
 | Row | Worst | Corner | Margin |
 |---|---|---|---|
@@ -125,10 +125,10 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 | bandwidth | 9.10 GHz | ss_rwcs_hwcs | 14 % |
 | input_noise | 0.869 uA rms | ff_rbcs_hwcs | 42 % |
 | power | 8.89 mW | ff_rbcs_hwcs | 41 % |
-| eye_opening | 125.8 mV | ff_rbcs_hwcs | 86 mV |
-| vce_max | 1.104 V | ff_rbcs_hbcs | 0.40 V |
+| eye_opening | 125.7 mV | ff_rbcs_hwcs | 86 mV |
+| vce_max | 1.107 V | ff_rwcs_hbcs | 0.39 V |
 
-The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
+The eye and Vce figures move from run to run with the photodiode's trnoise. The CI run of `signoff run signoff/tia.toml` at this step read an eye of 132.3 mV or more (ss_rbcs_hwcs) and a largest Vce of 1.130 V (ff_rbcs_hbcs), and its other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
 
@@ -156,7 +156,7 @@ The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. 
 
 ### Run-to-run spread of the eye
 
-`trnoise` does not repeat from run to run, so the eye figure moves between runs. Five runs of `signoff sim signoff/tia.toml eye --schematic --corner ff_rbcs_hwcs`, 2026-12-20, gave 134.0 mV, 137.4 mV, 141.3 mV, 141.3 mV and 134.0 mV, and the nine-corner run above 125.8 mV at that corner. Over all six the sigma is 5.6 mV. The lowest of them clears 40 mV by 85.8 mV, 15 times that sigma, against the five times that the photodiode model's noise note asks for.
+`trnoise` does not repeat from run to run, so the eye figure moves between runs. Five runs of `signoff sim signoff/tia.toml eye --schematic --corner ff_rbcs_hwcs`, 2026-12-20, gave 131.1 mV, 136.6 mV, 135.3 mV, 131.5 mV and 130.4 mV, a sigma of 2.8 mV, and the nine-corner run above 125.7 mV at that corner. Over all six the sigma is 3.9 mV. The lowest of them clears 40 mV by 85.7 mV, 22 times that sigma, against the five times that the photodiode model's noise note asks for.
 
 ## Hand comparisons
 
@@ -208,4 +208,4 @@ Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the de
 
 With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.10 GHz to 8.87 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
 
-The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -53.8 mV to -77.8 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold, and the eye row catches it.
+The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run catches it by the eye row with -81.2 mV to -55.2 mV.
