@@ -71,7 +71,7 @@ def probes():
             echo(f"ic_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]")
             echo(f"ib_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ib]")
     for unit in units(tia.correction, "A") + units(tia.correction, "B"):
-        for parameter in ("gm", "gmb", "gds", "ids"):
+        for parameter in ("gm", "gmb", "gds"):
             echo(f"{parameter}_correction_{unit}", f"@n.xdut.xcorrection.xm{unit}.nsg13_lv_nmos[{parameter}]")
     return "\n".join(lines)
 
@@ -103,8 +103,6 @@ let source_n = v(xdut.loop_sn)
 echo "source_n = $&source_n"
 let offset = v(OUTP) - v(OUTN)
 echo "offset = $&offset"
-let sense_input = v(xdut.loop_inp)
-echo "sense_input = $&sense_input"
 ac dec 100 100meg 100g
 let response = mag(v(OUTP) - v(OUTN))
 let zt = response[0]
@@ -327,6 +325,15 @@ def test_leftover_offset_against_loop_gain(run):
     assert simulated == pytest.approx(hand, rel=0.3)
 
 
+# well under the filter corner the loop divides the response by 1 + T0
+def test_loop_gain_against_low_frequency_response(run):
+    corner, _, output = run
+    gain, _ = offset_loop_gain(corner, output)
+    simulated = figure(output, "dc_ratio")
+    print(f"{corner}: 1 + T0 by hand {1 + gain:.2f}, response at 100 MHz over 1 kHz {simulated:.2f}")
+    assert simulated == pytest.approx(1 + gain, rel=0.1)
+
+
 # a pole at the filter, so the closed loop turns up at the filter corner times 1 + T0
 def test_highpass_corner_against_loop_gain(run):
     corner, _, output = run
@@ -337,7 +344,7 @@ def test_highpass_corner_against_loop_gain(run):
     filter_corner = 1 / (2 * math.pi * 2 * resistance * capacitance)
     hand = filter_corner * (1 + gain)
     simulated = figure(output, "highpass")
-    print(f"{corner}: ratio {figure(output, 'dc_ratio'):.2f}, filter corner {filter_corner / 1e3:.2f} kHz, T0 {gain:.1f}, hand {hand / 1e6:.3f} MHz, "
+    print(f"{corner}: filter corner {filter_corner / 1e3:.2f} kHz, T0 {gain:.1f}, hand {hand / 1e6:.3f} MHz, "
           f"simulated {simulated / 1e6:.3f} MHz")
     assert simulated == pytest.approx(hand, rel=0.3)
 

@@ -178,7 +178,7 @@ The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. 
 | ss_rwcs_hwcs | 16.1 | 11.7 | 0.0530 | 17.0 | 17.42 | 40.6 | 2.52 mV | 2.18 mV | 14.3 kHz | 0.257 MHz | 0.212 MHz |
 | ff_rbcs_hbcs | 23.6 | 19.3 | 0.0648 | 44.1 | 43.99 | 54.5 | 0.42 mV | 0.38 mV | 21.4 kHz | 0.964 MHz | 0.771 MHz |
 
-- T0 is the product of the two gain pairs' differential gains, the correction pair's conductance and the transimpedance. Each pair's gain is twice its load over 1/gmA + 1/gmB, with the sides' transconductances as above. The first pair's gain includes its input resistance against the sense input's rppd and the second pair's input resistance across its loads. The correction conductance is the mean of the two sides' gm/(1 + (gm + gmb + gds) RS), from the devices' operating point. The simulated 1 + T0 is the ratio of the response at 100 MHz to the response at 1 kHz, and agrees within 3 %.
+- T0 is the product of the two gain pairs' differential gains, the correction pair's conductance and the transimpedance. Each pair's gain is twice its load over 1/gmA + 1/gmB, with the sides' transconductances as above. The first pair's gain includes its input resistance against the sense input's rppd and the second pair's input resistance across its loads. The correction conductance is the mean of the two sides' gm/(1 + (gm + gmb + gds) RS), from the devices' operating point. The simulated 1 + T0 is the ratio of the response at 100 MHz to the response at 1 kHz, and lies 2.5 % to 3.1 % under the hand value. The test allows 10 %.
 - The imbalance is the correction current into INN less that into INP with both gates held at their common mode, from a second operating point of the same deck. The leftover by hand is (67 uA less the imbalance) times the transimpedance over 1 + T0. It lies 9 % to 15 % over the simulated leftover. The test allows 30 %.
 - The filter corner is 1/(2 pi 2 (R_load + R_filter) C), with C the capacitor across the gates plus half of each gate's capacitor to VSS. The high-pass corner by hand is the filter corner times 1 + T0, and the simulation lies 18 % to 20 % under it. The hand value takes the filter as the loop's only pole. The sense filter at 6 MHz and the gates' common-mode path add phase near the loop's crossover, which lowers the -3 dB point: without `tia_loop_common` the simulated response peaked by 1.6 dB at 2.5 MHz, and with it and no sense filter it lay 12 % to 15 % under the hand value. The test allows 30 %.
 
