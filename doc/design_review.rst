@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, 159 s at the TIA schematic change (its closing note)
+     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, 1104 s at the offset loop change (9262c1e), of which the removed_correction fault's nine eye runs are the longest item
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
@@ -86,7 +86,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
      - eye bench at nine corners on the schematic and after extraction, the eye script's tests, and ``test_one_sided_output_fails_about_zero``
-     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 132.3 mV or more about zero at nine corners (125.8 mV in a ``signoff sim`` run of the same netlist, the spread of trnoise), and removed_correction, which deletes the correction pair, caught by the same row (-81.2 mV to -55.2 mV). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
+     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 119.3 mV or more about zero at nine corners (the spread of trnoise is 4.1 mV at that corner, TIA, Run-to-run spread of the eye), and removed_correction, which deletes the correction pair, caught by the same row (-81.4 mV to -50.2 mV). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious

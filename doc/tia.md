@@ -128,7 +128,7 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 | eye_opening | 125.7 mV | ff_rbcs_hwcs | 86 mV |
 | vce_max | 1.107 V | ff_rwcs_hbcs | 0.39 V |
 
-The eye and Vce figures move from run to run with the photodiode's trnoise. The CI run of `signoff run signoff/tia.toml` at this step read an eye of 132.3 mV or more (ss_rbcs_hwcs) and a largest Vce of 1.130 V (ff_rbcs_hbcs), and its other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
+The eye and Vce figures move from run to run with the photodiode's trnoise. The CI run of `signoff run signoff/tia.toml` at this step read an eye of 119.3 mV or more (ss_rbcs_hwcs) and a largest Vce of 1.107 V (ff_rwcs_hbcs), and its other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
 
@@ -156,7 +156,14 @@ The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. 
 
 ### Run-to-run spread of the eye
 
-`trnoise` does not repeat from run to run, so the eye figure moves between runs. Five runs of `signoff sim signoff/tia.toml eye --schematic --corner ff_rbcs_hwcs`, 2026-12-20, gave 131.1 mV, 136.6 mV, 135.3 mV, 131.5 mV and 130.4 mV, a sigma of 2.8 mV, and the nine-corner run above 125.7 mV at that corner. Over all six the sigma is 3.9 mV. The lowest of them clears 40 mV by 85.7 mV, 22 times that sigma, against the five times that the photodiode model's noise note asks for.
+`trnoise` does not repeat from run to run, so the eye figure moves between runs. The two lowest corners were run five times each with `signoff sim signoff/tia.toml eye --schematic --corner CORNER`, 2026-12-20.
+
+| Corner | Five runs (mV) | Sigma of five | Other runs of the same netlist (mV) |
+|---|---|---|---|
+| ss_rbcs_hwcs | 127.2, 129.8, 126.2, 121.5, 124.2 | 3.1 mV | 130.3 (nine-corner run above), 119.3 (CI run) |
+| ff_rbcs_hwcs | 131.1, 136.6, 135.3, 131.5, 130.4 | 2.8 mV | 125.7 (nine-corner run above), 133.7 (CI run) |
+
+ss_rbcs_hwcs is the worst corner by its mean of 125.8 mV. Over its seven runs the sigma is 4.1 mV, and the lowest, 119.3 mV, clears 40 mV by 79.3 mV, 19 times that sigma, against the five times that the photodiode model's noise note asks for.
 
 ## Hand comparisons
 
@@ -208,4 +215,4 @@ Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the de
 
 With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.10 GHz to 8.87 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
 
-The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run catches it by the eye row with -81.2 mV to -55.2 mV.
+The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run catches it by the eye row with -81.4 mV to -50.2 mV.
