@@ -86,7 +86,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
      - eye bench at nine corners on the schematic and after extraction, the eye script's tests, and ``test_one_sided_output_fails_about_zero``
-     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 119.3 mV or more about zero at nine corners (the spread of trnoise is 4.1 mV at that corner, TIA, Run-to-run spread of the eye), and removed_correction, which deletes the correction pair, caught by the same row (-81.4 mV to -50.2 mV). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
+     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 115.5 mV or more about zero at nine corners in three runs (the spread of trnoise is 5.2 mV at that corner, TIA, Run-to-run spread of the eye), and removed_correction, which deletes the correction pair, caught by the same row (-81.4 mV to -50.2 mV). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious

@@ -128,7 +128,7 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 | eye_opening | 125.7 mV | ff_rbcs_hwcs | 86 mV |
 | vce_max | 1.107 V | ff_rwcs_hbcs | 0.39 V |
 
-The eye and Vce figures move from run to run with the photodiode's trnoise. The CI run of `signoff run signoff/tia.toml` at this step read an eye of 119.3 mV or more (ss_rbcs_hwcs) and a largest Vce of 1.107 V (ff_rwcs_hbcs), and its other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
+The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
 
@@ -160,10 +160,10 @@ The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. 
 
 | Corner | Five runs (mV) | Sigma of five | Other runs of the same netlist (mV) |
 |---|---|---|---|
-| ss_rbcs_hwcs | 127.2, 129.8, 126.2, 121.5, 124.2 | 3.1 mV | 130.3 (nine-corner run above), 119.3 (CI run) |
+| ss_rbcs_hwcs | 127.2, 129.8, 126.2, 121.5, 124.2 | 3.1 mV | 130.3 (nine-corner run above), 119.3, 119.0 and 115.5 (CI runs) |
 | ff_rbcs_hwcs | 131.1, 136.6, 135.3, 131.5, 130.4 | 2.8 mV | 125.7 (nine-corner run above), 133.7 (CI run) |
 
-ss_rbcs_hwcs is the worst corner by its mean of 125.8 mV. Over its seven runs the sigma is 4.1 mV, and the lowest, 119.3 mV, clears 40 mV by 79.3 mV, 19 times that sigma, against the five times that the photodiode model's noise note asks for.
+ss_rbcs_hwcs is the worst corner by its mean. Over its nine runs the mean is 123.7 mV and the sigma 5.2 mV, and the lowest, 115.5 mV, clears 40 mV by 75.5 mV, 14.6 times that sigma, against the five times that the photodiode model's noise note asks for. The three CI runs all lie under the five `signoff sim` runs, although their decks are the same, so the sigma is taken over all nine.
 
 ## Hand comparisons
 
