@@ -59,20 +59,21 @@ def units(array, label):
     return [index for index, position in enumerate("".join(array.pattern.rows), 1) if position == label]
 
 
+def echo_lines(name, expression):
+    return f'let {name} = {expression}\necho "{name} = $&{name}"'
+
+
 def probes():
     lines = []
-
-    def echo(name, expression):
-        lines.extend([f"let {name} = {expression}", f'echo "{name} = $&{name}"'])
-
     for instance, array in (("input_pair", tia.input_pair), ("gain_pair", tia.gain_pair),
                             ("sense_pair", tia.sense_pair), ("loop_pair", tia.loop_pair)):
         for unit in units(array, "A") + units(array, "B"):
-            echo(f"ic_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]")
-            echo(f"ib_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ib]")
+            lines.append(echo_lines(f"ic_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]"))
+            lines.append(echo_lines(f"ib_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ib]"))
     for unit in units(tia.correction, "A") + units(tia.correction, "B"):
         for parameter in ("gm", "gmb", "gds"):
-            echo(f"{parameter}_correction_{unit}", f"@n.xdut.xcorrection.xm{unit}.nsg13_lv_nmos[{parameter}]")
+            lines.append(echo_lines(f"{parameter}_correction_{unit}",
+                                    f"@n.xdut.xcorrection.xm{unit}.nsg13_lv_nmos[{parameter}]"))
     return "\n".join(lines)
 
 
@@ -369,10 +370,6 @@ alter iphoto dc=0
 # A current out of INP or into it stands in for a mismatch offset of either sign. The loop
 # must take back at least three quarters of the offset that each leaves with the loop open,
 # with the INN side sinking more for a current out of INP and the INP side for one into it.
-def echo_lines(name, expression):
-    return f'let {name} = {expression}\necho "{name} = $&{name}"'
-
-
 @pytest.mark.parametrize("current", [10e-6, -10e-6], ids=["out_of_inp", "into_inp"])
 def test_offset_of_each_sign_is_corrected(tmp_path, current):
     runs = ["alter iinject dc=0", "op", echo_lines("neutral", "v(OUTP) - v(OUTN)"),
@@ -397,16 +394,7 @@ EYE_DECK = """* eye of the TIA, photodiode noise off
 .include {root}/models/photocurrent.spice
 .include {root}/models/prbs7.spice
 .include {root}/build/netlist/tia.spice
-{bench}
-.control
-tran 2p 20.05n 0 2p
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata eye.txt v(OUTP) v(OUTN)
-.endc
-.end
-"""
+{bench}"""
 
 
 def test_eye_bench_steps_at_the_trnoise_step():
@@ -421,8 +409,8 @@ def test_eye_bench_steps_at_the_trnoise_step():
 # read with the outputs swapped must give a negative eye.
 def test_eye_sign_against_outp_polarity(tmp_path):
     text = (ROOT / "benches" / "eye.sp").read_text()
-    bench = text[text.index("vvcc"):text.index(".control")].replace("light photodiode\n", "light photodiode noise=0\n")
-    assert "noise=0" in bench
+    bench = text[text.index("vvcc"):].replace("light photodiode\n", "light photodiode noise=0\n")
+    assert "noise=0" in bench and "wrdata eye.txt" in bench
     ngspice(tmp_path, EYE_DECK.format(header=kit_header("tt"), root=ROOT, bench=bench))
     columns = eye.read(tmp_path / "eye.txt")
     time = eye.column(columns, "time")

@@ -44,10 +44,9 @@ decoupling = library.cmim_array("tia_decoupling", 4, 8, Device("cap_cmim", {"w":
 
 # offset loop: two HBT pairs amplify the output offset, an RC at the correction gates
 # is the loop's dominant pole, and a degenerated NMOS pair sinks the correction from
-# INP and INN
-
-# 21 kohm a side and 0.6 pF across keep the data out of the sense pairs above 6 MHz.
-# Without them the second pair swung from rail to rail during the eye run.
+# INP and INN. The 21 kohm a side and 0.6 pF across at its input keep the data out of the
+# sense pairs above 6 MHz. Without them the second pair swung from rail to rail during
+# the eye run.
 sense_input = library.rppd_pair("tia_sense_input", 2, Device("rppd", {"w": 0.5e-6, "l": 20e-6, "b": 0}),
                                 side_a=("OUTP", "loop_inp"), side_b=("OUTN", "loop_inn"))
 sense_filter = library.cmim_array("tia_sense_filter", 1, 4, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
