@@ -3,7 +3,7 @@ Design review
 
 The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. Each row gives the failing case, the change made, what covers it and its state.
 
-A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2 was read against the plan and has not been run, because no rppd array is drawn yet.
+A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2's case is run as ``test_broken_rppd_order_gives_the_hand_calculated_offset``, on an rppd pair drawn with its sides out of order.
 
 .. list-table::
    :header-rows: 1
@@ -38,25 +38,25 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - Separate ROW and ROW/schematic rows. Invariant rows name no cell, and the invariants bench holds an array.
      - every signoff run, with the pending list narrowed in the change that meets a row
-     - met for the arrays built so far. CI signoff, 2026-12-20: array_lvs, centroid, edge_dummies, rings and inductors pass
+     - met for the 28 arrays built so far. CI signoff, 2026-12-21: array_lvs, centroid, edge_dummies, rings and inductors pass with every array inspected
    * - DR5
      - With the NBL ring deleted, the pair still lies inside the substrate ring, so an "any ring" rule reads 0.
      - serious
      - Every npn13G2 must lie inside a closed nBuLay band on VCC, inside a closed p+ band on VSS.
      - deleted_nbl_ring fault, and ``test_pair_without_one_ring_counts_every_device``
-     - met. CI signoff, 2026-12-20: deleted_nbl_ring caught by the rings row
+     - met. CI signoff, 2026-12-21: deleted_nbl_ring caught by the rings row, and every rppd and sg13_lv_nmos device inside its closed p+ band on VSS
    * - DR6
      - Flattened or renamed arrays, a wrong class name or a wrong layer number made the invariant figures read 0.
      - serious
      - The command prints what it inspected and fails when it recognises fewer arrays than were built or than the hierarchy holds.
      - removed_end_dummy, dropped_netlist_device and planted_inductor faults, and the flattened, renamed, missing, garbled and unknown-class cases of the invariant tests
-     - met. CI signoff, 2026-12-20: the three faults caught by edge_dummies, array_lvs and inductors
+     - met. CI signoff, 2026-12-21: the three faults caught by edge_dummies, array_lvs and inductors over all 28 arrays. A shorted cap_cmim dummy, which the deck extracts as no device, is counted from its MIM marker and named as such in the report
    * - DR7
      - An ntap1 PCell extracts in the kit's KLayout LVS as a device with a well net of its own.
      - serious
      - Ring contacts are drawn from plain Activ, nSD, pSD, Cont and Metal1 shapes.
      - KLayout LVS of every array (array_lvs row)
-     - met for hbt_pair_2 and hbt_pair_4. CI signoff, 2026-12-20: array_lvs 0
+     - met for all 28 arrays, whose rings and straps are plain shapes. CI signoff, 2026-12-21: array_lvs 0
    * - DR8
      - 28 minutes on 8 cores became about 78 minutes on 2.
      - serious
@@ -92,7 +92,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - Every matched pair is one ``rppd_pair`` array with both sides interleaved, and the centroid check finds a resistor side by its series path.
      - the centroid row over the rppd pair, with a broken order that must fail
-     - open. The ``rppd_pair`` dataclass and its series netlist exist at the TIA's sizes, and the array is not drawn yet (unbuilt:array:rppd_pair)
+     - met. CI signoff, 2026-12-21: eight rppd pairs, among them ``tia_feedback`` with sides INP,OUTP and INN,OUTN of four segments each, read 0 nm. ``pytest tests/test_invariants.py``, 2026-12-21: the pair drawn as ``DAABBD`` reads 4800 nm, two column pitches of 2.4 um
    * - SR3
      - The invariants bench read one cell, so a broken two-row pair outside that cell would ship with its DRC and LVS clean.
      - serious
@@ -116,7 +116,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The per-array LVS keeps ``--no_simplify``, and a unit case with merged devices must fail.
      - that unit case
-     - in part. ``thali/invariants/lvs.py`` runs with ``--no_simplify``. The merged-segment case comes with the rppd pair
+     - met. ``pytest tests/test_invariants.py``, 2026-12-21: ``test_merged_series_segments_fail`` runs the deck on ``tia_feedback`` without ``--no_simplify``, which joins each side's four segments into one device, and the command fails with 4 devices recognised against 10 markers
    * - OL4
      - ``offset_mv`` had moved to 67 uA, where a sink on one input corrects one sign only.
      - minor

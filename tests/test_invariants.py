@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -7,12 +8,13 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from thali import build, pdk
-from thali.invariants import InvariantError, layers, lvs
-from thali.invariants import centroid, edges
+from thali import build, library, netlist, pdk, tiler
+from thali.invariants import InvariantError, bench, centroid, edges, layers, lvs
 from thali.invariants.devices import Placed, body_position, place
 from thali.invariants.gds import Geometry
+from thali.invariants.kinds import is_dummy
 from thali.invariants.lvs import Extracted
+from thali.primitives import Device, Pattern
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(REPO, "tests", "cases")
@@ -70,10 +72,11 @@ def failed(result, figures, words):
     assert words in result.stderr
 
 
-def device(name, x, y=0.0, nets=None, dummy=False, width=4900):
+def device(name, x, y=0.0, nets=None, dummy=False, width=4900, kind="npn13G2", roles=None):
     nets = nets or {"C": "C" + name[0], "B": "B" + name[0], "E": "E", "S": "VSS"}
+    roles = roles or {terminal: "port" for terminal in nets}
     left = round(x) - width // 2
-    return Placed(name, "npn13G2", nets, db.Box(left, round(y), left + width, round(y) + 5310), (x, y), "a", dummy)
+    return Placed(name, kind, nets, db.Box(left, round(y), left + width, round(y) + 5310), (x, y), "a", dummy, roles)
 
 
 def pair(offset):
@@ -96,7 +99,22 @@ def test_built_arrays_meet_every_row(built):
     assert "hbt_pair_2: sides BA,CA and BB,CB, 2 devices each" in result.stdout
     assert "hbt_pair_4: sides BA,CA and BB,CB, 4 devices each" in result.stdout
     assert "hbt_split_pair_2: sides BA,CA,EA and BB,CB,EB, 2 devices each" in result.stdout
-    assert "devices: 24 (npn13G2), arrays: 3" in result.stdout
+    assert "tia_feedback: sides INN,OUTN and INP,OUTP, 4 devices each, 0.0 nm apart" in result.stdout
+    assert "tia_loop_common: sides loop_gn and loop_gp, 8 devices each, 0.0 nm apart" in result.stdout
+    assert "tia_mirror: sides e2a and e2b, 12 devices each, 0.0 nm apart" in result.stdout
+    assert "tia_correction: sides DA,GA,loop_sp and DB,GB,loop_sn, 2 devices each, 0.0 nm apart" in result.stdout
+    arrays = len(build.arrays())
+    assert f"row ends: {2 * sum(len(array.pattern.rows) for array in build.arrays())}, arrays: {arrays};" in result.stdout
+    ringed = [array for array in build.arrays() if array.rings]
+    assert f"(npn13G2, rppd, sg13_lv_nmos), arrays: {len(ringed)};" in result.stdout
+    assert "lvs_mismatches = 0" in result.stdout
+    assert result.stdout.count(" in the .cdl, ") == arrays
+
+
+def test_signoff_lists_every_built_array():
+    with open(os.path.join(REPO, "signoff", "tia.toml"), "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    assert cells == [array.name for array in build.arrays()]
 
 
 # centroid
@@ -148,6 +166,60 @@ def test_moved_device_gives_the_hand_calculated_offset(built, tmp_path):
     assert figures["centroid_offset_nm"] == pytest.approx(50, abs=0.01)
 
 
+def segment(name, x, ends, roles=("port", "port")):
+    nets = {"rppd_1": ends[0], "rppd_2": ends[1], "rppd_sub": "VSS"}
+    roles = {"rppd_1": roles[0], "rppd_2": roles[1], "rppd_sub": "port"}
+    return device(name, x, nets=nets, width=2000, kind="rppd", roles=roles)
+
+
+def test_series_sides_follow_the_inner_nets():
+    # ABBA: A runs P, a, Q and B runs R, b, S; the heads of both sides' outer segments are ports
+    row = [segment("A1", 0, ("P", "a"), ("port", "inner")), segment("B1", 2400, ("R", "b"), ("port", "inner")),
+           segment("B2", 4800, ("b", "S"), ("inner", "port")), segment("A2", 7200, ("a", "Q"), ("inner", "port"))]
+    groups = centroid.sides(row)
+    assert groups == {"P,Q": [(0, 0.0), (7200, 0.0)], "R,S": [(2400, 0.0), (4800, 0.0)]}
+    assert centroid.figure({"a": row})[0] == 0
+
+
+def test_series_net_of_three_heads_fails():
+    row = [segment("A1", 0, ("P", "a"), ("port", "inner")), segment("A2", 2400, ("a", "Q"), ("inner", "port")),
+           segment("A3", 4800, ("a", "R"), ("inner", "port"))]
+    with pytest.raises(InvariantError, match="joins 3 segment ends"):
+        centroid.sides(row)
+
+
+def test_broken_rppd_order_gives_the_hand_calculated_offset(tmp_path):
+    # DAABBD: side A at columns 1 and 2, side B at 3 and 4, so the centroids lie two column
+    # pitches apart; the pitch is the rppd PCell's width of 2.4 um at w = 2 um
+    unit = Device("rppd", {"w": 2e-6, "l": 3.2e-6, "b": 0})
+    pair = library.rppd_pair("broken_pair", 2, unit, ("P", "Q"), ("R", "S"))
+    broken = dataclasses.replace(pair, pattern=Pattern(("DAABBD",)))
+    for sub in ("gds", "netlist"):
+        os.makedirs(tmp_path / sub)
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    layout.technology_name = pdk.TECHNOLOGY
+    tiler.tile(layout, broken)
+    layout.write(str(tmp_path / "gds" / "broken_pair.gds"))
+    netlist.write(broken, str(tmp_path / "netlist" / "broken_pair.cdl"), "klayout")
+    (tmp_path / "cells.txt").write_text("broken_pair\n")
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    pitch = tiler.device_cell(layout, unit).dbbox().width()
+    assert pitch == pytest.approx(2.4)
+    assert figures["centroid_offset_nm"] == pytest.approx(2 * pitch * 1000, abs=0.01)
+    assert figures["lvs_mismatches"] == 0
+
+
+def test_merged_series_segments_fail(built, tmp_path, monkeypatch):
+    # without --no_simplify the deck joins each side's four segments into one device, so
+    # four devices stand for ten PCells
+    variant(built, str(tmp_path), "tia_feedback")
+    monkeypatch.setattr(lvs, "OPTIONS", [])
+    with pytest.raises(InvariantError, match="4 devices recognised, 10 marker shapes"):
+        bench.inspect_cell(str(tmp_path), "tia_feedback", str(tmp_path / "lvs"))
+
+
 # dummies at the row ends
 
 def test_rows_and_bare_ends():
@@ -169,14 +241,32 @@ def test_row_end_without_dummy_is_counted(built, tmp_path):
 
 
 
-@pytest.mark.xfail(strict=True, reason="the edge check reads whether a row end is a dummy, not whether it sits at "
-                   "the array's pitch; listed as miss:edge_dummies:dummy_off_pitch")
-def test_end_dummy_off_pitch_is_counted(built, tmp_path):
+# the two draws of the review that the edge check missed before it judged the pitch
+@pytest.mark.parametrize("moved", [0.1, 0.5])
+def test_end_dummy_off_pitch_is_counted(built, tmp_path, moved):
     path = variant(built, str(tmp_path), "hbt_pair_4")
-    edit(path, lambda layout, top: instances_left_to_right(top)[-1].transform(db.DTrans(0.5, 0)))
+    edit(path, lambda layout, top: instances_left_to_right(top)[-1].transform(db.DTrans(moved, 0)))
     result, figures = run(str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures["edges_without_dummy"] == 1
+    assert "a step that no two neighbours in the row keep" in result.stdout
+
+
+@pytest.mark.parametrize("moved, counted", [(0.5, 0), (1.5, 1), (-1.5, 1)])
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_end_dummy_step_against_the_tolerance(end, moved, counted):
+    pitch = 6700
+    row = [device("D1", 0, dummy=True), device("A1", pitch), device("B1", 2 * pitch), device("B2", 3 * pitch),
+           device("A2", 4 * pitch), device("D2", 5 * pitch, dummy=True)]
+    index, sign = (0, -1) if end == "left" else (-1, 1)
+    row[index] = row[index]._replace(position=(row[index].position[0] + sign * moved, 0.0))
+    assert edges.PITCH_TOLERANCE == 1.0
+    assert edges.figure({"a": row})[0] == counted
+
+
+def test_rows_of_dummies_alone_are_not_judged_for_pitch():
+    row = [device("D1", 0, dummy=True), device("D2", 6700, dummy=True), device("D3", 20000, dummy=True)]
+    assert edges.figure({"a": row})[0] == 0
 
 
 # rings
@@ -242,6 +332,11 @@ def test_dropped_netlist_device_is_a_mismatch(built, tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["lvs_mismatches"] == 1
     assert "# hbt_pair_2: circuit hbt_pair_2/HBT_PAIR_2: NoMatch" in result.stdout
+
+
+def test_garbled_resistor_card_fails():
+    with pytest.raises(InvariantError, match="unreadable netlist"):
+        lvs.schematic(os.path.join(CASES, "garbled_rppd.cdl"), "tia_feedback")
 
 
 def test_garbled_lvsdb_fails():
@@ -343,10 +438,24 @@ def test_flattened_array_is_inspected_fully(built, tmp_path):
 
 def test_unknown_device_class_fails():
     nets = {"C": "C", "B": "B", "E": "E", "S": "VSS"}
+    roles = dict.fromkeys(nets, "port")
     with pytest.raises(InvariantError, match="do not know"):
-        place([Extracted("$1", "nokit_npn", nets, (0, 0))], {}, None)
-    with pytest.raises(InvariantError, match="no marker layer"):
-        place([Extracted("$1", "rppd", {"A": "A", "B": "B"}, (0, 0))], {}, None)
+        place([Extracted("$1", "nokit_npn", nets, (0, 0), roles)], {}, None)
+    with pytest.raises(InvariantError, match="gives its trans"):
+        place([Extracted("$1", "rppd", {"rppd_1": "A", "rppd_2": "B"}, (0, 0), roles)], {"rppd": {}}, None)
+
+
+@pytest.mark.parametrize("kind, nets, roles, dummy", [
+    ("sg13_lv_nmos", {"D": "X", "G": "VSS", "S": "VSS", "B": "VSS"}, {}, True),
+    ("sg13_lv_nmos", {"D": "X", "G": "bias", "S": "VSS", "B": "VSS"}, {}, False),
+    ("rppd", {"rppd_1": "VSS", "rppd_2": "$3"}, {"rppd_2": "open"}, True),
+    ("rppd", {"rppd_1": "$3", "rppd_2": "VSS"}, {"rppd_1": "open"}, True),
+    ("rppd", {"rppd_1": "A", "rppd_2": "$3"}, {"rppd_2": "inner"}, False),
+    ("cap_cmim", {}, {}, True),
+    ("cap_cmim", {"mim_top": "P", "mim_btm": "VSS"}, {}, False),
+])
+def test_dummy_rules(kind, nets, roles, dummy):
+    assert is_dummy(kind, nets, {terminal for terminal, role in roles.items() if role == "open"}) == dummy
 
 
 def test_missing_emitter_window_fails():

@@ -87,3 +87,8 @@ def test_nmos_pair_sides_and_dummies():
 def test_nmos_pair_needs_dummy_ends():
     with pytest.raises(ValueError, match=r"Pattern\.rows"):
         library.nmos_pair("pair", ("ABBA",), NMOS)
+
+
+def test_cmim_dummy_is_shorted_to_the_shared_bottom():
+    array = library.cmim_array("caps", 1, 4, CMIM, {"A": ("P", "VCC"), "B": ("N", "VCC")})
+    assert array.nets["D"] == {"T": "VCC", "B": "VCC"}

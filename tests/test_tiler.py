@@ -1,56 +1,73 @@
 import klayout.db as db
 import pytest
 
-from thali import library, pdk, tiler
+from thali import build, library, pdk, tiler
+from thali.primitives import Device, Ring
+from thali.wiring import cmim, hbt
+from thali.wiring.tracks import pack
+
+TEXTS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal5.text", "TopMetal1.text", "TopMetal2.text")
+
+
+def tile(array):
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    layout.technology_name = pdk.TECHNOLOGY
+    return layout, tiler.tile(layout, array)
 
 
 @pytest.fixture(scope="module")
 def built():
     cells = {}
-    for array in library.ARRAYS:
-        layout = db.Layout()
-        layout.dbu = pdk.DBU
-        layout.technology_name = pdk.TECHNOLOGY
-        cells[array.name] = (array, layout, tiler.tile(layout, array))
+    for array in build.arrays():
+        cells[array.name] = (array,) + tile(array)
     return cells
 
 
 def texts(layout, cell):
     found = {}
-    for name in ("Metal1.text", "Metal2.text", "Metal3.text"):
+    for name in TEXTS:
         for shape in cell.shapes(layout.layer(*pdk.LAYERS[name])).each():
             found[shape.text_string] = name
     return found
+
+
+def test_every_kind_is_built(built):
+    models = {array.device.model for array, _, _ in built.values()}
+    assert models == {"npn13G2", "rppd", "cap_cmim", "sg13_lv_nmos"}
 
 
 def test_one_instance_per_position(built):
     for array, layout, cell in built.values():
         positions = sum(len(row) for row in array.pattern.rows)
         instances = list(cell.each_inst())
-        assert len(instances) == positions
-        assert {inst.cell.name.split("$")[0] for inst in instances} == {"npn13G2"}
-        pitches = sorted({round(inst.dcplx_trans.disp.x, 3) for inst in instances})
-        steps = {round(b - a, 3) for a, b in zip(pitches, pitches[1:])}
-        assert len(steps) == 1
+        assert len(instances) == positions, array.name
+        assert {inst.cell.name.split("$")[0] for inst in instances} == {pdk.PCELLS[array.device.model]}
+        for axis in (lambda inst: inst.dcplx_trans.disp.x, lambda inst: inst.dcplx_trans.disp.y):
+            places = sorted({round(axis(inst), 3) for inst in instances})
+            steps = {round(b - a, 3) for a, b in zip(places, places[1:])}
+            assert len(steps) <= 1, array.name
 
 
 def test_ports_labelled_in_top_cell(built):
     for array, layout, cell in built.values():
-        assert set(texts(layout, cell)) == set(array.ports)
+        assert set(texts(layout, cell)) == set(array.ports), array.name
 
 
 def test_rings_are_closed_bands(built):
     for array, layout, cell in built.values():
-        for name in ("nBuLay", "NWell", "pSD"):
+        kinds = {ring.kind for ring in array.rings}
+        names = (["nBuLay", "NWell"] if "nbl" in kinds else []) + (["pSD"] if "substrate" in kinds else [])
+        for name in names:
             region = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name])))
             region.merge()
-            assert any(polygon.holes() > 0 for polygon in region.each()), name
+            assert any(polygon.holes() > 0 for polygon in region.each()), (array.name, name)
 
 
 def test_pins_found_from_pcell_labels(built):
     array, layout, cell = built["hbt_pair_2"]
     unit = tiler.device_cell(layout, array.device)
-    found = tiler.pins(layout, unit, ("C", "B", "E"))
+    found = hbt.pins(layout, unit, ("C", "B", "E"))
     assert found["E"][0] == "Metal2"
     assert found["C"][0] == found["B"][0] == "Metal1"
     assert found["C"][1].center().y > found["E"][1].center().y > found["B"][1].center().y
@@ -66,7 +83,6 @@ def test_snap_breaks_ties_upward():
 
 
 def test_nbl_ring_narrower_than_nbl_a_is_refused():
-    from thali.primitives import Ring
     from thali.rings import draw
     layout = db.Layout()
     cell = layout.create_cell("ring")
@@ -87,3 +103,58 @@ def test_split_emitter_buses_are_apart(built):
     assert {"EA", "EB"} <= set(labels)
     owners = [polygon for polygon in metal3.each() if any(polygon.inside(labels[net]) for net in ("EA", "EB"))]
     assert len(owners) == 2
+
+
+# track packing
+
+def test_packing_shares_a_slot_from_the_space_on():
+    space = 0.5
+    slots, count = pack([("a", 0.0, 1.0), ("b", 1.5, 2.0)], space)
+    assert count == 1 and slots["a"] == slots["b"]
+    slots, count = pack([("a", 0.0, 1.0), ("b", 1.495, 2.0)], space)
+    assert count == 2 and slots["a"] != slots["b"]
+
+
+def test_packing_does_not_depend_on_the_order_given():
+    intervals = [("long", 0.0, 9.0), ("left", 0.0, 2.0), ("right", 5.0, 7.0)]
+    assert pack(intervals, 0.5) == pack(intervals[::-1], 0.5)
+    slots, count = pack(intervals, 0.5)
+    assert count == 2 and slots["left"] == slots["right"] != slots["long"]
+
+
+# device kinds
+
+def test_cmim_units_keep_their_space(built):
+    for name in ("tia_compensation", "tia_decoupling", "cmim_pair_2x4"):
+        array, layout, cell = built[name]
+        mim = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["MIM"])))
+        assert mim.space_check(round(cmim.SPACE / pdk.DBU)).is_empty(), name
+        assert not mim.space_check(round(cmim.SPACE / pdk.DBU) + 1).is_empty(), name
+        assert cmim.SPACE >= pdk.RULES["MIM.b"]
+
+
+def test_cmim_sides_need_one_bottom_net():
+    with pytest.raises(ValueError, match=r"cmim_array\.sides"):
+        library.cmim_array("caps", 1, 4, Device("cap_cmim", {"w": 4e-6, "l": 4e-6}),
+                           {"A": ("P", "VCC"), "B": ("N", "VSS")})
+
+
+def test_rppd_series_heads_share_a_side(built):
+    # each inner net of a series side joins two heads on the same side of the row, so one
+    # Metal2 track, not a track on each side, carries it
+    array, layout, cell = built["tia_feedback"]
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Metal2"]))).merged()
+    tracks = [polygon.bbox() for polygon in metal2.each() if polygon.bbox().width() > polygon.bbox().height()]
+    frame = cell.dbbox()
+    middle = (frame.bottom + frame.top) / 2 / pdk.DBU
+    above = [area for area in tracks if area.center().y > middle]
+    below = [area for area in tracks if area.center().y < middle]
+    # three inner nets a side: A_1 and A_3 above, A_2 below, and the same for B
+    assert (len(above), len(below)) == (4, 2 + 4)
+
+
+def test_inner_row_tied_to_the_ring_is_refused():
+    unit = Device("sg13_lv_nmos", {"w": 1e-6, "l": 0.5e-6, "ng": 1})
+    array = library.nmos_pair("two_rows", ("DABBAD", "DBAABD"), unit)
+    with pytest.raises(ValueError, match="crosses another row"):
+        tile(array)

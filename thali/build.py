@@ -7,11 +7,21 @@ from thali import library, netlist, pdk, tiler
 from thali.blocks import tia
 
 
+def arrays():
+    """The library's arrays, then every other array that a block places, each once."""
+    found = {array.name: array for array in library.ARRAYS}
+    for array in tia.TIA.arrays:
+        other = found.setdefault(array.name, array)
+        if other != array:
+            raise ValueError(f"two different arrays are named {array.name}")
+    return list(found.values())
+
+
 def build(out):
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
     names = []
-    for array in library.ARRAYS:
+    for array in arrays():
         layout = db.Layout()
         layout.dbu = pdk.DBU
         layout.technology_name = pdk.TECHNOLOGY

@@ -56,12 +56,16 @@ def cmim_array(name, rows, columns, unit, sides):
 
     sides maps a label to its (top plate, bottom plate) nets. One side puts every unit in
     parallel. Two sides, A and B, alternate as ABBA in even rows and BAAB in odd rows, so
-    both centroids are the array's centre when the columns are a multiple of four.
-    Dummies have their top plate on VSS and their bottom plate on VCC.
+    both centroids are the array's centre when the columns are a multiple of four. Every
+    unit's bottom plate lies on one Metal5 sheet, so the sides share their bottom net. A
+    dummy's top plate is tied to that sheet, because a floating plate leaves ngspice's
+    operating point ill-defined, and a dummy on another net would load it.
     """
     labels = sorted(sides)
     if labels not in (["A"], ["A", "B"]):
         raise ValueError(f"cmim_array.sides: {name} takes side A, or sides A and B, got {labels}")
+    if len({bottom for _, bottom in sides.values()}) != 1:
+        raise ValueError(f"cmim_array.sides: {name} needs one bottom net for every side, got {sides}")
     if len(labels) == 2 and columns % 4:
         raise ValueError(f"cmim_array.columns: {name} needs a multiple of four for two sides, got {columns}")
     if rows < 1 or columns < 1:
@@ -73,7 +77,7 @@ def cmim_array(name, rows, columns, unit, sides):
     border = "D" * (columns + 2)
     pattern = Pattern((border, *("D" + text + "D" for text in inner), border))
     nets = {label: {"T": top, "B": bottom} for label, (top, bottom) in sides.items()}
-    nets["D"] = {"T": "VSS", "B": "VCC"}
+    nets["D"] = {"T": sides["A"][1], "B": sides["A"][1]}
     return Array(name, unit, pattern, nets)
 
 
@@ -121,9 +125,16 @@ def find(name):
     return next(array for array in ARRAYS if array.name == name)
 
 
-# every array that make layout builds
+# every array of the library that make layout builds; the blocks add their own. The last four
+# are sizes that no block uses: six segments a side, two rows of matched capacitors, four
+# fingers a unit and four units a side of an NMOS pair.
 ARRAYS = [
     hbt_pair("hbt_pair_2", ("DABBAD",)),
     hbt_pair("hbt_pair_4", ("DABBAD", "DBAABD")),
     hbt_pair("hbt_split_pair_2", ("DABBAD",), emitters=("EA", "EB")),
+    rppd_pair("rppd_pair_6", 6, Device("rppd", {"w": 1e-6, "l": 4e-6, "b": 0}), ("PA", "NA"), ("PB", "NB")),
+    cmim_array("cmim_pair_2x4", 2, 4, Device("cap_cmim", {"w": 6e-6, "l": 6e-6}), {"A": ("TA", "BOT"), "B": ("TB", "BOT")}),
+    nmos_mirror("nmos_mirror_4", Device("sg13_lv_nmos", {"w": 4e-6, "l": 1e-6, "ng": 4}), "GATE",
+                {"A": ("OA", 2), "B": ("OB", 4)}),
+    nmos_pair("nmos_pair_4", ("DABBAABBAD",), Device("sg13_lv_nmos", {"w": 2e-6, "l": 0.5e-6, "ng": 2})),
 ]

@@ -45,7 +45,19 @@ def subcircuit(array, form="kit"):
     prefix = (KIT_CARD if form == "kit" else KLAYOUT_CARD)[array.device.model]
     lines = [f".subckt {array.name} {' '.join(array.ports)}"]
     for index, label, wiring in devices(array):
-        lines.append(_card(array, prefix, index, wiring))
+        if form == "klayout" and array.device.model == "cap_cmim" and wiring["T"] == wiring["B"]:
+            # the deck extracts no device from a MIM whose plates are shorted
+            continue
+        card = _card(array, prefix, index, wiring)
+        fingers = int(array.device.params.get("ng", 1))
+        if form == "klayout" and fingers > 1:
+            # the deck extracts each gate finger as a device of its own
+            card = card.replace(f"w={value('w', array.device.params['w'])}",
+                                f"w={value('w', array.device.params['w'] / fingers)}")
+            card = card.replace(f" ng={fingers}", " ng=1")
+            lines += [card.replace(f"{prefix}{index} ", f"{prefix}{index}_{finger} ", 1) for finger in range(1, fingers + 1)]
+            continue
+        lines.append(card)
     lines.append(f".ends {array.name}")
     return "\n".join(lines) + "\n"
 

@@ -35,10 +35,20 @@ LAYERS = {
     "nBuLay": (32, 0),
     "EmWind": (33, 0),
     "MIM": (36, 0),
+    "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopVia1": (125, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
+    "HeatTrans": (51, 0),
 }
 
 # rule values in um, kit rule name beside each
@@ -52,6 +62,19 @@ RULES = {
     "pSD.c1": 0.03,
     "NW.c": 0.31,      # NWell enclosure of N+Activ
     "NBL.a": 1.00,
+    "Cnt.d": 0.07,     # GatPoly enclosure of Cont
+    "Mn.d": 0.144,     # Metal2 to Metal5 area
+    "MIM.b": 0.60,     # MIM space
+    "MIM.c": 0.60,     # Metal5 enclosure of MIM
+    "TV1.a": 0.42,     # TopVia1 size
+    "TV1.b": 0.42,
+    "TM1.a": 1.64,     # TopMetal1 width
+    "TM1.b": 1.64,
+    "TV2.a": 0.90,     # TopVia2 size
+    "TV2.b": 1.06,
+    "TV2.c": 0.50,     # TopMetal1 enclosure of TopVia2
+    "TM2.a": 2.00,
+    "TM2.b": 2.00,
 }
 
 # kit model name to SG13_dev PCell name

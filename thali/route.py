@@ -37,13 +37,26 @@ def cut_array(cell, name, area, size, space, enclosure):
             box(cell, name, x, y, x + size, y + size)
 
 
+# metal stack from the bottom, and the cut between each metal and the one above with its
+# size, space and enclosure
+STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+CUTS = {
+    "Metal1": ("Via1", "V1.a", "V1.b", "V1.c1"),
+    "Metal2": ("Via2", "V1.a", "V1.b", "V1.c1"),
+    "TopMetal1": ("TopVia2", "TV2.a", "TV2.b", "TV2.c"),
+}
+
+
 def via(cell, lower, upper, area):
-    """Via1 or Via2 cuts between two metals over a shared area."""
-    names = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
-    cut = names[(lower, upper)]
+    """Cuts between two adjacent metals over a shared area, either given first."""
+    if STACK.index(lower) > STACK.index(upper):
+        lower, upper = upper, lower
+    if STACK.index(upper) != STACK.index(lower) + 1 or lower not in CUTS:
+        raise ValueError(f"no via drawn here from {lower} to {upper}")
+    cut, size, space, enclosure = CUTS[lower]
     box(cell, lower, area.left, area.bottom, area.right, area.top)
     box(cell, upper, area.left, area.bottom, area.right, area.top)
-    cut_array(cell, cut, area, RULES["V1.a"], RULES["V1.b"], RULES["V1.c1"])
+    cut_array(cell, cut, area, RULES[size], RULES[space], RULES[enclosure])
 
 
 def label(cell, metal, text, area):

@@ -37,8 +37,8 @@ bias_resistor = library.rppd_string("tia_bias_resistor", 4, Device("rppd", {"w":
 mirror = library.nmos_mirror("tia_mirror", Device("sg13_lv_nmos", {"w": 10e-6, "l": 0.5e-6, "ng": 2}), "bias",
                              {"A": ("e1", 8), "B": ("e2a", 6), "C": ("e2b", 6)})
 
-# supply decoupling
-decoupling = library.cmim_array("tia_decoupling", 4, 8, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
+# supply decoupling, 9 pF
+decoupling = library.cmim_array("tia_decoupling", 6, 10, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
                                 {"A": ("VCC", "VSS")})
 
 
@@ -59,9 +59,10 @@ loop_load = library.rppd_pair("tia_loop_load", 2, Device("rppd", {"w": 1e-6, "l"
                               side_a=("VCC", "loop_c2a"), side_b=("VCC", "loop_c2b"))
 
 # 500 kohm a side into 8.2 pF between the gates, a pole near 17 kHz with the loads and the
-# capacitors below. The resistor is two folded segments a side, because a chain of many
-# short rppd segments left ngspice's noise analysis unstable above 8 GHz.
-loop_filter = library.rppd_pair("tia_loop_filter", 2, Device("rppd", {"w": 0.5e-6, "l": 60e-6, "b": 7}),
+# capacitors below. The resistor is eight long straight segments a side, because a chain of
+# many short rppd segments left ngspice's noise analysis unstable above 8 GHz, and the kit's
+# KLayout deck reads a bent segment's l and ps in its own measure, not the PCell's.
+loop_filter = library.rppd_pair("tia_loop_filter", 8, Device("rppd", {"w": 0.5e-6, "l": 120e-6, "b": 0}),
                                 side_a=("loop_c2a", "loop_gn"), side_b=("loop_c2b", "loop_gp"))
 loop_capacitor = library.cmim_array("tia_loop_capacitor", 6, 9, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
                                     {"A": ("loop_gp", "loop_gn")})

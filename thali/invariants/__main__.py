@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from thali.invariants import InvariantError, extracted, layers
 from thali.invariants.bench import cells, figures, inspect_cell
@@ -19,7 +20,9 @@ def main(argv=None):
     try:
         table = layers.check()
         names = cells(args.build)
-        reports = [inspect_cell(args.build, name, run_dir) for name in names]
+        # the kit LVS runs are separate processes, one per cell, as many at once as there are cores
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+            reports = list(pool.map(lambda name: inspect_cell(args.build, name, run_dir), names))
         results = figures(reports, run_dir)
         if args.extracted:
             agreement = extracted.compare(args.extracted[0], args.extracted[1], reports)

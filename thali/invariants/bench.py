@@ -48,8 +48,8 @@ def inspect_cell(build, name, run_dir):
         raise InvariantError(f"{name}: the kit LVS extracted no device")
 
     # devices into arrays
-    markers = {marker: gds.markers(cell, marker) for marker in gds.MARKERS}
     geometry = gds.Geometry(cell)
+    markers = {kind: gds.markers(cell, kind, geometry) for kind in KINDS}
     placed = place(extracted, markers, geometry)
     arrays = group(placed)
     if set(arrays) != held:

@@ -5,18 +5,59 @@ from thali.invariants import InvariantError
 from thali.invariants.kinds import KINDS
 from thali.invariants.layers import show
 
+# resistor classes whose sides are series paths, with their two ends
+SERIES = {"rppd": ("rppd_1", "rppd_2")}
+
 
 def sides(devices):
-    """Positions of the non-dummy devices by side: the nets a device does not share with all others."""
+    """Positions of the non-dummy devices by side.
+
+    A side of resistor segments is a series path: segments joined through inner nets (no
+    port, no other terminal) form one side, named by the nets at its ends. Any other side is
+    the set of devices with the same nets that are not on every non-dummy device.
+    """
     active = [device for device in devices if not device.dummy]
     if not active:
         return {}
+    if all(device.kind in SERIES for device in active):
+        return series_sides(active)
     shared = set.intersection(*(set(device.nets.values()) for device in active))
     groups = {}
     for device in active:
         side = ",".join(sorted(net for net in set(device.nets.values()) - shared if net is not None))
         groups.setdefault(side, []).append(device.position)
     return groups
+
+
+def series_sides(active):
+    """Segments grouped by the inner nets that join them, each group named by its end nets."""
+    owner = {index: index for index in range(len(active))}
+
+    def root(index):
+        while owner[index] != index:
+            index = owner[index]
+        return index
+
+    joined = {}
+    for index, device in enumerate(active):
+        for terminal in SERIES[device.kind]:
+            if device.roles[terminal] == "inner":
+                joined.setdefault(device.nets[terminal], []).append(index)
+    for net, members in joined.items():
+        if len(members) != 2:
+            raise InvariantError(f"inner net {net} joins {len(members)} segment ends, a series path joins two")
+        owner[root(members[0])] = root(members[1])
+    groups = {}
+    for index, device in enumerate(active):
+        groups.setdefault(root(index), []).append(device)
+    found = {}
+    for members in groups.values():
+        ends = sorted(device.nets[terminal] for device in members for terminal in SERIES[device.kind]
+                      if device.roles[terminal] != "inner")
+        if len(ends) != 2:
+            raise InvariantError(f"a series path of {len(members)} segments has {len(ends)} ends: {ends}")
+        found[",".join(ends)] = [device.position for device in members]
+    return found
 
 
 def centre(points):
@@ -46,6 +87,7 @@ def figure(arrays):
     kinds = sorted({device.kind for devices in arrays.values() for device in devices})
     bodies = "; ".join(f"{kind}: {' and '.join(show(name) for name in KINDS[kind].body)} inside its "
                        f"{show(KINDS[kind].marker)} box" for kind in kinds)
-    lines.insert(0, f"matched pairs: {len(lines)}, arrays: {len(arrays)}; sides by the nets not on every "
-                    f"non-dummy device; a device sits at the centroid of its body ({bodies})")
+    lines.insert(0, f"matched pairs: {len(lines)}, arrays: {len(arrays)}; sides of {', '.join(SERIES)} by their "
+                    f"series paths through inner nets, other sides by the nets not on every non-dummy device; "
+                    f"a device sits at the centroid of its body ({bodies})")
     return round(worst, 3), lines

@@ -7,7 +7,7 @@ from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS, is_dummy
 from thali.invariants.layers import show
 
 # position: body centroid in nm; frame: the marker box in database units
-Placed = namedtuple("Placed", "name kind nets frame position array dummy")
+Placed = namedtuple("Placed", "name kind nets frame position array dummy roles")
 
 
 def label(device):
@@ -54,14 +54,23 @@ def place(extracted, markers, geometry):
         kind = KINDS.get(device.kind)
         if kind is None:
             raise InvariantError(f"device {device.name} is a {device.kind}, a class the invariants do not know")
-        if kind.marker is None:
-            raise InvariantError(f"device {device.name}: no marker layer is known yet for {device.kind}")
-        found = markers.get(kind.marker, {}).get(device.origin)
+        found = markers.get(device.kind, {}).get(device.origin)
         if found is None:
             raise InvariantError(f"device {device.name} ({device.kind}): no {show(kind.marker)} shape "
-                                 f"has its lower-left corner at {device.origin}")
+                                 f"gives its trans {device.origin}")
         frame, array = found
         position = body_position(device.kind, frame, geometry)
+        opened = {terminal for terminal, role in device.roles.items() if role == "open"}
         placed.append(Placed(device.name, device.kind, device.nets, frame, position, array,
-                             is_dummy(device.kind, device.nets)))
+                             is_dummy(device.kind, device.nets, opened), device.roles))
+
+    # shorted dummies: markers of such a class that no extracted device claimed
+    used = {(device.kind, device.origin) for device in extracted}
+    for kind, found in markers.items():
+        if KINDS[kind].dummy[0] != "shorted":
+            continue
+        for origin, (frame, array) in found.items():
+            if (kind, origin) not in used:
+                position = body_position(kind, frame, geometry)
+                placed.append(Placed(f"shorted {kind} at {origin}", kind, {}, frame, position, array, True, {}))
     return placed

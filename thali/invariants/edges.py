@@ -1,6 +1,10 @@
 from thali.invariants import InvariantError
 from thali.invariants.devices import label
-from thali.invariants.kinds import KINDS
+from thali.invariants.kinds import describe_dummy
+
+# an end dummy's step to the row's first device may differ from a step between two
+# non-dummy neighbours by this much, in nm; positions come from shapes on a 5 nm grid
+PITCH_TOLERANCE = 1.0
 
 
 def rows(devices):
@@ -16,13 +20,36 @@ def rows(devices):
     return [sorted(row, key=lambda item: item.position[0]) for row in found]
 
 
+def off_pitch(row):
+    """Row ends whose dummy stands at no step that the row's non-dummy neighbours keep.
+
+    Only rows with two non-dummy devices side by side have such a step, so a row of dummies
+    alone, or with one device between them, is not judged here.
+    """
+    steps = [right.position[0] - left.position[0] for left, right in zip(row, row[1:])
+             if not left.dummy and not right.dummy]
+    if not steps:
+        return []
+    found = []
+    active = [index for index, device in enumerate(row) if not device.dummy]
+    for end, inner, outer in (("left", active[0], active[0] - 1), ("right", active[-1], active[-1] + 1)):
+        if 0 <= outer < len(row) and row[outer].dummy:
+            step = abs(row[inner].position[0] - row[outer].position[0])
+            if all(abs(step - other) > PITCH_TOLERANCE for other in steps):
+                found.append((end, row[outer], step))
+    return found
+
+
 def bare_ends(devices):
-    """(row, end, device) for every row end that is not a dummy."""
+    """(row, end, device, reason) for every row end that is not a dummy at the row's pitch."""
     ends = []
     for index, row in enumerate(rows(devices)):
         for end, device in (("left", row[0]), ("right", row[-1])):
             if not device.dummy:
-                ends.append((index, end, device))
+                ends.append((index, end, device, "not a dummy"))
+        for end, device, step in off_pitch(row):
+            ends.append((index, end, device, f"a dummy {step / 1000:.3f} um from the row's first device, "
+                                             "a step that no two neighbours in the row keep"))
     return ends
 
 
@@ -36,11 +63,12 @@ def figure(arrays):
         bare = bare_ends(devices)
         count += len(bare)
         kinds = sorted({device.kind for device in devices})
-        rules = ", ".join(f"{kind} with {' and '.join(KINDS[kind].dummy)} on one net" if KINDS[kind].dummy
-                          else f"{kind} never" for kind in kinds)
         lines.append(f"{name}: row lengths {', '.join(str(len(row)) for row in found)}, "
-                     f"dummies: {sum(device.dummy for device in devices)} ({rules})")
-        for index, end, device in bare:
-            lines.append(f"{name}: row {index + 1} {end} end is {label(device)}, not a dummy")
-    lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y")
+                     f"dummies: {sum(device.dummy for device in devices)} "
+                     f"({', '.join(describe_dummy(kind) for kind in kinds)})")
+        for index, end, device, reason in bare:
+            lines.append(f"{name}: row {index + 1} {end} end is {label(device)}, {reason}")
+    lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y; "
+                    f"an end dummy must stand from the first non-dummy device at a step that two non-dummy "
+                    f"neighbours in its row keep, within {PITCH_TOLERANCE:g} nm")
     return count, lines

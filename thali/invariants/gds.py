@@ -6,7 +6,7 @@ import klayout.db as db
 
 from thali import pdk
 from thali.invariants import InvariantError
-from thali.invariants.kinds import DEVICE_PCELLS, INDUCTOR_PCELLS, KINDS
+from thali.invariants.kinds import DEVICE_PCELLS, INDUCTOR_PCELLS, KINDS, anchor
 from thali.invariants.layers import find, show
 
 MARKERS = sorted({kind.marker for kind in KINDS.values() if kind.marker})
@@ -70,14 +70,28 @@ def survey(cell):
     return arrays, pcells
 
 
-def markers(cell, name):
-    """Marker shapes of one layer by lower-left corner in database units: (box, array placement)."""
+def markers(cell, kind, geometry):
+    """Marker boxes of one device class by the trans they give, in database units: (box, array placement).
+
+    Only marker shapes over the class's body count, because other kit devices draw on the
+    same marker layer (an npn13G2 has a HeatTrans box too). Where the class's marker is merged,
+    the shapes of one PCell placement (or of one flattened array) are merged first and each
+    merged polygon is one device.
+    """
+    name = KINDS[kind].marker
     index = find(cell.layout(), name)
-    found = {}
+    found, groups = {}, {}
     if index is None:
         return found
+    body = geometry.region(KINDS[kind].body[0])
+    for other in KINDS[kind].body[1:]:
+        body = body & geometry.region(other)
     for item in cell.begin_shapes_rec(index).each():
-        box = item.shape().bbox().transformed(item.trans())
+        if item.shape().is_text():
+            continue
+        shape = item.shape().polygon.transformed(item.trans())
+        if (db.Region(shape) & body).is_empty():
+            continue
         path = item.path()
         owners = [step for step, element in enumerate(path) if kit_pcell(element.inst().cell) in DEVICE_PCELLS]
         if owners:
@@ -85,13 +99,25 @@ def markers(cell, name):
             for element in path[:owners[-1]]:
                 trans = trans * element.specific_cplx_trans()
             array = placement(path[owners[-1]].inst().parent_cell.name, trans)
+            owner = (array, str(trans * path[owners[-1]].specific_cplx_trans()))
         else:
             array = placement(item.cell().name, item.trans())
-        corner = (box.left, box.bottom)
-        if corner in found:
-            raise InvariantError(f"two {show(name)} shapes share the lower-left corner {box.p1}")
-        found[corner] = (box, array)
+            owner = (array, None)
+        if KINDS[kind].merged:
+            groups.setdefault(owner, db.Region()).insert(shape)
+        else:
+            _add(found, kind, shape.bbox(), array, cell.layout().dbu)
+    for (array, _), region in groups.items():
+        for polygon in region.merged().each():
+            _add(found, kind, polygon.bbox(), array, cell.layout().dbu)
     return found
+
+
+def _add(found, kind, box, array, dbu):
+    point = anchor(kind, box, dbu)
+    if point in found:
+        raise InvariantError(f"two {show(KINDS[kind].marker)} shapes give a {kind} at {point}")
+    found[point] = (box, array)
 
 
 class Geometry:

@@ -5,11 +5,16 @@ from collections import namedtuple
 import klayout.db as db
 
 from thali.invariants import InvariantError, kit_file
+from thali.invariants.kinds import KINDS
 
 # a hang guard, not a budget: a run takes seconds, and one that reaches this is a failed run
 HANG_GUARD = 1200
 
-Extracted = namedtuple("Extracted", "name kind nets origin")
+# roles: each terminal's net is a "port" (it carries a label), "open" (no label and no other
+# terminal) or "inner"
+Extracted = namedtuple("Extracted", "name kind nets origin roles")
+OPTIONS = ["--no_simplify"]
+MODELS = {kind.lower() for kind in KINDS}
 GOOD = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
@@ -24,7 +29,7 @@ def run(gds, cdl, cell, folder):
             os.remove(stale)
     python = os.environ.get("PYTHON_EXE") or "python3"
     command = [python, kit_file("lvs", "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={cell}",
-               f"--run_dir={folder}", "--no_simplify"]
+               f"--run_dir={folder}", *OPTIONS]
     log = os.path.join(folder, "run_lvs.out")
     with open(log, "w") as handle:
         try:
@@ -76,6 +81,13 @@ def compare(lvs, pair):
     return matched, found
 
 
+def role(net):
+    # the lvsdb's top circuit has no pins, and KLayout names a net without a label $N
+    if not net.name.startswith("$"):
+        return "port"
+    return "open" if net.terminal_count() + net.subcircuit_pin_count() == 1 else "inner"
+
+
 def devices(lvs, cell, dbu):
     """Extracted devices of cell, flattened, with their trans in database units of the GDS."""
     netlist = lvs.netlist().dup()
@@ -84,13 +96,31 @@ def devices(lvs, cell, dbu):
     found = []
     for device in circuit.each_device():
         klass = device.device_class()
-        nets = {}
+        nets, roles = {}, {}
         for terminal in klass.terminal_definitions():
             net = device.net_for_terminal(terminal.id())
             nets[terminal.name] = None if net is None else net.expanded_name()
+            roles[terminal.name] = "open" if net is None else role(net)
         origin = (round(device.trans.disp.x / dbu), round(device.trans.disp.y / dbu))
-        found.append(Extracted(device.expanded_name(), klass.name, nets, origin))
+        found.append(Extracted(device.expanded_name(), klass.name, nets, origin, roles))
     return found
+
+
+class _Reader(db.NetlistSpiceReaderDelegate):
+    """Reads R and C cards that name a kit model and no value, as the kit's deck takes them."""
+
+    def parse_element(self, text, element):
+        if element in ("R", "C"):
+            words = text.split()
+            plain = [index for index, word in enumerate(words) if "=" not in word]
+            if plain and words[plain[-1]].lower() in MODELS:
+                data = db.ParseElementData()
+                data.model_name = words[plain[-1]]
+                data.net_names = words[:plain[-1]]
+                data.value = 0.0
+                data.parameters = {}
+                return data
+        return super().parse_element(text, element)
 
 
 def schematic(path, cell):
@@ -99,7 +129,7 @@ def schematic(path, cell):
         raise InvariantError(f"{path}: no such file")
     netlist = db.Netlist()
     try:
-        netlist.read(path, db.NetlistSpiceReader())
+        netlist.read(path, db.NetlistSpiceReader(_Reader()))
     except RuntimeError as error:
         raise InvariantError(f"{path}: unreadable netlist ({error})")
     circuit = next((item for item in netlist.each_circuit() if item.name.lower() == cell.lower()), None)

@@ -13,9 +13,10 @@ class Nets:
         layout, cell = geometry.layout, geometry.cell
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         layers = {}
-        for name in CHAIN + ("Activ", "pSD"):
+        for name in CHAIN + ("Activ", "pSD", "GatPoly"):
             layers[name] = self._layer(layout, name, text=False)
-        taps = [layers["Activ"] & layers["pSD"], layers["Activ"] - layers["pSD"]]
+        # a gate cuts its diffusion into source and drain
+        taps = [layers["Activ"] & layers["pSD"], layers["Activ"] - layers["pSD"] - layers["GatPoly"]]
         for index, tap in enumerate(taps):
             self.l2n.register(tap, f"tap{index}")
             self.l2n.connect(tap)

@@ -23,9 +23,10 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 |---|---|
 | `thali/primitives.py` | Device, Pattern, Array and Ring dataclasses |
 | `thali/pdk.py` | layer table, rule values with the kit's rule names, PCell loading |
-| `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators |
+| `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators: placement of every array, guard rings, shapes and vias |
+| `thali/wiring/` | wiring of each device kind: the HBT pairs' grid, and stubs to packed tracks for rppd, cap_cmim and sg13_lv_nmos |
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
-| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the arrays that `make layout` draws |
+| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
 | `thali/blocks/tia.py` | TIA topology and sizing, from which `make layout` writes `build/netlist/tia.spice` |
 | `thali/invariants/` | KLayout LVS per array and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
@@ -34,4 +35,4 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `benches/` | ngspice testbenches: `ac.sp`, `noise.sp`, `op.sp` and `eye.sp` of the TIA, and `photodiode.sp` |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |
 | `tests/` | pytest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/*.patch` |
-| `doc/` | design notes of the TIA and the photodiode, and the design review table |
+| `doc/` | design notes of the arrays, the TIA and the photodiode, and the design review table |

@@ -28,7 +28,7 @@ The spread of the loop gain over the HBT corners and temperature sets the spread
 
 At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors and the outputs sit at 1.25 V and the inputs at 1.11 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit 0.14 V under the outputs and the input pair's tail keeps 0.237 V or more at every corner (see Headroom).
 
-The bias is 3.8 kohm of rppd (`tia_bias_resistor`) into one diode-connected sg13_lv_nmos unit, mirrored 8 times into the first tail and 6 times into each second-stage tail (`tia_mirror`). The current therefore moves with the resistor and MOS corners, from about 220 uA to 285 uA in the reference unit. A cap_cmim array of 9.1 pF decouples VCC to VSS.
+The bias is 3.8 kohm of rppd (`tia_bias_resistor`) into one diode-connected sg13_lv_nmos unit, mirrored 8 times into the first tail and 6 times into each second-stage tail (`tia_mirror`). The current therefore moves with the resistor and MOS corners, from about 220 uA to 285 uA in the reference unit. A cap_cmim array of 9.0 pF decouples VCC to VSS.
 
 ## Offset loop
 
@@ -45,11 +45,11 @@ Only INP receives photocurrent, so without correction the 67 uA mean would leave
 
 Photocurrent raises OUTP, which lowers loop_c1a and raises loop_c2a. The filter takes loop_c2a to the gate at INN, so the INN side sinks more and OUTN rises to meet OUTP. The 20 Gb/s data is kept out of the gain pairs by the sense input, whose pole lies at 6 MHz. Without it the second pair swung from rail to rail during the eye run.
 
-The loop's dominant pole is the filter at the correction gates, the last element before the correction device, as the design review requires (OL2). The resistor of each side is two rppd segments folded with seven bends. A first sizing with 24 short segments a side made ngspice's noise analysis unstable above 8 GHz (the noise of the filter resistors then read 3.2 mV at the output, where it is filtered to nothing), and two, four or eight segments a side gave the same stable result. The gates' capacitors to VSS hold their common mode. The correction pair has no tail, so a common-mode move of its gates, which the second pair passes on as it is steered, changes the correction current. Without `tia_loop_common` the closed loop peaked by 1.6 dB at 2.5 MHz.
+The loop's dominant pole is the filter at the correction gates, the last element before the correction device, as the design review requires (OL2). The resistor of each side is eight straight rppd segments of 120 um. A first sizing with 24 short segments a side made ngspice's noise analysis unstable above 8 GHz (the noise of the filter resistors then read 3.2 mV at the output, where it is filtered to nothing), and two, four or eight segments a side gave the same stable result. The two folded segments a side of the previous sizing had the same resistance, but the kit's KLayout deck reads a bent segment's length in its own measure (Arrays), so they could not pass the array's KLayout LVS. The gates' capacitors to VSS hold their common mode. The correction pair has no tail, so a common-mode move of its gates, which the second pair passes on as it is steered, changes the correction current. Without `tia_loop_common` the closed loop peaked by 1.6 dB at 2.5 MHz.
 
 The correction pair is built for the mean photocurrent, which always leaves INP. With both gates at one voltage the INN side, behind 7.4 kohm, sinks 46 uA more than the INP side, behind 49.9 kohm, so the loop's gain acts only on the rest of the 67 uA. The INP side carries a few microamperes, which keeps its noise small, and still covers a mismatch offset of either sign. The price is an offset of -2.7 mV to -4.6 mV with no photocurrent, where the loop has to hold back that imbalance. The degeneration resistors set the correction's noise, and short channels keep Cgs from bypassing them below 10 GHz. An earlier sizing of this step with a tailed pair and equal degeneration on both sides had a loop noise share of 0.29 uA and a leftover offset of 5.7 mV at its worst corners in `signoff sim`.
 
-The correction currents pass through the feedback resistors, about 75 uA on each side at the mean photocurrent. The pair is an `nmos_pair` array, which exists as a dataclass with its netlist and is not drawn yet, like the other sg13_lv_nmos arrays.
+The correction currents pass through the feedback resistors, about 75 uA on each side at the mean photocurrent. The pair is an `nmos_pair` array, drawn and signed off on its own like every other array of the block.
 
 ## Sizing
 
@@ -66,7 +66,7 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 | `tia_degeneration` | rppd | w 8 um, l 0.65 um | `DAAD` | 60 ohm |
 | `tia_bias_resistor` | rppd | w 1 um, l 3.4 um | `DAAAAD` | 3795 ohm |
 | `tia_compensation` | cap_cmim | 4 um x 4 um | `DABBAD` inside a row of dummies above and below | 49 fF a side |
-| `tia_decoupling` | cap_cmim | 10 um x 10 um | 4 x 8 units inside a border of dummies | 9.1 pF with the dummies |
+| `tia_decoupling` | cap_cmim | 10 um x 10 um | 6 x 10 units inside a border of dummies | 9.0 pF |
 | `tia_mirror` | sg13_lv_nmos | w 10 um, l 0.5 um, ng 2 | 1 reference R, 8 A, 6 B, 6 C, interleaved and mirrored about R | 250 uA a unit at tt |
 | `tia_sense_input` | rppd | w 0.5 um, l 20 um | `DABBAD` | 20.8 kohm a side |
 | `tia_sense_filter` | cap_cmim | 10 um x 10 um | 1 x 4 units inside a border of dummies | 0.61 pF |
@@ -74,7 +74,7 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 | `tia_sense_load` | rppd | w 1 um, l 45 um | `DABBAD` | 23.4 kohm a side |
 | `hbt_pair_2` (second gain pair of the loop) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD` | 2 emitters a side |
 | `tia_loop_load` | rppd | w 1 um, l 45 um | `DABBAD` | 23.4 kohm a side |
-| `tia_loop_filter` | rppd | w 0.5 um, l 60 um, b 7 | `DABBAD` | 499 kohm a side |
+| `tia_loop_filter` | rppd | w 0.5 um, l 120 um | `D`, four times `ABBA`, `D` | 499 kohm a side |
 | `tia_loop_capacitor` | cap_cmim | 10 um x 10 um | 6 x 9 units inside a border of dummies | 8.19 pF |
 | `tia_loop_common` | cap_cmim | 10 um x 10 um | 2 x 8 units, sides in ABBA and BAAB rows, inside a border of dummies | 1.21 pF a side |
 | `tia_correction` | sg13_lv_nmos | w 2 um, l 0.13 um, ng 1 | `DABBAD`, sources apart | 2 units a side |
@@ -83,7 +83,7 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 | `tia_loop_bias_resistor` | rppd | w 0.5 um, l 21.1 um | `DAAAAD` | 43.9 kohm |
 | `tia_loop_mirror` | sg13_lv_nmos | w 2 um, l 0.5 um, ng 1 | `DABRBAD` | 23 uA a unit at tt |
 
-The npn13G2 arrays are drawn and signed off (drc, lvs, pex and the invariant rows). The rppd, cap_cmim and sg13_lv_nmos arrays exist as dataclasses with their netlists, and are drawn in the arrays step. The folded filter segments use the kit's bend parameter b, whose length the resistance above includes. Dummies have one terminal open or on a supply, so that LVS keeps them, and in the cap_cmim arrays they add to the decoupling between VCC and VSS.
+Every array is drawn and signed off on its own (drc, lvs, pex and the invariant rows), as Arrays describes. The dummies of the npn13G2, rppd and sg13_lv_nmos arrays have one terminal open, so that LVS keeps them. The cap_cmim dummies are shorted to their array's bottom plate and add no capacitance.
 
 ## Headroom
 
@@ -128,6 +128,8 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 | eye_opening | 125.7 mV | ff_rbcs_hwcs | 86 mV |
 | vce_max | 1.107 V | ff_rwcs_hbcs | 0.39 V |
 
+The arrays step changed the netlist in three ways that the table does not see: the loop filter's two folded segments a side became eight straight ones of the same resistance, the cap_cmim dummies are shorted to their array's bottom plate, and the decoupling is 6 x 10 units. The same four `signoff sim` runs on that netlist, 2026-12-21, read the transimpedance, bandwidth, input noise and power above within one unit of the table's last digit at every corner, and high-pass corners within 0.01 MHz of those below. Their eye was 131.6 mV at its worst corner (ss_rbcs_hwcs) and 176.99 mV at its best, and the largest Vce 1.108 V (ff_rbcs_hbcs).
+
 The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
@@ -152,7 +154,7 @@ From the same runs. The leftover offset is OUTP - OUTN at 67 uA (`loop_offset_mv
 
 The leftover offset is at most 2.18 mV against the 5 mV that the design review asks for (OL1), the high-pass corner at most 0.77 MHz against 1 MHz, and the loop's share of the input noise at most 0.260 uA rms against 0.3 uA (OL2), at ff_rbcs_hwcs, which is also the worst corner for the input noise row.
 
-The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, the samples lie between -6.56 mV and -0.29 mV with a sigma of 1.73 mV, and the row reads -8.28 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.79 mV over the same samples. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
+The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-21, the samples lie between -6.49 mV and +0.67 mV with a sigma of 1.65 mV, and the row reads -8.38 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.55 mV over the same samples. The run of 2026-12-20, before the loop filter's segments were straightened, read -8.28 mV with a sigma of 1.73 mV, because the mismatch draws fall on a different set of devices. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
 
 ### Run-to-run spread of the eye
 
