@@ -264,6 +264,36 @@ def test_end_dummy_step_against_the_tolerance(end, moved, counted):
     assert edges.figure({"a": row})[0] == counted
 
 
+def test_border_dummy_missing_from_a_cmim_array_is_counted(built, tmp_path):
+    # a ringed pair beside it, so that the rings figure has a device to judge
+    variant(built, str(tmp_path))
+    path = variant(built, str(tmp_path), "tia_compensation")
+    (tmp_path / "cells.txt").write_text(f"{PAIR}\ntia_compensation\n")
+
+    def remove(layout, top):
+        highest = max(instance.dcplx_trans.disp.y for instance in top.each_inst())
+        border = [instance for instance in instances_left_to_right(top)
+                  if abs(instance.dcplx_trans.disp.y - highest) < 1e-6]
+        border[len(border) // 2].delete()
+
+    edit(path, remove)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["edges_without_dummy"] == 1
+    assert "in a border row of 5 dummies, where the longest row holds 6 devices" in result.stdout
+
+
+def test_border_rows_shorter_than_the_longest_are_counted():
+    full = [device(f"D{index}", index * 6700, dummy=True) for index in range(6)]
+    middle = [device("D6", 0, 9000, dummy=True), device("A1", 6700, 9000), device("D7", 13400, 9000, dummy=True)]
+    assert edges.figure({"a": full + middle})[0] == 0
+    assert edges.figure({"a": full[:4] + middle})[0] == 0
+    assert edges.figure({"a": full[:2] + middle})[0] == 1
+    # one dummy short of a border row of four
+    rows = full[:4] + [device(f"E{index}", index * 6700, 9000, dummy=True) for index in range(3)]
+    assert edges.figure({"a": rows})[0] == 1
+
+
 def test_rows_of_dummies_alone_are_not_judged_for_pitch():
     row = [device("D1", 0, dummy=True), device("D2", 6700, dummy=True), device("D3", 20000, dummy=True)]
     assert edges.figure({"a": row})[0] == 0

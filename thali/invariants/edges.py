@@ -41,15 +41,22 @@ def off_pitch(row):
 
 
 def bare_ends(devices):
-    """(row, end, device, reason) for every row end that is not a dummy at the row's pitch."""
+    """(row, end, device, reason) for every row end that is not a dummy at the row's pitch, and
+    for every position that a border row of dummies alone lacks against the array's longest row."""
     ends = []
-    for index, row in enumerate(rows(devices)):
+    found = rows(devices)
+    longest = max(len(row) for row in found)
+    for index, row in enumerate(found):
         for end, device in (("left", row[0]), ("right", row[-1])):
             if not device.dummy:
                 ends.append((index, end, device, "not a dummy"))
         for end, device, step in off_pitch(row):
             ends.append((index, end, device, f"a dummy {step / 1000:.3f} um from the row's first device, "
                                              "a step that no two neighbours in the row keep"))
+        if all(device.dummy for device in row):
+            for _ in range(longest - len(row)):
+                ends.append((index, "border", row[0], f"in a border row of {len(row)} dummies, "
+                                                      f"where the longest row holds {longest} devices"))
     return ends
 
 
@@ -70,5 +77,6 @@ def figure(arrays):
             lines.append(f"{name}: row {index + 1} {end} end is {label(device)}, {reason}")
     lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y; "
                     f"an end dummy must stand from the first non-dummy device at a step that two non-dummy "
-                    f"neighbours in its row keep, within {PITCH_TOLERANCE:g} nm")
+                    f"neighbours in its row keep, within {PITCH_TOLERANCE:g} nm; a border row of dummies alone "
+                    f"must be as long as the array's longest row")
     return count, lines

@@ -12,8 +12,6 @@ Metals = namedtuple("Metals", "stub track spine width pitch margin")
 # a terminal's landing in unit coordinates, left by a stub above or below the row
 Pin = namedtuple("Pin", "terminal metal area side")
 
-Stub = namedtuple("Stub", "net row side area")
-
 
 def pack(intervals, space):
     """Slot of each (key, left, right), first fit by left end, keeping space between neighbours in a slot."""

@@ -62,7 +62,7 @@ Every cap_cmim pattern is the active units inside a border of dummy units. Every
 |---|---|
 | `lvs_mismatches` | the KLayout form writes each gate finger of a multi-finger NMOS as a device of its own and leaves out shorted MIMs, as the deck extracts them |
 | `centroid_offset_nm` | an rppd side is a series path: segments joined through nets with no label and two heads, named by the nets at its ends. Other sides are the nets not on every non-dummy device |
-| `edges_without_dummy` | a row end must be a dummy, and the step from it to the row's first non-dummy device must be one that two non-dummy neighbours in the row keep, within 1 nm. Rows of dummies alone are not judged for the step |
+| `edges_without_dummy` | a row end must be a dummy, and the step from it to the row's first non-dummy device must be one that two non-dummy neighbours in the row keep, within 1 nm. A border row of dummies alone is not judged for the step, and counts each position that it lacks against the array's longest row |
 | `rings_missing` | every rppd and NMOS device lies inside a closed p+ band whose contacts are on VSS |
 
 ## Hand comparisons
