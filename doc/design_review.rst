@@ -50,7 +50,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The command prints what it inspected and fails when it recognises fewer arrays than were built or than the hierarchy holds.
      - removed_end_dummy, dropped_netlist_device and planted_inductor faults, and the flattened, renamed, missing, garbled and unknown-class cases of the invariant tests
-     - met. CI signoff, 2026-12-21: the three faults caught by edge_dummies, array_lvs and inductors over all 28 arrays. A shorted cap_cmim dummy, which the deck extracts as no device, is counted from its MIM marker and named as such in the report
+     - met. CI signoff, 2026-12-21: the three faults caught by edge_dummies, array_lvs and inductors over all 28 arrays
    * - DR7
      - An ntap1 PCell extracts in the kit's KLayout LVS as a device with a well net of its own.
      - serious

@@ -215,9 +215,9 @@ def test_merged_series_segments_fail(built, tmp_path, monkeypatch):
     # without --no_simplify the deck joins each side's four segments into one device, so
     # four devices stand for ten PCells
     variant(built, str(tmp_path), "tia_feedback")
-    monkeypatch.setattr(lvs, "OPTIONS", [])
+    monkeypatch.setattr(lvs, "OPTIONS", [option for option in lvs.OPTIONS if option != "--no_simplify"])
     with pytest.raises(InvariantError, match="4 devices recognised, 10 marker shapes"):
-        bench.inspect_cell(str(tmp_path), "tia_feedback", str(tmp_path / "lvs"))
+        bench.inspect(str(tmp_path), ["tia_feedback"], str(tmp_path / "lvs"))
 
 
 # dummies at the row ends
@@ -481,7 +481,7 @@ def test_unknown_device_class_fails():
     ("rppd", {"rppd_1": "VSS", "rppd_2": "$3"}, {"rppd_2": "open"}, True),
     ("rppd", {"rppd_1": "$3", "rppd_2": "VSS"}, {"rppd_1": "open"}, True),
     ("rppd", {"rppd_1": "A", "rppd_2": "$3"}, {"rppd_2": "inner"}, False),
-    ("cap_cmim", {}, {}, True),
+    ("cap_cmim", {"mim_top": "VSS", "mim_btm": "VSS"}, {}, True),
     ("cap_cmim", {"mim_top": "P", "mim_btm": "VSS"}, {}, False),
 ])
 def test_dummy_rules(kind, nets, roles, dummy):
@@ -504,3 +504,9 @@ def test_layer_numbers_agree_with_the_kit():
     assert layers.check().endswith("sg13g2.lyp")
     with pytest.raises(InvariantError, match="EmWind is \\(33, 0\\) here and \\(34, 0\\) in the kit"):
         layers.check(os.path.join(CASES, "nokit.lyp"))
+
+
+def test_cell_named_as_the_merged_top_fails(built, tmp_path):
+    gds = variant(built, str(tmp_path))
+    with pytest.raises(InvariantError, match="name of the merged top cell"):
+        lvs.merge([(lvs.TOP, gds, os.path.join(str(tmp_path), "netlist", PAIR + ".cdl"))], str(tmp_path / "lvs"))

@@ -95,13 +95,3 @@ def test_klayout_syntax_writes_each_gate_finger():
     assert kit[1] == "XM2 out bias VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2"
     assert deck[2:4] == ["M2_1 out bias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1",
                          "M2_2 out bias VSS VSS sg13_lv_nmos w=5u l=0.5u ng=1"]
-
-
-def test_klayout_syntax_leaves_out_shorted_capacitors():
-    unit = Device("cap_cmim", {"w": 4e-6, "l": 4e-6})
-    array = library.cmim_array("caps", 1, 4, unit, {"A": ("P", "VCC"), "B": ("N", "VCC")})
-    kit = [line for line in netlist.subcircuit(array, "kit").splitlines() if line.startswith("X")]
-    deck = [line for line in netlist.subcircuit(array, "klayout").splitlines() if line.startswith("C")]
-    assert len(kit) == 18 and kit[0] == "XC1 VCC VCC cap_cmim w=4u l=4u"
-    assert deck == ["C8 P VCC cap_cmim w=4u l=4u", "C9 N VCC cap_cmim w=4u l=4u",
-                    "C10 N VCC cap_cmim w=4u l=4u", "C11 P VCC cap_cmim w=4u l=4u"]

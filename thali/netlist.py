@@ -45,9 +45,6 @@ def subcircuit(array, form="kit"):
     prefix = (KIT_CARD if form == "kit" else KLAYOUT_CARD)[array.device.model]
     lines = [f".subckt {array.name} {' '.join(array.ports)}"]
     for index, label, wiring in devices(array):
-        if form == "klayout" and array.device.model == "cap_cmim" and wiring["T"] == wiring["B"]:
-            # the deck extracts no device from a MIM whose plates are shorted
-            continue
         card = _card(array, prefix, index, wiring)
         fingers = int(array.device.params.get("ng", 1))
         if form == "klayout" and fingers > 1:

@@ -1,10 +1,9 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from thali.invariants import InvariantError, extracted, layers
-from thali.invariants.bench import cells, figures, inspect_cell
+from thali.invariants.bench import cells, figures, inspect
 from thali.invariants.layers import show
 
 
@@ -12,7 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thali.invariants",
                                      description="layout invariants of every built array")
     parser.add_argument("--build", default="build")
-    parser.add_argument("--run-dir", default=None, help="kit LVS run folders, one per cell")
+    parser.add_argument("--run-dir", default=None, help="folder of the kit LVS run")
     parser.add_argument("--extracted", nargs=2, metavar=("NETLIST", "CELL"),
                         help="another extraction of one built cell, whose devices must agree")
     args = parser.parse_args(argv)
@@ -20,9 +19,7 @@ def main(argv=None):
     try:
         table = layers.check()
         names = cells(args.build)
-        # the kit LVS runs are separate processes, one per cell, as many at once as there are cores
-        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-            reports = list(pool.map(lambda name: inspect_cell(args.build, name, run_dir), names))
+        reports = inspect(args.build, names, run_dir)
         results = figures(reports, run_dir)
         if args.extracted:
             agreement = extracted.compare(args.extracted[0], args.extracted[1], reports)

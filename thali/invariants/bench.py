@@ -30,19 +30,27 @@ def group(placed):
     return arrays
 
 
-def inspect_cell(build, name, run_dir):
+def inspect(build, names, run_dir):
+    """Reports of every cell, from one kit LVS run over all of them."""
     # inputs, read before any tool runs
-    gds_path = os.path.join(build, "gds", name + ".gds")
-    cdl_path = os.path.join(build, "netlist", name + ".cdl")
-    layout, cell = gds.read(gds_path, name)
-    schematic = lvs.schematic(cdl_path, name)
+    inputs = {}
+    for name in names:
+        gds_path = os.path.join(build, "gds", name + ".gds")
+        cdl_path = os.path.join(build, "netlist", name + ".cdl")
+        layout, cell = gds.read(gds_path, name)
+        inputs[name] = (layout, cell, lvs.schematic(cdl_path, name), gds_path, cdl_path)
+
+    # kit extraction
+    gds_path, cdl_path, top = lvs.merge([(name, item[3], item[4]) for name, item in inputs.items()], run_dir)
+    database = lvs.load(lvs.run(gds_path, cdl_path, top, run_dir))
+    return [inspect_cell(name, *inputs[name][:3], database) for name in names]
+
+
+def inspect_cell(name, layout, cell, schematic, database):
     held, pcells = gds.survey(cell)
     if not held:
         raise InvariantError(f"{name}: no cell in its hierarchy holds a kit device PCell or device marker")
-
-    # kit extraction
-    report = lvs.run(gds_path, cdl_path, name, os.path.join(run_dir, name))
-    database, pair = lvs.read(report, name)
+    pair = lvs.pair(database, name)
     extracted = lvs.devices(database, name, layout.dbu)
     if not any(device.kind not in INDUCTOR_CLASSES for device in extracted):
         raise InvariantError(f"{name}: the kit LVS extracted no device")
@@ -78,7 +86,8 @@ def labelled(reports):
 
 def lvs_figure(reports, run_dir):
     bad = [report for report in reports if report.mismatches]
-    lines = [f"kit run_lvs.py --no_simplify, one run folder per cell under {run_dir}"]
+    lines = [f"kit run_lvs.py {' '.join(lvs.OPTIONS)} in {run_dir}, one run over every cell placed side by side "
+             f"in {lvs.TOP}, each cell matched as a circuit of its own"]
     for report in reports:
         lines.append(f"{report.name}: {len(report.extracted)} devices extracted, {report.schematic} in the .cdl, "
                      f"{report.matched['device']} device and {report.matched['net']} net pairs matched")

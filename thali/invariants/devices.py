@@ -3,7 +3,7 @@ from collections import namedtuple
 import klayout.db as db
 
 from thali.invariants import InvariantError
-from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS, is_dummy
+from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS, anchor, is_dummy
 from thali.invariants.layers import show
 
 # position: body centroid in nm; frame: the marker box in database units
@@ -55,6 +55,11 @@ def place(extracted, markers, geometry):
         if kind is None:
             raise InvariantError(f"device {device.name} is a {device.kind}, a class the invariants do not know")
         found = markers.get(device.kind, {}).get(device.origin)
+        if device.orientation:
+            # a device extracted in a cell placed turned or mirrored keeps its own corner
+            found = next((item for item in markers.get(device.kind, {}).values()
+                          if anchor(device.kind, item[0], geometry.layout.dbu, device.orientation) == device.origin),
+                         None)
         if found is None:
             raise InvariantError(f"device {device.name} ({device.kind}): no {show(kind.marker)} shape "
                                  f"gives its trans {device.origin}")
@@ -63,14 +68,4 @@ def place(extracted, markers, geometry):
         opened = {terminal for terminal, role in device.roles.items() if role == "open"}
         placed.append(Placed(device.name, device.kind, device.nets, frame, position, array,
                              is_dummy(device.kind, device.nets, opened), device.roles))
-
-    # shorted dummies: markers of such a class that no extracted device claimed
-    used = {(device.kind, device.origin) for device in extracted}
-    for kind, found in markers.items():
-        if KINDS[kind].dummy[0] != "shorted":
-            continue
-        for origin, (frame, array) in found.items():
-            if (kind, origin) not in used:
-                position = body_position(kind, frame, geometry)
-                placed.append(Placed(f"shorted {kind} at {origin}", kind, {}, frame, position, array, True, {}))
     return placed

@@ -11,9 +11,12 @@ from thali.invariants.kinds import KINDS
 HANG_GUARD = 1200
 
 # roles: each terminal's net is a "port" (it carries a label), "open" (no label and no other
-# terminal) or "inner"
-Extracted = namedtuple("Extracted", "name kind nets origin roles")
-OPTIONS = ["--no_simplify"]
+# terminal) or "inner"; orientation: the rotation and mirror code of the device's trans
+Extracted = namedtuple("Extracted", "name kind nets origin roles orientation", defaults=(0,))
+# deep mode keeps each cell a circuit of its own, so one run matches every cell
+OPTIONS = ["--no_simplify", "--run_mode=deep"]
+TOP = "invariants_arrays"
+SPACING = 20.0
 MODELS = {kind.lower() for kind in KINDS}
 GOOD = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
@@ -45,20 +48,63 @@ def run(gds, cdl, cell, folder):
     return report
 
 
-def read(path, cell):
-    """The lvsdb and the pair of circuits it holds for cell."""
-    lvs = db.LayoutVsSchematic()
+def merge(cells, folder):
+    """One GDS with every (name, gds, cdl) cell placed side by side under TOP, and one netlist
+    with their subcircuits and TOP; returns the two paths and TOP."""
+    os.makedirs(folder, exist_ok=True)
+    layout = db.Layout()
+    top = layout.create_cell(TOP)
+    texts, lines, y = [], [f".subckt {TOP}"], 0.0
+    for index, (name, gds_path, cdl_path) in enumerate(cells):
+        if name == TOP:
+            raise InvariantError(f"a cell is named {TOP}, the name of the merged top cell")
+        source = db.Layout()
+        source.read(gds_path)
+        layout.dbu = source.dbu
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        frame = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-frame.left, y - frame.bottom)))
+        y += frame.height() + SPACING
+
+        # each placement's ports on nets of its own in TOP
+        with open(cdl_path) as handle:
+            texts.append(handle.read())
+        netlist = db.Netlist()
+        netlist.read(cdl_path, db.NetlistSpiceReader(_Reader()))
+        circuit = next(item for item in netlist.each_circuit() if item.name.lower() == name.lower())
+        lines.append(f"X{index} {' '.join(f'x{index}_{pin.name()}' for pin in circuit.each_pin())} {name}")
+    lines.append(f".ends {TOP}")
+    merged_gds, merged_cdl = os.path.join(folder, TOP + ".gds"), os.path.join(folder, TOP + ".cdl")
+    layout.write(merged_gds)
+    with open(merged_cdl, "w") as handle:
+        handle.write("\n".join(texts) + "\n" + "\n".join(lines) + "\n")
+    return merged_gds, merged_cdl, TOP
+
+
+def load(path):
+    database = db.LayoutVsSchematic()
     try:
-        lvs.read(path)
+        database.read(path)
     except RuntimeError as error:
         raise InvariantError(f"{path}: unreadable lvsdb ({error})")
-    xref = lvs.xref()
-    if lvs.netlist() is None or lvs.reference is None or xref is None:
+    if database.netlist() is None or database.reference is None or database.xref() is None:
         raise InvariantError(f"{path}: lvsdb holds no extraction, reference and cross-reference")
-    for pair in xref.each_circuit_pair():
-        if pair.first() is not None and pair.first().name == cell:
-            return lvs, pair
-    raise InvariantError(f"{path}: lvsdb compares no extracted circuit {cell}")
+    return database
+
+
+def pair(database, cell):
+    """The pair of circuits that the lvsdb holds for cell."""
+    for item in database.xref().each_circuit_pair():
+        if item.first() is not None and item.first().name == cell:
+            return item
+    raise InvariantError(f"the lvsdb compares no extracted circuit {cell}")
+
+
+def read(path, cell):
+    """The lvsdb and the pair of circuits it holds for cell."""
+    database = load(path)
+    return database, pair(database, cell)
 
 
 def _name(item):
@@ -81,28 +127,42 @@ def compare(lvs, pair):
     return matched, found
 
 
+def label(net):
+    """A net's label, or None. KLayout names a net without one $N, and a net of a cell that it
+    flattened into its parent INSTANCE.NAME, as $1.BA."""
+    name = net.expanded_name().split(".")[-1]
+    return None if name.startswith("$") else name
+
+
 def role(net):
-    # the lvsdb's top circuit has no pins, and KLayout names a net without a label $N
-    if not net.name.startswith("$"):
+    if label(net):
         return "port"
     return "open" if net.terminal_count() + net.subcircuit_pin_count() == 1 else "inner"
 
 
 def devices(lvs, cell, dbu):
-    """Extracted devices of cell, flattened, with their trans in database units of the GDS."""
+    """Extracted devices of cell with their trans in database units of the cell, anything placed
+    under it flattened into it."""
     netlist = lvs.netlist().dup()
-    netlist.flatten()
     circuit = netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise InvariantError(f"the extraction holds no circuit {cell}")
+    while True:
+        inner = [item.circuit_ref() for item in circuit.each_subcircuit()]
+        if not inner:
+            break
+        for child in {item.name: item for item in inner}.values():
+            netlist.flatten_circuit(child)
     found = []
     for device in circuit.each_device():
         klass = device.device_class()
         nets, roles = {}, {}
         for terminal in klass.terminal_definitions():
             net = device.net_for_terminal(terminal.id())
-            nets[terminal.name] = None if net is None else net.expanded_name()
+            nets[terminal.name] = None if net is None else label(net) or net.expanded_name()
             roles[terminal.name] = "open" if net is None else role(net)
         origin = (round(device.trans.disp.x / dbu), round(device.trans.disp.y / dbu))
-        found.append(Extracted(device.expanded_name(), klass.name, nets, origin, roles))
+        found.append(Extracted(device.expanded_name(), klass.name, nets, origin, roles, device.trans.s_trans().rot))
     return found
 
 

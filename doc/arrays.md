@@ -11,7 +11,7 @@ Every array is one row or several rows of a single kit PCell (npn13G2, rppd, cap
 
 A series side of an rppd pair turns at every segment, so that each inner net joins two heads on the same side of the row and one short track carries it. The resistor's two terminals are interchangeable in both LVS runs. The NMOS PCell draws no gate contact, so each unit gets a poly bar over its fingers with one row of contacts and a Metal1 bar, 0.12 um to 0.52 um above the active area. A multi-finger dummy's drain strips are joined by a track of their own, because they are one open net in the netlist.
 
-The cap_cmim dummies are shorted to the bottom sheet. A floating top plate left ngspice's operating point of the TIA ill-defined (the slowest corner read 7.78 GHz in place of 9.10 GHz), and a dummy on a supply would load the loop filter's signal plate. The kit's KLayout deck extracts no device from a shorted MIM, so the KLayout form of the netlist leaves those units out, and the invariants take a MIM marker that no extracted device claims as a shorted dummy.
+The cap_cmim dummies are shorted to the bottom sheet. A floating top plate left ngspice's operating point of the TIA ill-defined (the slowest corner read 7.78 GHz in place of 9.10 GHz), and a dummy on a supply would load the loop filter's signal plate. The kit's KLayout deck in its flat mode extracts no device from a shorted MIM. In its deep mode, which the invariants use, each MIM is extracted inside its PCell before the plates are joined, so the shorted dummies stay as devices and match the netlist.
 
 Bent rppd segments (b above 0) are not used. The kit's KLayout deck reports a bent segment's l as its longest leg plus w and also compares ps, so a PCell drawn with l = 60 um and b = 7 extracts with l = 61.02 um and does not match its own netlist. The loop filter is therefore eight straight segments of 120 um a side, which gives the 499 kohm of the two folded segments that it replaces and left the schematic's figures unchanged (TIA, Results on the schematic).
 
@@ -56,11 +56,11 @@ Every cap_cmim pattern is the active units inside a border of dummy units. Every
 
 ## Invariants
 
-`python3 -m thali.invariants` runs the kit's `run_lvs.py --no_simplify` on every cell of `build/cells.txt`, as many at once as there are cores, and reads the GDS and the extraction. Each extracted device is found by the marker shape that gives its trans: the TRANS box of an npn13G2 and the MIM box of a cap_cmim by their lower-left corner, the merged PolyRes of one rppd placement by its lower-left corner less 5 nm, and the HeatTrans box of each NMOS gate finger by its centre. Only marker shapes over the kind's body count, because an npn13G2 also draws a HeatTrans box. A gate cuts its diffusion in the nets that the ring check follows, so an NMOS source and drain are not one net there.
+`python3 -m thali.invariants` places every cell of `build/cells.txt` side by side in one top cell and runs the kit's `run_lvs.py --no_simplify --run_mode=deep` on it once, so that each cell is extracted and matched as a circuit of its own. One run over the 28 cells took 19 s on eight cores, against 8 s or so for each cell run alone. It then reads each cell's own GDS and its circuit of the extraction. Each extracted device is found by the marker shape that gives its trans (for a cell placed turned or mirrored, the corner that the marker's own corner went to): the TRANS box of an npn13G2 and the MIM box of a cap_cmim by their lower-left corner, the merged PolyRes of one rppd placement by its lower-left corner less 5 nm, and the HeatTrans box of each NMOS gate finger by its centre. Only marker shapes over the kind's body count, because an npn13G2 also draws a HeatTrans box. A gate cuts its diffusion in the nets that the ring check follows, so an NMOS source and drain are not one net there.
 
 | Figure | For the new kinds |
 |---|---|
-| `lvs_mismatches` | the KLayout form writes each gate finger of a multi-finger NMOS as a device of its own and leaves out shorted MIMs, as the deck extracts them |
+| `lvs_mismatches` | the KLayout form writes each gate finger of a multi-finger NMOS as a device of its own, as the deck extracts them |
 | `centroid_offset_nm` | an rppd side is a series path: segments joined through nets with no label and two heads, named by the nets at its ends. Other sides are the nets not on every non-dummy device |
 | `edges_without_dummy` | a row end must be a dummy, and the step from it to the row's first non-dummy device must be one that two non-dummy neighbours in the row keep, within 1 nm. A border row of dummies alone is not judged for the step, and counts each position that it lacks against the array's longest row |
 | `rings_missing` | every rppd and NMOS device lies inside a closed p+ band whose contacts are on VSS |
