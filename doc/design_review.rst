@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-20, 1104 s at the offset loop change (9262c1e), of which the removed_correction fault's nine eye runs are the longest item
+     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2079 s at the arrays change (de775af), of which the removed_correction fault's nine eye runs, one after another, are the last 18 minutes. A first run of the same change with a kit LVS run for each cell took 3134 s
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
@@ -74,7 +74,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
-     - met for the nine fault entries built so far. CI signoff, 2026-12-20: 7 of 9 caught, and halved_feedback and halved_input_emitters are listed misses
+     - met for the ten fault entries built so far. CI signoff, 2026-12-21: 8 of 10 caught, cut_cmim_spacing among them by drc (MIM.b), and halved_feedback and halved_input_emitters are listed misses. ``test_fault_patch_applies_exactly`` fails a patch that no longer applies without fuzz, as dropped_netlist_device did in the CI run of de775af
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious
