@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2079 s at the arrays change (de775af), of which the removed_correction fault's nine eye runs, one after another, are the last 18 minutes. A first run of the same change with a kit LVS run for each cell took 3134 s
+     - met, with 3 minutes to spare. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2523 s at the arrays change (aad6536), of which the removed_correction fault's nine eye runs, one after another, are the last 18 minutes. A run of the same change before the invariants ran one kit LVS over every cell took 3134 s
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
