@@ -509,4 +509,4 @@ def test_layer_numbers_agree_with_the_kit():
 def test_cell_named_as_the_merged_top_fails(built, tmp_path):
     gds = variant(built, str(tmp_path))
     with pytest.raises(InvariantError, match="name of the merged top cell"):
-        lvs.merge([(lvs.TOP, gds, os.path.join(str(tmp_path), "netlist", PAIR + ".cdl"))], str(tmp_path / "lvs"))
+        lvs.merge([(lvs.TOP, gds, os.path.join(str(tmp_path), "netlist", PAIR + ".cdl"), [])], str(tmp_path / "lvs"))

@@ -8,8 +8,8 @@ def hbt_pair(name, rows, unit=HBT_UNIT, emitters=("E", "E")):
     emitter, or each on its own where the two emitters differ (for a degenerated pair).
 
     A dummy has its base and emitter on VSS and its collector open. The kit's KLayout
-    extraction in its flat mode drops a device whose terminals are all on one net, so a fully shorted
-    dummy would be invisible to LVS.
+    extraction in its flat mode drops a device whose terminals are all on one net, so a
+    fully shorted dummy would be invisible to LVS there.
     """
     nets = {
         "A": {"C": "CA", "B": "BA", "E": emitters[0], "S": "VSS"},

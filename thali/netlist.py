@@ -33,28 +33,26 @@ def devices(array):
             yield index, label, wiring
 
 
-def _card(array, prefix, index, wiring):
+def _card(array, prefix, index, wiring, name=None, params=None):
     device = array.device
     # an open dummy terminal gets a net of its own, named after the device
     nets = " ".join(wiring[terminal] or f"{prefix.lstrip('X')}{index}_{terminal}" for terminal in device.terminals)
-    params = " ".join(f"{name}={value(name, number)}" for name, number in device.params.items())
-    return f"{prefix}{index} {nets} {device.model} {params}"
+    values = " ".join(f"{key}={value(key, number)}" for key, number in (params or device.params).items())
+    return f"{name or prefix + str(index)} {nets} {device.model} {values}"
 
 
 def subcircuit(array, form="kit"):
     prefix = (KIT_CARD if form == "kit" else KLAYOUT_CARD)[array.device.model]
+    fingers = int(array.device.params.get("ng", 1))
     lines = [f".subckt {array.name} {' '.join(array.ports)}"]
     for index, label, wiring in devices(array):
-        card = _card(array, prefix, index, wiring)
-        fingers = int(array.device.params.get("ng", 1))
         if form == "klayout" and fingers > 1:
             # the deck extracts each gate finger as a device of its own
-            card = card.replace(f"w={value('w', array.device.params['w'])}",
-                                f"w={value('w', array.device.params['w'] / fingers)}")
-            card = card.replace(f" ng={fingers}", " ng=1")
-            lines += [card.replace(f"{prefix}{index} ", f"{prefix}{index}_{finger} ", 1) for finger in range(1, fingers + 1)]
+            finger = {**array.device.params, "w": array.device.params["w"] / fingers, "ng": 1}
+            lines += [_card(array, prefix, index, wiring, f"{prefix}{index}_{number}", finger)
+                      for number in range(1, fingers + 1)]
             continue
-        lines.append(card)
+        lines.append(_card(array, prefix, index, wiring))
     lines.append(f".ends {array.name}")
     return "\n".join(lines) + "\n"
 

@@ -38,10 +38,11 @@ def inspect(build, names, run_dir):
         gds_path = os.path.join(build, "gds", name + ".gds")
         cdl_path = os.path.join(build, "netlist", name + ".cdl")
         layout, cell = gds.read(gds_path, name)
-        inputs[name] = (layout, cell, lvs.schematic(cdl_path, name), gds_path, cdl_path)
+        count, pins = lvs.schematic(cdl_path, name)
+        inputs[name] = (layout, cell, count, gds_path, cdl_path, pins)
 
     # kit extraction
-    gds_path, cdl_path, top = lvs.merge([(name, item[3], item[4]) for name, item in inputs.items()], run_dir)
+    gds_path, cdl_path, top = lvs.merge([(name, *item[3:]) for name, item in inputs.items()], run_dir)
     database = lvs.load(lvs.run(gds_path, cdl_path, top, run_dir))
     return [inspect_cell(name, *inputs[name][:3], database) for name in names]
 

@@ -49,13 +49,13 @@ def run(gds, cdl, cell, folder):
 
 
 def merge(cells, folder):
-    """One GDS with every (name, gds, cdl) cell placed side by side under TOP, and one netlist
-    with their subcircuits and TOP; returns the two paths and TOP."""
+    """One GDS with every (name, gds, cdl, pins) cell placed side by side under TOP, and one
+    netlist with their subcircuits and TOP; returns the two paths and TOP."""
     os.makedirs(folder, exist_ok=True)
     layout = db.Layout()
     top = layout.create_cell(TOP)
     texts, lines, y = [], [f".subckt {TOP}"], 0.0
-    for index, (name, gds_path, cdl_path) in enumerate(cells):
+    for index, (name, gds_path, cdl_path, pins) in enumerate(cells):
         if name == TOP:
             raise InvariantError(f"a cell is named {TOP}, the name of the merged top cell")
         source = db.Layout()
@@ -70,10 +70,7 @@ def merge(cells, folder):
         # each placement's ports on nets of its own in TOP
         with open(cdl_path) as handle:
             texts.append(handle.read())
-        netlist = db.Netlist()
-        netlist.read(cdl_path, db.NetlistSpiceReader(_Reader()))
-        circuit = next(item for item in netlist.each_circuit() if item.name.lower() == name.lower())
-        lines.append(f"X{index} {' '.join(f'x{index}_{pin.name()}' for pin in circuit.each_pin())} {name}")
+        lines.append(f"X{index} {' '.join(f'x{index}_{pin}' for pin in pins)} {name}")
     lines.append(f".ends {TOP}")
     merged_gds, merged_cdl = os.path.join(folder, TOP + ".gds"), os.path.join(folder, TOP + ".cdl")
     layout.write(merged_gds)
@@ -184,7 +181,8 @@ class _Reader(db.NetlistSpiceReaderDelegate):
 
 
 def schematic(path, cell):
-    """Devices in the subcircuit cell of a netlist, read before any tool is run on it."""
+    """Device count and pin names of the subcircuit cell of a netlist, read before any tool is
+    run on it."""
     if not os.path.isfile(path):
         raise InvariantError(f"{path}: no such file")
     netlist = db.Netlist()
@@ -198,4 +196,4 @@ def schematic(path, cell):
     count = sum(1 for _ in circuit.each_device())
     if count == 0:
         raise InvariantError(f"{path}: subcircuit {cell} holds no device")
-    return count
+    return count, [pin.name() for pin in circuit.each_pin()]

@@ -22,11 +22,15 @@ def gap(device):
     return SPACE - 2 * RULES["MIM.c"]
 
 
-def pins(layout, unit, array, label_name, index, wiring):
-    plates = [shape.dbbox() for shape in unit.shapes(layer(layout, "TopMetal1")).each()]
+def plate(unit):
+    plates = [shape.dbbox() for shape in unit.shapes(layer(unit.layout(), "TopMetal1")).each()]
     if len(plates) != 1:
         raise RuntimeError(f"{unit.name}: {len(plates)} TopMetal1 shapes, a cap_cmim has one top plate")
-    return [(Pin("T", "TopMetal1", plates[0], "above"), wiring["T"])]
+    return plates[0]
+
+
+def pins(layout, unit, array, label_name, index, wiring):
+    return [(Pin("T", "TopMetal1", plate(unit), "above"), wiring["T"])]
 
 
 def bottom_net(array):
@@ -40,28 +44,26 @@ def shared(array):
     return {bottom_net(array)}
 
 
-def decorate(cell, array, site):
+def decorate(cell, unit, array, site):
     pass
 
 
-def finish(cell, array, sites):
+def finish(cell, unit, array, sites):
     """One Metal5 sheet under every unit joins the bottom plates. Each dummy's top plate runs
     up by a TopMetal1 stub to a TopVia1 pad on the sheet, clear of its MIM."""
-    layout = cell.layout()
     sheet = db.DBox()
     for instance in cell.each_inst():
         sheet += instance.dbbox()
-    unit = next(instance.cell for instance in cell.each_inst())
-    plate = pins(layout, unit, array, None, None, {"T": None})[0][0].area
+    top = plate(unit)
     frame = unit.dbbox()
     side = RULES["TM1.a"]
     for site in sites:
         if not site.dummy:
             continue
-        x = site.origin.x + plate.center().x
+        x = site.origin.x + top.center().x
         bottom = site.origin.y + frame.top
         pad = db.DBox(x - side / 2, bottom, x + side / 2, bottom + side)
-        box(cell, "TopMetal1", pad.left, site.origin.y + plate.top - side / 2, pad.right, pad.top)
+        box(cell, "TopMetal1", pad.left, site.origin.y + top.top - side / 2, pad.right, pad.top)
         cut_array(cell, "TopVia1", pad, RULES["TV1.a"], RULES["TV1.b"], (side - RULES["TV1.a"]) / 2 - GRID)
         sheet += pad
     box(cell, "Metal5", sheet.left, sheet.bottom, sheet.right, sheet.top)

@@ -56,8 +56,7 @@ def shared(array):
     return set()
 
 
-def decorate(cell, array, site):
-    unit = next(instance.cell for instance in cell.each_inst())
+def decorate(cell, unit, array, site):
     (left, right), top = _bar(unit, array.device)
     x, y = site.origin.x, site.origin.y + top
     poly = db.DBox(x + left, y + POLY_BAR[0], x + right, y + POLY_BAR[1])
@@ -66,5 +65,5 @@ def decorate(cell, array, site):
     box(cell, "Metal1", x + left, y + METAL_BAR[0], x + right, y + METAL_BAR[1])
 
 
-def finish(cell, array, sites):
+def finish(cell, unit, array, sites):
     return {}

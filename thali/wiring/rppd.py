@@ -39,11 +39,11 @@ def shared(array):
     return set()
 
 
-def decorate(cell, array, site):
+def decorate(cell, unit, array, site):
     pass
 
 
-def finish(cell, array, sites):
+def finish(cell, unit, array, sites):
     """pSD and EXTBlock over each row's heads and bodies, which would otherwise leave notches
     under pSD.b and EXTB.b between neighbouring segments."""
     layout = cell.layout()

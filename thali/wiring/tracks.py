@@ -33,7 +33,7 @@ class Grid:
     than one channel is joined by a spine at the left side."""
 
     def __init__(self, layout, unit, array, positions, style):
-        self.array, self.style = array, style
+        self.array, self.style, self.unit = array, style, unit
         self.metals = metals = style.METALS
         self.frame = frame = style.frame(unit, array.device)
         self.column_pitch = frame.width() + style.gap(array.device)
@@ -106,7 +106,7 @@ class Grid:
         metals, half = self.metals, self.metals.width / 2
         rows = {site.index: site.origin.y for site in sites}
         for site in sites:
-            self.style.decorate(cell, self.array, site)
+            self.style.decorate(cell, self.unit, self.array, site)
 
         # stubs and their vias
         for index, row, pin, net in self.stubs:
@@ -131,7 +131,7 @@ class Grid:
         for net, x in self.spine_x.items():
             ys = [self.track_y(*key) for key in self.extent if key[2] == net]
             box(cell, metals.spine, x - half, min(ys) - half, x + half, max(ys) + half)
-        ports.update(self.style.finish(cell, self.array, sites))
+        ports.update(self.style.finish(cell, self.unit, self.array, sites))
         return ports
 
     def tie(self, cell, sites, bands):
