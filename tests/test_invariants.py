@@ -8,7 +8,8 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from thali import build, library, netlist, pdk, tiler
+from thali import assemble, build, library, netlist, pdk, tiler
+from thali.blocks import tia
 from thali.invariants import InvariantError, bench, centroid, edges, layers, lvs
 from thali.invariants.devices import Placed, body_position, place
 from thali.invariants.gds import Geometry
@@ -103,12 +104,20 @@ def test_built_arrays_meet_every_row(built):
     assert "tia_loop_common: sides loop_gn and loop_gp, 8 devices each, 0.0 nm apart" in result.stdout
     assert "tia_mirror: sides e2a and e2b, 12 devices each, 0.0 nm apart" in result.stdout
     assert "tia_correction: sides DA,GA,loop_sp and DB,GB,loop_sn, 2 devices each, 0.0 nm apart" in result.stdout
-    arrays = len(build.arrays())
-    assert f"row ends: {2 * sum(len(array.pattern.rows) for array in build.arrays())}, arrays: {arrays};" in result.stdout
-    ringed = [array for array in build.arrays() if array.rings]
+    # each array on its own, then again where the core places it; a turned array's columns are rows
+    placed = build.arrays() + [instance.cell for instance in tia.TIA_CORE.instances]
+    turned = {place.instance for place in tia.CORE_FLOORPLAN.places if place.orientation in ("R90", "R270")}
+    rows = sum(len(array.pattern.rows) for array in build.arrays())
+    rows += sum(instance.cell.pattern.columns if instance.name in turned else len(instance.cell.pattern.rows)
+                for instance in tia.TIA_CORE.instances)
+    assert f"row ends: {2 * rows}, arrays: {len(placed)};" in result.stdout
+    ringed = [array for array in placed if array.rings]
     assert f"(npn13G2, rppd, sg13_lv_nmos), arrays: {len(ringed)};" in result.stdout
     assert "lvs_mismatches = 0" in result.stdout
-    assert result.stdout.count(" in the .cdl, ") == arrays
+    assert result.stdout.count(" in the .cdl, ") == len(build.arrays()) + 1
+    assert f"{len(tia.TIA_CORE.instances)} subcircuit and" in result.stdout
+    assert "tia_core/hbt_pair_2 at r0" in result.stdout
+    assert "tia_core/tia_feedback at r180 *1 38170,34150: sides INN,OUTN and INP,OUTP, 4 devices each" in result.stdout
 
 
 def test_signoff_lists_every_built_array():
@@ -179,6 +188,13 @@ def test_series_sides_follow_the_inner_nets():
     groups = centroid.sides(row)
     assert groups == {"P,Q": [(0, 0.0), (7200, 0.0)], "R,S": [(2400, 0.0), (4800, 0.0)]}
     assert centroid.figure({"a": row})[0] == 0
+
+
+# in a block, a string's end may be an unlabelled net that goes on to another device
+def test_inner_net_of_one_head_ends_a_side():
+    row = [segment("A1", 0, ("P", "a"), ("port", "inner")), segment("B1", 2400, ("R", "z"), ("port", "inner")),
+           segment("B2", 4800, ("z", "S"), ("inner", "port")), segment("A2", 7200, ("a", "q"), ("inner", "inner"))]
+    assert centroid.sides(row) == {"P,q": [(0, 0.0), (7200, 0.0)], "R,S": [(2400, 0.0), (4800, 0.0)]}
 
 
 def test_series_net_of_three_heads_fails():
@@ -441,10 +457,16 @@ def test_renamed_top_cell_fails(built, tmp_path):
 def test_renamed_array_cell_placed_mirrored_is_inspected_fully(built, tmp_path):
     path = variant(built, str(tmp_path))
 
+    # the wrapper labels the pair's ports at its own level, as a block does, because only the top
+    # cell's labels name nets
     def wrap(layout, top):
         top.name = "pair_core"
         wrapper = layout.create_cell(PAIR)
-        wrapper.insert(db.DCellInstArray(top.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(10, 20))))
+        trans = db.DTrans(db.DTrans.M90, db.DVector(10, 20))
+        wrapper.insert(db.DCellInstArray(top.cell_index(), trans))
+        for name in ("Metal1.text", "Metal2.text", "Metal3.text"):
+            index = layout.layer(*pdk.LAYERS[name])
+            wrapper.shapes(index).insert(top.shapes(index), trans.to_itype(layout.dbu))
 
     edit(path, wrap)
     result, figures = run(str(tmp_path))
@@ -510,3 +532,49 @@ def test_cell_named_as_the_merged_top_fails(built, tmp_path):
     gds = variant(built, str(tmp_path))
     with pytest.raises(InvariantError, match="name of the merged top cell"):
         lvs.merge([(lvs.TOP, gds, os.path.join(str(tmp_path), "netlist", PAIR + ".cdl"), [])], str(tmp_path / "lvs"))
+
+
+# the core with its OUTP strap left out, as the fault patch draws it: the block's own kit LVS
+# run must fail
+def test_block_with_an_open_output_strap_is_a_mismatch(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(REPO, copy, ignore=shutil.ignore_patterns("build", ".git", "*.pyc", "__pycache__"))
+    patch = os.path.join(REPO, "tests", "faults", "open_output_strap.patch")
+    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=copy, check=True)
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    subprocess.run([sys.executable, "-m", "thali.build", "--out", "build"], cwd=copy, env=env, check=True,
+                   capture_output=True)
+    build_dir = copy / "build"
+    with open(build_dir / "cells.txt") as handle:
+        names = [line.strip() for line in handle if line.strip()]
+    # the core and the one array that its LVS run needs beside it
+    with open(build_dir / "cells.txt", "w") as handle:
+        handle.write("hbt_pair_2\ntia_core\n")
+    assert "tia_core" in names
+    result, figures = run(str(build_dir))
+    assert result.returncode == 0, result.stderr
+    assert figures["lvs_mismatches"] == 1
+    assert "# tia_core: " in result.stdout and "OUTP" in result.stdout
+
+
+# the core with the vias of its tie to the input pair's NBL ring taken out: the kit's deck
+# extracts no net for that ring, so the ring rule must see it off VCC
+def test_block_with_an_untied_nbl_ring_misses_rings(built, tmp_path):
+    variant(built, str(tmp_path), "tia_core")
+    variant(built, str(tmp_path), PAIR)
+    with open(tmp_path / "cells.txt", "w") as handle:
+        handle.write(f"{PAIR}\ntia_core\n")
+
+    def untie(layout, cell):
+        pair = next(instance for instance in cell.each_inst() if instance.cell.name == PAIR)
+        ring = next(area for port, _, area in assemble.pins(pair.cell) if port == "VCC")
+        band = db.Region(ring.transformed(pair.dcplx_trans).to_itype(layout.dbu))
+        vias = cell.shapes(layout.layer(*pdk.LAYERS["Via1"]))
+        for shape in [shape for shape in vias.each() if not band.interacting(db.Region(shape.polygon)).is_empty()]:
+            vias.erase(shape)
+
+    edit(os.path.join(str(tmp_path), "gds", "tia_core.gds"), untie)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["rings_missing"] == 6
+    assert figures["lvs_mismatches"] == 0

@@ -121,5 +121,5 @@ def test_bad_block():
         Block("chain", ("IN", "OUT", "VSS", "SPARE"), (first, second))
     other = Array("string", Device("rppd", {"w": 2e-6, "l": 2e-6, "b": 0}), array.pattern, array.nets,
                   array.rings, series=True)
-    with pytest.raises(ValueError, match=r"Block\.instances: two different arrays are named string"):
+    with pytest.raises(ValueError, match=r"Block\.instances: two different cells are named string"):
         Block("chain", ("IN", "OUT", "VSS"), (first, Instance("second", other, second.nets)))

@@ -8,6 +8,7 @@ from spice import ROOT, figure, kit_header, ngspice, spec_corner
 
 from thali import eye, netlist, photodiode
 from thali.blocks import tia
+from thali.primitives import Array, Block
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -38,17 +39,28 @@ def echo_lines(name, expression):
     return f'let {name} = {expression}\necho "{name} = $&{name}"'
 
 
+def placements(block, path="xdut"):
+    """Instance name to its netlist path, through every inner block."""
+    found = {}
+    for instance in block.instances:
+        if isinstance(instance.cell, Block):
+            found.update(placements(instance.cell, f"{path}.x{instance.name}"))
+        else:
+            found[instance.name] = f"{path}.x{instance.name}"
+    return found
+
+
 def probes():
-    lines = []
+    lines, paths = [], placements(tia.TIA)
     for instance, array in (("input_pair", tia.input_pair), ("gain_pair", tia.gain_pair),
                             ("sense_pair", tia.sense_pair), ("loop_pair", tia.loop_pair)):
         for unit in units(array, "A") + units(array, "B"):
-            lines.append(echo_lines(f"ic_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ic]"))
-            lines.append(echo_lines(f"ib_{instance}_{unit}", f"@q.xdut.x{instance}.xq{unit}.qnpn13g2[ib]"))
+            lines.append(echo_lines(f"ic_{instance}_{unit}", f"@q.{paths[instance]}.xq{unit}.qnpn13g2[ic]"))
+            lines.append(echo_lines(f"ib_{instance}_{unit}", f"@q.{paths[instance]}.xq{unit}.qnpn13g2[ib]"))
     for unit in units(tia.correction, "A") + units(tia.correction, "B"):
         for parameter in ("gm", "gmb", "gds"):
             lines.append(echo_lines(f"{parameter}_correction_{unit}",
-                                    f"@n.xdut.xcorrection.xm{unit}.nsg13_lv_nmos[{parameter}]"))
+                                    f"@n.{paths['correction']}.xm{unit}.nsg13_lv_nmos[{parameter}]"))
     return "\n".join(lines)
 
 
@@ -229,11 +241,14 @@ def test_bandwidth_against_two_pole_estimate(run):
 def test_ports_and_named_hbt_nets():
     text = netlist.block_subcircuit(tia.TIA).splitlines()
     assert text[0] == ".subckt tia INP INN OUTP OUTN VCC VSS"
+
+    # every HBT collector and emitter is a net of tia itself, so that the benches probe it there
     nets = set(tia.TIA.nets)
-    for instance in tia.TIA.instances:
-        if instance.array.device.model == "npn13G2":
-            wired = {port: net for port, net in instance.nets.items() if port[0] in "CE"}
-            assert len(wired) >= 3 and set(wired.values()) <= nets
+    for block in (tia.TIA, tia.TIA_CORE):
+        for instance in block.instances:
+            if isinstance(instance.cell, Array) and instance.cell.device.model == "npn13G2":
+                wired = {port: net for port, net in instance.nets.items() if port[0] in "CE"}
+                assert len(wired) >= 3 and set(wired.values()) <= nets
 
 
 # above the offset loop's corner, photocurrent out of INP raises OUTP over OUTN

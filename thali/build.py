@@ -3,7 +3,7 @@ import os
 
 import klayout.db as db
 
-from thali import library, netlist, pdk, tiler
+from thali import assemble, library, netlist, pdk, tiler
 from thali.blocks import tia
 
 
@@ -31,7 +31,12 @@ def build(out):
         netlist.write(array, os.path.join(out, "netlist", array.name + ".cdl"), "klayout")
         names.append(cell.name)
 
-    # blocks are schematics only until their layout is assembled
+    # assembled blocks, then those that are schematics only until their layout is assembled
+    for block, plan in ((tia.TIA_CORE, tia.CORE_FLOORPLAN),):
+        assemble.write(block, plan, os.path.join(out, "gds", block.name + ".gds"))
+        names.append(block.name)
+        netlist.write_block(block, os.path.join(out, "netlist", block.name + ".spice"), "kit")
+        netlist.write_block(block, os.path.join(out, "netlist", block.name + ".cdl"), "klayout")
     netlist.write_block(tia.TIA, os.path.join(out, "netlist", "tia.spice"), "kit")
     with open(os.path.join(out, "cells.txt"), "w") as handle:
         handle.write("\n".join(names) + "\n")

@@ -66,8 +66,8 @@ def write(array, path, form="kit"):
 def block_subcircuit(block):
     lines = [f".subckt {block.name} {' '.join(block.ports)}"]
     for instance in block.instances:
-        nets = " ".join(instance.nets[port] for port in instance.array.ports)
-        lines.append(f"x{instance.name} {nets} {instance.array.name}")
+        nets = " ".join(instance.nets[port] for port in instance.cell.ports)
+        lines.append(f"x{instance.name} {nets} {instance.cell.name}")
     lines.append(f".ends {block.name}")
     return "\n".join(lines) + "\n"
 
@@ -77,4 +77,5 @@ def write_block(block, path, form="kit"):
         handle.write(f"* {block.name} and its arrays, written by thali.netlist\n")
         for array in block.arrays:
             handle.write("\n" + subcircuit(array, form))
-        handle.write("\n" + block_subcircuit(block))
+        for inner in block.blocks + [block]:
+            handle.write("\n" + block_subcircuit(inner))

@@ -37,6 +37,11 @@ LAYERS = {
     "MIM": (36, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
@@ -51,6 +56,9 @@ LAYERS = {
     "HeatTrans": (51, 0),
 }
 
+# metals that carry pins and labels, from the bottom
+PIN_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
 # rule values in um, kit rule name beside each
 RULES = {
     "Cnt.a": 0.16,     # contact size
@@ -59,6 +67,7 @@ RULES = {
     "V1.a": 0.19,      # via size, Via1 and Vian
     "V1.b": 0.22,
     "V1.c1": 0.05,     # metal end enclosure of a via
+    "Vn.b1": 0.29,     # via space in an array of more than three rows and columns
     "pSD.c1": 0.03,
     "NW.c": 0.31,      # NWell enclosure of N+Activ
     "NBL.a": 1.00,
@@ -68,6 +77,7 @@ RULES = {
     "MIM.c": 0.60,     # Metal5 enclosure of MIM
     "TV1.a": 0.42,     # TopVia1 size
     "TV1.b": 0.42,
+    "TV1.d": 0.42,     # TopMetal1 enclosure of TopVia1
     "TM1.a": 1.64,     # TopMetal1 width
     "TM1.b": 1.64,
     "TV2.a": 0.90,     # TopVia2 size

@@ -152,15 +152,18 @@ class Array:
 
 @dataclass(frozen=True)
 class Instance:
+    """One placement of an array or of a smaller block, with the net on each of its ports."""
     name: str
-    array: Array
+    cell: object
     nets: dict
 
     def __post_init__(self):
         if not self.name.isidentifier():
             _fail("Instance", "name", f"not an instance name: {self.name!r}")
-        if set(self.nets) != set(self.array.ports):
-            _fail("Instance", "nets", f"{self.name} wires {sorted(self.nets)}, {self.array.name} has {sorted(self.array.ports)}")
+        if not isinstance(self.cell, (Array, Block)):
+            _fail("Instance", "cell", f"{self.name} places {self.cell!r}, which is neither an Array nor a Block")
+        if set(self.nets) != set(self.cell.ports):
+            _fail("Instance", "nets", f"{self.name} wires {sorted(self.nets)}, {self.cell.name} has {sorted(self.cell.ports)}")
         if not all(isinstance(net, str) and net for net in self.nets.values()):
             _fail("Instance", "nets", f"{self.name} has an empty net name")
         object.__setattr__(self, "nets", MappingProxyType(dict(self.nets)))
@@ -181,22 +184,48 @@ class Block:
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             _fail("Block", "instances", f"instance names used twice: {repeated}")
-        arrays = {}
-        for instance in self.instances:
-            other = arrays.setdefault(instance.array.name, instance.array)
-            if other != instance.array:
-                _fail("Block", "instances", f"two different arrays are named {instance.array.name}")
+        cells = {self.name: self}
+        for cell in self._placed():
+            other = cells.setdefault(cell.name, cell)
+            if other is not cell and other != cell:
+                _fail("Block", "instances", f"two different cells are named {cell.name}")
         used = {net for instance in self.instances for net in instance.nets.values()}
         unused = [port for port in self.ports if port not in used]
         if unused:
             _fail("Block", "ports", f"ports {unused} reach no instance")
 
+    def _placed(self):
+        """Every cell placed under the block, once for each placement."""
+        for instance in self.instances:
+            if isinstance(instance.cell, Block):
+                yield from instance.cell._placed()
+            yield instance.cell
+
     @property
-    def arrays(self):
-        """Each array once, in the order of first use."""
+    def cells(self):
+        """Each placed array or block once, in the order of first use."""
         seen = {}
         for instance in self.instances:
-            seen.setdefault(instance.array.name, instance.array)
+            seen.setdefault(instance.cell.name, instance.cell)
+        return list(seen.values())
+
+    @property
+    def arrays(self):
+        """Every array under the block once, those of inner blocks included, in the order of first use."""
+        seen = {}
+        for cell in self.cells:
+            for array in (cell.arrays if isinstance(cell, Block) else [cell]):
+                seen.setdefault(array.name, array)
+        return list(seen.values())
+
+    @property
+    def blocks(self):
+        """Every inner block once, each after the blocks that it places."""
+        seen = {}
+        for cell in self.cells:
+            if isinstance(cell, Block):
+                for inner in cell.blocks + [cell]:
+                    seen.setdefault(inner.name, inner)
         return list(seen.values())
 
     @property

@@ -1,4 +1,5 @@
 from thali import library
+from thali.assemble import Floorplan, Place, Tap, Track
 from thali.primitives import Block, Device, Instance
 
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCC", "VSS")
@@ -92,12 +93,17 @@ loop_mirror = library.nmos_mirror("tia_loop_mirror", Device("sg13_lv_nmos", {"w"
                                   {"A": ("loop_e1", 2), "B": ("loop_e2", 2)})
 
 
-def place(name, array, **nets):
+def place(name, cell, **nets):
     """An instance whose ports keep their own names as nets unless renamed."""
-    return Instance(name, array, {port: nets.get(port, port) for port in array.ports})
+    return Instance(name, cell, {port: nets.get(port, port) for port in cell.ports})
 
 
-TIA = Block("tia", PORTS, (
+# the fast core: every device with a terminal on INP, INN, c1a, c1b, OUTP or OUTN. The nets
+# that the benches probe are ports, so that they keep their names one level up.
+PROBES = ("c1a", "c1b", "e1", "e2a", "e2b", "bias")
+LOOP_PORTS = ("loop_inp", "loop_inn", "loop_gp", "loop_gn", "loop_sp", "loop_sn")
+
+TIA_CORE = Block("tia_core", PORTS + PROBES + LOOP_PORTS, (
     place("input_pair", input_pair, CA="c1a", BA="INP", E="e1", CB="c1b", BB="INN"),
     place("gain_pair", gain_pair, CA="OUTN", BA="c1a", EA="e2a", CB="OUTP", BB="c1b", EB="e2b"),
     place("degeneration", degeneration),
@@ -108,8 +114,13 @@ TIA = Block("tia", PORTS, (
     place("compensation", compensation),
     place("bias_resistor", bias_resistor),
     place("mirror", mirror),
-    place("decoupling", decoupling),
+    place("correction", correction, DA="INP", GA="loop_gp", DB="INN", GB="loop_gn"),
     place("sense_input", sense_input),
+))
+
+TIA = Block("tia", PORTS, (
+    place("core", TIA_CORE),
+    place("decoupling", decoupling),
     place("sense_filter", sense_filter),
     place("sense_pair", sense_pair, CA="loop_c1a", BA="loop_inp", E="loop_e1", CB="loop_c1b", BB="loop_inn"),
     place("sense_load", sense_load),
@@ -118,9 +129,137 @@ TIA = Block("tia", PORTS, (
     place("loop_filter", loop_filter),
     place("loop_capacitor", loop_capacitor),
     place("loop_common", loop_common),
-    place("correction", correction, DA="INP", GA="loop_gp", DB="INN", GB="loop_gn"),
     place("correction_n_degeneration", correction_n_degeneration),
     place("correction_p_degeneration", correction_p_degeneration),
     place("loop_bias_resistor", loop_bias_resistor),
     place("loop_mirror", loop_mirror),
 ))
+
+
+# core floorplan, from the bottom: the bias row, the tail tracks, the feedback row, the
+# input and output tracks, the two pairs, the first-stage collector tracks, the loads and
+# the compensation. INP and INN enter on the left and OUTP and OUTN leave on the right; the
+# loop's nets leave at the bottom.
+BIAS_ROW, FEEDBACK_ROW, PAIR_ROW, LOAD_ROW, COMPENSATION_ROW = 3.0, 24.0, 42.0, 69.0, 86.5
+VSS_BIAS, VCC_BIAS, E1, E2A, E2B, VSS_FEEDBACK = 1.0, 17.4, 18.6, 19.4, 20.2, 22.6
+VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
+
+# the fast tracks are Metal5, the farthest from the substrate below the capacitors' plates, and
+# the two sides of each pair run 2.6 um and more apart, because the capacitance between them
+# counts twice for a differential signal
+INP_TRACK, INN_TRACK, VCC_OUTPUTS = 37.0, 39.6, 41.2
+C1B, C1A = 64.8, 67.6
+
+# the emitter buses run out of the pairs at their own height, to drops beside the pairs
+E1_BUS, E2A_BUS, E2B_BUS = PAIR_ROW + 10.755, PAIR_ROW + 11.665, PAIR_ROW + 10.765
+E1_DROP, E2A_DROP, GAIN_VSS, E2B_DROP, VCC_RIGHT, VSS_RIGHT = 52.9, 53.7, 56.6, 107.0, 110.0, 113.0
+
+# the compensation's plates are TopMetal2 strips, reached from below its Metal5 sheet
+Z1B_TOP, Z1A_TOP = 80.0, 84.0
+
+CORE_FLOORPLAN = Floorplan(
+    places=(
+        Place("bias_resistor", 5.5, BIAS_ROW, "MX"),
+        Place("mirror", 19.5, BIAS_ROW, "MX"),
+        Place("degeneration", 80.0, BIAS_ROW, "MX"),
+        Place("correction", 0.5, FEEDBACK_ROW, "MX"),
+        Place("feedback", 12.14, FEEDBACK_ROW, "R180"),
+        Place("second_load", 62.5, FEEDBACK_ROW, "MX"),
+        Place("sense_input", 118.5, 10.0, "MX"),
+        Place("input_pair", 0.0, PAIR_ROW),
+        Place("gain_pair", 54.0, PAIR_ROW, "MX"),
+        Place("first_load", 18.0, LOAD_ROW),
+        Place("zero", 56.0, LOAD_ROW),
+        Place("compensation", Z1A_TOP - 15.48, COMPENSATION_ROW, "R90"),
+    ),
+    tracks=(
+        Track("inp", "INP", "Metal5", "h", INP_TRACK),
+        Track("inn", "INN", "Metal5", "h", INN_TRACK),
+        Track("outp", "OUTP", "Metal5", "h", INP_TRACK),
+        Track("outn", "OUTN", "Metal5", "h", INN_TRACK),
+        Track("c1a", "c1a", "Metal5", "h", C1A),
+        Track("c1b", "c1b", "Metal5", "h", C1B),
+        Track("e1_bus", "e1", "Metal3", "h", E1_BUS),
+        Track("e1_drop", "e1", "Metal4", "v", E1_DROP),
+        Track("e1_tail", "e1", "Metal3", "h", E1),
+        Track("e2a_bus", "e2a", "Metal3", "h", E2A_BUS),
+        Track("e2a_drop", "e2a", "Metal4", "v", E2A_DROP),
+        Track("e2a_tail", "e2a", "Metal3", "h", E2A),
+        Track("e2b_bus", "e2b", "Metal3", "h", E2B_BUS),
+        Track("e2b_drop", "e2b", "Metal4", "v", E2B_DROP),
+        Track("e2b_tail", "e2b", "Metal3", "h", E2B),
+        Track("bias", "bias", "Metal4", "v", 18.7),
+        Track("z1a", "z1a", "Metal3", "h", Z1A),
+        Track("z1b", "z1b", "Metal3", "h", Z1B),
+        Track("z1a_top", "z1a", "TopMetal2", "v", Z1A_TOP, 2.0),
+        Track("z1b_top", "z1b", "TopMetal2", "v", Z1B_TOP, 2.0),
+        Track("loop_gp", "loop_gp", "Metal4", "v", 1.6),
+        Track("loop_gn", "loop_gn", "Metal4", "v", 2.4),
+        Track("loop_sp", "loop_sp", "Metal4", "v", 3.2),
+        Track("loop_sn", "loop_sn", "Metal4", "v", 4.0),
+        Track("loop_inp", "loop_inp", "Metal4", "v", 118.5 + 2.03 + 4.05),
+        Track("loop_inn", "loop_inn", "Metal4", "v", 118.5 + 2.03 + 3.15),
+        Track("vcc_loads", "VCC", "Metal3", "h", VCC_LOADS, 1.5),
+        Track("vcc_outputs", "VCC", "Metal3", "h", VCC_OUTPUTS, 1.0),
+        Track("vcc_bias", "VCC", "Metal3", "h", VCC_BIAS, 0.8),
+        Track("vcc_right", "VCC", "Metal4", "v", VCC_RIGHT, 2.0),
+        Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 0.8),
+        Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 0.8),
+        Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.0),
+        Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
+        Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 2.0),
+    ),
+    joins=(
+        ("e1_bus", "e1_drop"), ("e1_tail", "e1_drop"),
+        ("e2a_bus", "e2a_drop"), ("e2a_tail", "e2a_drop"),
+        ("e2b_bus", "e2b_drop"), ("e2b_tail", "e2b_drop"),
+        ("z1a", "z1a_top"), ("z1b", "z1b_top"),
+        ("vcc_loads", "vcc_right"), ("vcc_outputs", "vcc_right"), ("vcc_bias", "vcc_right"),
+        ("vss_loads", "vss_right"), ("vss_feedback", "vss_right"), ("vss_bias", "vss_right"),
+        ("vss_feedback", "vss_gain"),
+    ),
+    taps={
+        ("input_pair", "BA"): Tap("inp", 0.1),
+        ("input_pair", "BB"): Tap("inn", 0.05),
+        ("input_pair", "CA"): Tap("c1a", 0.9),
+        ("input_pair", "CB"): Tap("c1b", 0.97),
+        ("input_pair", "VCC"): Tap("vcc_loads", 0.3),
+        ("input_pair", "VSS"): Tap("vss_loads", 0.05),
+        ("gain_pair", "BA"): Tap("c1a", 0.05),
+        ("gain_pair", "BB"): Tap("c1b", 0.03),
+        ("gain_pair", "CA"): Tap("outn", 0.05),
+        ("gain_pair", "CB"): Tap("outp", 0.5),
+        ("gain_pair", "VCC"): Tap("vcc_outputs", 0.6),
+        ("gain_pair", "VSS"): Tap("vss_gain", 0.05),
+        ("correction", "DA"): Tap("inp", 0.88),
+        ("correction", "VSS"): Tap("vss_feedback", 0.5),
+        ("mirror", "e1"): Tap("e1_tail", 0.7),
+        ("mirror", "e2a"): Tap("e2a_tail", 0.8),
+        ("mirror", "e2b"): Tap("e2b_tail", 0.9),
+        ("mirror", "bias"): Tap("bias", 0.02),
+        ("mirror", "VSS"): Tap("vss_bias", 0.5),
+        ("bias_resistor", "VCC"): Tap("vcc_bias", 0.5),
+        ("bias_resistor", "VSS"): Tap("vss_bias", 0.5),
+        ("degeneration", "VSS"): Tap("vss_bias", 0.3),
+        ("compensation", "VCC"): Tap("vcc_loads", 0.05),
+        ("sense_input", "VSS"): Tap("vss_bias", 0.1),
+        ("first_load", "VCC"): Tap("vcc_loads", 0.5),
+        ("second_load", "VCC"): Tap("vcc_outputs", 0.5),
+        ("first_load", "VSS"): Tap("vss_loads", 0.5),
+        ("second_load", "VSS"): Tap("vss_feedback", 0.5),
+        ("zero", "VSS"): Tap("vss_loads", 0.9),
+        ("zero", "z1a"): Tap("z1a"),
+        ("zero", "z1b"): Tap("z1b"),
+        ("compensation", "z1a"): Tap("z1a_top"),
+        ("compensation", "z1b"): Tap("z1b_top"),
+        ("feedback", "VSS"): Tap("vss_feedback", 0.5),
+        ("degeneration", "e2a"): Tap("e2a_tail"),
+        ("degeneration", "e2b"): Tap("e2b_tail"),
+        ("input_pair", "E"): Tap("e1_bus"),
+        ("gain_pair", "EA"): Tap("e2a_bus"),
+        ("gain_pair", "EB"): Tap("e2b_bus"),
+    },
+    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right",
+           "loop_inp": "bottom", "loop_inn": "bottom", "loop_gp": "bottom", "loop_gn": "bottom",
+           "loop_sp": "bottom", "loop_sn": "bottom"},
+)

@@ -6,7 +6,8 @@ from thali.invariants.devices import place
 from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS
 from thali.invariants.nets import Nets
 
-Report = namedtuple("Report", "name schematic extracted arrays matched mismatches rings inductors")
+Report = namedtuple("Report", "name schematic extracted arrays matched mismatches rings inductors notes",
+                    defaults=((),))
 
 
 def cells(build):
@@ -41,13 +42,26 @@ def inspect(build, names, run_dir):
         count, pins = lvs.schematic(cdl_path, name)
         inputs[name] = (layout, cell, count, gds_path, cdl_path, pins)
 
-    # kit extraction
-    gds_path, cdl_path, top = lvs.merge([(name, *item[3:]) for name, item in inputs.items()], run_dir)
-    database = lvs.load(lvs.run(gds_path, cdl_path, top, run_dir))
-    return [inspect_cell(name, *inputs[name][:3], database) for name in names]
+    # kit extraction: the arrays in one run, side by side, and each block that places them in a
+    # run of its own, because its copies of the array cells would clash with theirs
+    blocks = [name for name in names if placed_cells(inputs[name][1]) & set(names)]
+    arrays = [name for name in names if name not in blocks]
+    if not arrays:
+        raise InvariantError("the build lists blocks only, and no array")
+    gds_path, cdl_path, top = lvs.merge([(name, *inputs[name][3:]) for name in arrays], run_dir)
+    databases = dict.fromkeys(arrays, lvs.load(lvs.run(gds_path, cdl_path, top, run_dir)))
+    for name in blocks:
+        databases[name] = lvs.load(lvs.run(*inputs[name][3:5], name, os.path.join(run_dir, name)))
+    return [inspect_cell(name, *inputs[name][:3], databases[name], name in blocks) for name in names]
 
 
-def inspect_cell(name, layout, cell, schematic, database):
+def placed_cells(cell):
+    """Names of every cell under cell."""
+    layout = cell.layout()
+    return {layout.cell(index).name for index in cell.called_cells()}
+
+
+def inspect_cell(name, layout, cell, schematic, database, block=False):
     held, pcells = gds.survey(cell)
     if not held:
         raise InvariantError(f"{name}: no cell in its hierarchy holds a kit device PCell or device marker")
@@ -74,9 +88,9 @@ def inspect_cell(name, layout, cell, schematic, database):
     checker = rings.Rings(geometry, Nets(geometry))
     ring_results = [(array, device, checker.failure(device))
                     for array, devices in arrays.items() for device in devices if KINDS[device.kind].rings]
-    matched, mismatches = lvs.compare(database, pair)
+    matched, mismatches, notes = lvs.compare(database, pair, inner=block)
     return Report(name, schematic, extracted, arrays, matched, mismatches, ring_results,
-                  inductors.count(extracted, pcells, cell))
+                  inductors.count(extracted, pcells, cell), notes)
 
 
 def labelled(reports):
@@ -91,7 +105,11 @@ def lvs_figure(reports, run_dir):
              f"in {lvs.TOP}, each cell matched as a circuit of its own"]
     for report in reports:
         lines.append(f"{report.name}: {len(report.extracted)} devices extracted, {report.schematic} in the .cdl, "
-                     f"{report.matched['device']} device and {report.matched['net']} net pairs matched")
+                     f"{report.matched['device']} device, {report.matched['subcircuit']} subcircuit and "
+                     f"{report.matched['net']} net pairs matched" +
+                     (f", and {report.matched['circuit']} circuits of the cells it places" if report.matched["circuit"] > 1
+                      else ""))
+        lines += [f"{report.name}: {note}" for note in report.notes]
     for report in bad:
         lines.append(f"{report.name}: " + "; ".join(report.mismatches))
     return len(bad), lines

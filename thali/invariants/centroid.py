@@ -13,7 +13,8 @@ def sides(devices):
     """Positions of the non-dummy devices by side.
 
     A side of resistor segments is a series path: segments joined through inner nets (no
-    port, no other terminal) form one side, named by the nets at its ends. Any other side is
+    port, no other terminal) form one side, named by the nets at its ends. Inside a block, an
+    unlabelled net that reaches one segment of the array and a device elsewhere is an end. Any other side is
     the set of devices with the same nets that are not on every non-dummy device.
     """
     active = [device for device in devices if not device.dummy]
@@ -44,16 +45,17 @@ def series_sides(active):
             if device.roles[terminal] == "inner":
                 joined.setdefault(device.nets[terminal], []).append(index)
     for net, members in joined.items():
-        if len(members) != 2:
+        if len(members) > 2:
             raise InvariantError(f"inner net {net} joins {len(members)} segment ends, a series path joins two")
-        owner[root(members[0])] = root(members[1])
+        if len(members) == 2:
+            owner[root(members[0])] = root(members[1])
     groups = {}
     for index, device in enumerate(active):
         groups.setdefault(root(index), []).append(device)
     found = {}
     for members in groups.values():
         ends = sorted(device.nets[terminal] for device in members for terminal in SERIES[device.kind]
-                      if device.roles[terminal] != "inner")
+                      if device.roles[terminal] != "inner" or len(joined[device.nets[terminal]]) == 1)
         if len(ends) != 2:
             raise InvariantError(f"a series path of {len(members)} segments has {len(ends)} ends: {ends}")
         found[",".join(ends)] = [device.position for device in members]

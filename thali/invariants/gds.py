@@ -130,6 +130,14 @@ class Geometry:
         self.layout.dbu = cell.layout().dbu
         self.cell = self.layout.create_cell(cell.name)
         self.cell.copy_tree(cell)
+
+        # only the top cell's labels name nets, so that an array's own label does not name a
+        # ring that the block around it leaves unconnected
+        texts = [index for index in (find(self.layout, name) for name in pdk.LAYERS if name.endswith(".text"))
+                 if index is not None]
+        for child in self.cell.called_cells():
+            for index in texts:
+                self.layout.cell(child).shapes(index).clear()
         self.cell.flatten(True)
         self.regions = {}
 

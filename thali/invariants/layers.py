@@ -5,8 +5,9 @@ from thali import pdk
 from thali.invariants import InvariantError, kit_file
 
 USED = ("Activ", "GatPoly", "Cont", "pSD", "Metal1", "Metal1.text", "Via1", "Metal2", "Metal2.text",
-        "Via2", "Metal3", "Metal3.text", "NWell", "nBuLay", "TRANS", "EmWind", "MIM", "PolyRes",
-        "IND", "IND.pin", "IND.text")
+        "Via2", "Metal3", "Metal3.text", "Via3", "Metal4", "Metal4.text", "Via4", "Metal5", "Metal5.text",
+        "TopVia1", "TopMetal1", "TopMetal1.text", "TopVia2", "TopMetal2", "TopMetal2.text",
+        "NWell", "nBuLay", "TRANS", "EmWind", "MIM", "PolyRes", "IND", "IND.pin", "IND.text")
 
 
 def show(name):

@@ -108,20 +108,61 @@ def _name(item):
     return "-" if item is None else item.expanded_name()
 
 
-def compare(lvs, pair):
-    """Matched net and device pairs by kind, and what the cross-reference does not match, as text."""
+def _pins(net):
+    return {(item.subcircuit().circuit_ref().name.lower(), item.pin().name().lower()): item
+            for item in net.each_subcircuit_pin()}
+
+
+def _bare(item):
+    """A subcircuit pin whose net inside the subcircuit reaches no device, as a ring's is."""
+    inner = item.subcircuit().circuit_ref().net_for_pin(item.pin().id())
+    return inner is None or (inner.terminal_count() == 0 and inner.subcircuit_pin_count() == 0)
+
+
+def ring_only(item):
+    """The names of the subcircuit pins by which a mismatched net pair differs, where the schematic
+    alone has them and each reaches no device in its subcircuit; None where the pair differs
+    otherwise. The kit's deck extracts no net for a ring that carries no device terminal, so a
+    block's wire to an array's ring reaches no pin of the array in the extraction."""
+    if item.first() is None or item.second() is None:
+        return None
+    extracted, reference = _pins(item.first()), _pins(item.second())
+    if set(extracted) - set(reference):
+        return None
+    missing = [reference[key] for key in sorted(set(reference) - set(extracted))]
+    if not missing or not all(_bare(pin) for pin in missing):
+        return None
+    return [f"{circuit}.{pin}" for circuit, pin in sorted(set(reference) - set(extracted))]
+
+
+def compare(lvs, pair, inner=False):
+    """Matched net, device and subcircuit pairs by kind, what the cross-reference does not match,
+    as text, and notes on the net pairs taken as matched apart from ring pins. With inner, every
+    other circuit pair of the run (the cells a block places) must match as well."""
     xref = lvs.xref()
-    matched, found = {"net": 0, "device": 0}, []
-    if pair.second() is None or pair.status() not in GOOD:
-        reference = "-" if pair.second() is None else pair.second().name
-        found.append(f"circuit {pair.first().name}/{reference}: {pair.status()}")
-    for kind, pairs in (("net", xref.each_net_pair(pair)), ("device", xref.each_device_pair(pair))):
+    matched, found, notes = {"net": 0, "device": 0, "subcircuit": 0, "circuit": 0}, [], []
+    circuits = list(xref.each_circuit_pair()) if inner else [pair]
+    for item in circuits:
+        if item.first() is None or item.second() is None or item.status() not in GOOD:
+            first = "-" if item.first() is None else item.first().name
+            reference = "-" if item.second() is None else item.second().name
+            found.append(f"circuit {first}/{reference}: {item.status()}")
+        else:
+            matched["circuit"] += 1
+    kinds = (("net", xref.each_net_pair(pair)), ("device", xref.each_device_pair(pair)),
+             ("subcircuit", xref.each_subcircuit_pair(pair)))
+    for kind, pairs in kinds:
         for item in pairs:
-            if item.status() not in GOOD or (kind == "device" and None in (item.first(), item.second())):
+            rings = ring_only(item) if kind == "net" and item.status() == db.NetlistCrossReference.Mismatch else None
+            if rings is not None:
+                matched[kind] += 1
+                notes.append(f"net {_name(item.first())} matched apart from the pins {', '.join(rings)}, "
+                             f"which reach no device")
+            elif item.status() not in GOOD or (kind != "net" and None in (item.first(), item.second())):
                 found.append(f"{kind} {_name(item.first())}/{_name(item.second())}: {item.status()}")
             else:
                 matched[kind] += 1
-    return matched, found
+    return matched, found, notes
 
 
 def label(net):
@@ -180,6 +221,11 @@ class _Reader(db.NetlistSpiceReaderDelegate):
         return super().parse_element(text, element)
 
 
+def _devices(circuit):
+    """Devices of a circuit and of every subcircuit it places."""
+    return sum(1 for _ in circuit.each_device()) + sum(_devices(item.circuit_ref()) for item in circuit.each_subcircuit())
+
+
 def schematic(path, cell):
     """Device count and pin names of the subcircuit cell of a netlist, read before any tool is
     run on it."""
@@ -193,7 +239,7 @@ def schematic(path, cell):
     circuit = next((item for item in netlist.each_circuit() if item.name.lower() == cell.lower()), None)
     if circuit is None:
         raise InvariantError(f"{path}: no subcircuit {cell}")
-    count = sum(1 for _ in circuit.each_device())
+    count = _devices(circuit)
     if count == 0:
         raise InvariantError(f"{path}: subcircuit {cell} holds no device")
     return count, [pin.name() for pin in circuit.each_pin()]

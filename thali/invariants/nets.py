@@ -2,12 +2,13 @@ import klayout.db as db
 
 from thali.invariants.layers import find
 
-CHAIN = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-TEXTS = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
+CHAIN = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+         "TopMetal1", "TopVia2", "TopMetal2")
+TEXTS = {metal: metal + ".text" for metal in CHAIN if "Metal" in metal}
 
 
 class Nets:
-    """Connectivity of a flat geometry from the taps up to Metal3, named by the port labels."""
+    """Connectivity of a flat geometry from the taps up to TopMetal2, named by the port labels."""
 
     def __init__(self, geometry):
         layout, cell = geometry.layout, geometry.cell

@@ -15,7 +15,7 @@ make test   # runs pytest, then signoff run signoff/tia.toml
 
 The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and plants the faults. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants` on every array, beside the layout invariants. It also needs KLayout, Magic, Netgen and ngspice, and the ihp-sg13g2 kit under `PDK_ROOT`.
+The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants` on every array and every assembled block, beside the layout invariants. It also needs KLayout, Magic, Netgen and ngspice, and the ihp-sg13g2 kit under `PDK_ROOT`.
 
 ## Layout
 
@@ -26,9 +26,11 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators: placement of every array, guard rings, shapes and vias |
 | `thali/wiring/` | wiring of each device kind: the HBT pairs' grid, and stubs to packed tracks for rppd, cap_cmim and sg13_lv_nmos |
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
+| `thali/assemble.py` | block assembler: places a block's arrays by a floorplan and draws each net on named tracks |
 | `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
-| `thali/blocks/tia.py` | TIA topology and sizing, from which `make layout` writes `build/netlist/tia.spice` |
-| `thali/invariants/` | KLayout LVS per array and the layout invariants (`python3 -m thali.invariants`) |
+| `thali/blocks/tia.py` | TIA topology, sizing and the core's floorplan, from which `make layout` writes `build/gds/tia_core.gds` and the netlists of `tia_core` and `tia` |
+| `thali/parasitics.py`, `thali/predict.py` | the core's fast-net capacitance against its budget, and the ac bench rerun with it (`python3 -m thali.parasitics`, `python3 -m thali.predict`) |
+| `thali/invariants/` | KLayout LVS per array and block, and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
 | `thali/eye.py` | eye and Vce figures of a transient run (`python3 -m thali.eye`) |
 | `models/` | photodiode model, PRBS7 photocurrent source and mean photocurrent, generated and committed |
