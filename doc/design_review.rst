@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. Each row gives the failing case, the change made, what covers it and its state.
+The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. LY1 to LY3 were found by reading the layout plan beside the built netlist, with schematic runs that had capacitors added where the layout puts wiring, one ``signoff extract`` of ``hbt_pair_2`` and one timed eye deck. Each row gives the failing case, the change made, what covers it and its state.
 
 A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2's case is run as ``test_broken_rppd_order_gives_the_hand_calculated_offset``, on an rppd pair drawn with its sides out of order.
 
@@ -129,5 +129,23 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - ``eye_mv`` is 2 x min(lowest one, minus the highest zero) at the best phase, and OUTP rises with photocurrent.
      - the eye script's tests with one bit on the wrong side and with the outputs swapped, and ``test_eye_sign_against_outp_polarity`` on the TIA
      - met. ``pytest tests/test_eye.py``, 2026-12-20: both cases negative. ``pytest tests/test_tia.py``, 2026-12-20: the TIA's eye at tt is +180.7 mV with OUTP rising and -217.6 mV with the outputs swapped
+   * - LY1
+     - 1 fF across each feedback resistor takes the slowest corner from 9.10 GHz to 8.29 GHz and ff_rbcs_hbcs from 13.69 GHz to 9.13 GHz. A layout with 5 fF on each input, 3.1 fF of it to ground and 1.9 fF to OUTP, read 7.65 GHz at ss_rwcs_hwcs while every net met its own budget.
+     - serious
+     - A budget per pair of nets as well, 0.3 fF from INP and from INN to OUTP, OUTN, c1a and c1b, read from the extracted core. Input and output routes apart, and the loss estimated from per-pair sensitivities at the slowest and the fastest corner.
+     - the fast-net table of ``tia_core`` from ``signoff extract`` read by ``python3 -m thali.parasitics`` (its reader in ``tests/test_parasitics.py``), and the ac bench on the core's extraction at nine corners by ``python3 -m thali.predict`` (TIA, Core layout)
+     - met for the coupling: ``signoff extract``, 2026-12-21, at most 0.04 fF on each of the eight pairs. INP and INN hold 7.63 fF and 7.50 fF against 5 fF, over by the arrays' own straps (6.54 fF on INP before any wire). ``thali.predict``, 2026-12-21: 8.16 GHz at ss_rwcs_hwcs on the extracted core. The rows after extraction of the whole TIA are still open (tia:spec rows)
+   * - LY2
+     - The input pair's base net alone holds 3.1 fF in ``hbt_pair_2``, which leaves 1.9 fF for the port, the feedback's end and the correction drain. With the correction pair and the sense resistors behind the core, INP held 6 fF to 7 fF, and a run with that loading read 8.77 GHz at ss_rwcs_hwcs.
+     - serious
+     - The correction pair sits at the input pair and the sense resistors with the second pair's outputs, inside the core. Only the loop's slow nets leave the core, and the budget counts the whole extracted net.
+     - the same table
+     - open for INP and INN. The correction pair and the sense resistors are in ``tia_core``, the correction pair 6.4 um under the input pair's ring, across the input tracks. ``signoff extract``, 2026-12-21: the correction pair's own drain strap holds 2.87 fF, so INP stays over 5 fF until that array is made smaller (TIA, Core layout)
+   * - LY3
+     - The 50 fF load is inside the loop. With 25 fF a side the schematic reads 8.92 GHz at tt (11.41 GHz at 50 fF) and 7.66 GHz at ff_rbcs_hbcs, so a model fitted at one load misleads.
+     - serious
+     - The next stage presents 50 fF a side with its wiring, the datasheet gives bandwidth and peaking at 25 fF, 50 fF and 100 fF at three corners, and the behavioural model is compared with the extracted netlist at those loads.
+     - the model's comparison test and the datasheet's load table
+     - open: both come with the hand-over views, which are not built yet (unbuilt:view rows)
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

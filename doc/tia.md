@@ -1,6 +1,6 @@
 # TIA
 
-The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout will place. The block has no layout yet, so signoff holds the schematic to the specification's rows (the `ROW/schematic` items).
+The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout places. The core of the block is laid out (see Core layout), and the whole block is not yet, so signoff holds the schematic to the specification's rows (the `ROW/schematic` items).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -196,6 +196,88 @@ Three more tests cover the loop's sense and range:
 - Above the loop's corner, photocurrent out of INP raises OUTP over OUTN at 100 MHz at all three corners.
 - With no photocurrent at tt, a current of 10 uA out of INP and one of 10 uA into INP stand in for mismatch offsets of either sign. With the correction gates held at ground they leave +16.7 mV and -16.7 mV. With the loop closed the output moves from its -3.20 mV to -2.11 mV and -6.03 mV, a reduction by 15 and by 6, and the gate difference moves by +174 mV and -156 mV, so each side takes the correction of its own sign. The test requires a reduction by at least 4.
 - The eye of a transient run at tt with the photodiode's noise off is +180.7 mV with OUTP as the rising output, and -217.6 mV with the outputs swapped, and the output correlates positively with the pattern at the delay found.
+
+## Core layout
+
+The fast part of the TIA is laid out as its own cell, `tia_core`, which the block `tia` places beside the rest of the offset loop and the decoupling. The core holds the input pair, the second pair with its degeneration, the feedback pair, both collector loads, the zero and its compensation, the bias resistor and mirror, the correction pair and the sense resistors, so every device with a terminal on INP, INN, c1a, c1b, OUTP or OUTN is inside it. `tia` and `tia_core` are both `Block` objects in `thali/blocks/tia.py`, and the netlist of `tia` is the same circuit as before, one level deeper.
+
+| Port of tia_core | Use |
+|---|---|
+| INP, INN, OUTP, OUTN, VCC, VSS | as the TIA's |
+| c1a, c1b, e1, e2a, e2b, bias | probed by the benches, so they are nets of `tia` as well |
+| loop_inp, loop_inn | far ends of the sense resistors, to the sense pair |
+| loop_gp, loop_gn, loop_sp, loop_sn | gates and sources of the correction pair, from the loop filter and to the source degeneration |
+
+`thali/assemble.py` places each instance's array cell at its place in the floorplan, which lies in `thali/blocks/tia.py` below the sizing. Each net is drawn on named tracks: horizontal tracks on Metal3 or Metal5, vertical ones on Metal4, and each pin reaches a track of its net through a straight stub at right angles with the kit's vias. Ports run out to their edge and are labelled there, and the probed nets are labelled on their first track. The assembler refuses two instances whose outlines overlap, a port or pin that no track reaches, a track, tap or edge of a net that the block does not have, tracks of one net that are not joined, and wires of two nets that touch each other or a pin of another net. It writes `build/gds/tia_core.gds`, and the netlister writes `build/netlist/tia_core.spice` and its KLayout form.
+
+The core is drawn in rows. From the bottom they are the bias resistor, mirror and degeneration, the tail tracks, the correction pair, feedback pair, second load and sense resistors, the input and output tracks, the two pairs side by side with the second pair mirrored, the first-stage collector tracks, the first load and zero, and the compensation turned by 90 degrees. INP and INN enter on the left, OUTP and OUTN leave on the right, and the loop's six nets leave at the bottom. The input pair's bases and the second pair's collectors face the same channel, so the feedback pair sits between them under the input pair, with its input end under the bases. The fast tracks are on Metal5, the farthest metal from the substrate under the capacitors' plates, and the two sides of each pair run 2.6 um to 2.8 um apart, because their mutual capacitance counts twice for a differential signal. VCC and VSS run on tracks of 0.8 um to 2 um. The 2 um ones carry the mirror's 5.25 mA and the whole supply current at the right edge, and the loads' 2 mA and 3 mA run on 1.5 um and 1 um.
+
+Each output leaves the second pair through one stub from its collector strap to the output track, which also carries the feedback string's end, the second load, the sense resistor and the port. The fault `open_output_strap` leaves that stub out of the OUTP net, and signoff's LVS of `tia_core` must fail.
+
+Before the router was written, gdsfactory 9.51 with the ihp-gdsfactory 2.0.1 PDK routed one net (the feedback's INP end to the input pair's base strap) in a trial outside the project. Its routes needed four workarounds (a Metal3 cross-section for Metal4, a built corner for the kit's bend, ports moved off the pin layers, and waypoints to hold a track), its kit via stack drew 0.26 um cuts that fail V2.a and V3.a in the kit's deck, and both packages need Python 3.12, against the 3.11 of the project and of the tools' Python. The tracks are therefore drawn by `thali/assemble.py`.
+
+### Fast nets
+
+From `signoff extract signoff/tia.toml tia_core`, 2026-12-21, read by `python3 -m thali.parasitics build/extracted/tia_core.spice`. A net's capacitance to ground is its capacitance to every net but the six fast ones, and the arrays' own straps are included.
+
+| Net or pair | Extracted (fF) | Budget (fF) |
+|---|---|---|
+| INP to ground | 7.63 | 5, over |
+| INN to ground | 7.50 | 5, over |
+| c1a to ground | 9.60 | 10 |
+| c1b to ground | 8.50 | 10 |
+| OUTP to ground | 9.00 | 15 |
+| OUTN to ground | 10.68 | 15 |
+| INP to OUTP, OUTN, c1a, c1b | 0.00, 0.00, 0.03, 0.00 | 0.3 each |
+| INN to OUTP, OUTN, c1a, c1b | 0.00, 0.00, 0.00, 0.04 | 0.3 each |
+| INP to INN | 1.90 | |
+| c1a to c1b | 3.08 | |
+| OUTP to OUTN | 3.61 | |
+
+The two sides differ by 0.14 fF on the inputs (INP the larger), 1.10 fF on the first-stage collectors (c1a) and 1.68 fF on the outputs (OUTN). The common-centroid pairs give their A side the longer strap, which is most of the c1a excess.
+
+INP and INN are over their budget because of the arrays alone. Extracted on their own, the input pair's base strap holds 3.11 fF on its A side, the correction pair's drain 2.87 fF (most of it to its own source, 0.3 um away across each gate) and the feedback pair's input end 0.56 fF, 6.54 fF together before any wire of the core. The core's wires add the other 3.03 fF of the 9.57 fF that the extraction holds on INP. By hand, the kit's Magic coefficients for a 0.3 um line to the substrate (Metal5 7.136 aF/um2 and 27.527 aF/um of edge, Metal4 8.948 aF/um2 and 29.083 aF/um) give 1.09 fF for the 19.1 um of Metal5 track from the left edge and 1.30 fF for the 21.3 um of Metal4 stubs from the base strap, the correction drain and the feedback end, 2.39 fF together. The rest is the coupling to the INN track and to the wires that INP crosses, which the hand value leaves out. Meeting 5 fF needs a smaller correction pair or one whose drain strap is shorter, which is a sizing change, so the figures stand here with this reason. The first layout, with the fast tracks on Metal3 at 0.8 um pitch and a VCC track beside c1a, read 7.66 fF, 17.88 fF and 11.46 fF on INP, c1a and OUTN, and 3.03 fF, 5.83 fF and 9.29 fF between the sides of each pair. It was rerouted to the figures above before anything else was changed.
+
+### Bandwidth predicted from the core
+
+`python3 -m thali.predict --sim build/signoff/tia.sim.ac --extracted build/extracted/tia_core.spice`, 2026-12-21, reruns the ac bench of a `signoff sim signoff/tia.toml ac --schematic` run three ways at each corner: as it is, with the fast nets' extracted capacitance added to the schematic, and with the whole extracted `tia_core` in place of its schematic. The estimate adds up the sensitivities below, each from 1 fF a side, times the extracted value.
+
+| Corner | Schematic (GHz) | Fast-net capacitance added (GHz) | Estimate from sensitivities (GHz) | Extracted core (GHz) | Peaking, schematic (dB) | Peaking, extracted core (dB) |
+|---|---|---|---|---|---|---|
+| tt | 11.41 | 10.72 | | 10.36 | 4.18 | 6.15 |
+| ss_rwcs_hwcs | 9.10 | 8.47 | 8.89 | 8.16 | 2.98 | 4.25 |
+| ss_rwcs_hbcs | 12.19 | 11.34 | | 11.04 | 4.66 | 7.30 |
+| ss_rbcs_hwcs | 9.73 | 9.33 | | 8.95 | 3.01 | 4.18 |
+| ss_rbcs_hbcs | 13.03 | 12.68 | | 12.23 | 4.90 | 7.39 |
+| ff_rwcs_hwcs | 9.52 | 8.83 | | 8.53 | 3.27 | 4.70 |
+| ff_rwcs_hbcs | 12.79 | 11.83 | | 11.53 | 5.02 | 7.99 |
+| ff_rbcs_hwcs | 10.17 | 9.73 | | 9.34 | 3.31 | 4.61 |
+| ff_rbcs_hbcs | 13.69 | 13.21 | 16.71 | 12.76 | 5.27 | 8.05 |
+
+| 1 fF a side on | ss_rwcs_hwcs (GHz) | ff_rbcs_hbcs (GHz) | Extracted, mean of the sides (fF) |
+|---|---|---|---|
+| INP and INN to ground | -0.07 | -0.06 | 7.56 |
+| c1a and c1b to ground | +0.02 | +0.14 | 9.05 |
+| OUTP and OUTN to ground | +0.02 | +0.11 | 9.84 |
+| INP to INN | -0.13 | -0.13 | 1.90 |
+| c1a to c1b | +0.04 | +0.25 | 3.08 |
+| OUTP to OUTN | +0.03 | +0.19 | 3.61 |
+| INP to c1a, INN to c1b | -0.39 | -0.99 | 0.03 |
+| INP to c1b, INN to c1a | +0.30 | +1.06 | 0.00 |
+| INP to OUTP, INN to OUTN | -0.81 | -4.56 | 0.00 |
+| INP to OUTN, INN to OUTP | +0.61 | +1.95 | 0.00 |
+| c1a to OUTP, c1b to OUTN | +0.04 | +0.16 | 0.00 |
+| c1a to OUTN, c1b to OUTP | +0.02 | +0.26 | 0.03 |
+
+The bandwidth row stays met on the extracted core, at 8.16 GHz at ss_rwcs_hwcs, 2 % over 8 GHz. The fast nets account for 0.63 GHz of the 0.94 GHz lost there. Most of the rest is the compensation node: with only the capacitors that touch z1a and z1b kept, the extracted core reads 8.58 GHz there. Their wiring holds about 5 fF a side more than the `tia_compensation` array's own 7.4 fF, and it adds to the 50 fF of the zero. The added capacitance raises the TIA-alone peaking at every corner, to 8.05 dB at ff_rbcs_hbcs against the stretch row's 5 dB.
+
+The linear estimate holds at ss_rwcs_hwcs to within 0.42 GHz of the run with the capacitance added, and fails at ff_rbcs_hbcs, where it reads 16.71 GHz against 13.21 GHz. There the response peaks by 5.3 dB or more, the -3 dB point sits on the skirt of the peak, and 1 fF a side is far from the 9 fF to 10 fF extracted on the collector and output nets. The sensitivities show where coupling would cost the most: 1 fF across each feedback resistor takes 0.81 GHz at the slowest corner and 4.56 GHz at the fastest, which the layout keeps at 0.00 fF with 16 um between the two ends of the feedback string.
+
+The whole TIA will add the wiring between the core and the loop and the port routes, and the slowest corner has 0.16 GHz left. The next step therefore routes the compensation node shorter, with the z1a and z1b tracks apart, and moves the input port onto the input pair's edge, before the sizing is touched.
+
+### Extraction with resistance
+
+`signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core reads 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", because its "rc" figures follow those resistances and not the wiring.
 
 ## Transistor-level faults on the schematic
 
