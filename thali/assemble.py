@@ -220,8 +220,9 @@ def assemble(layout, block, plan):
         return wiring[net]
 
     # every pin to a track of its net
+    found = _pins(block, placed, cells)
     reach = {name: [] for name in tracks}
-    for pin in _pins(block, placed, cells):
+    for pin in found:
         tap = plan.taps.get((pin.instance, pin.port))
         if tap is None:
             candidates = [track for track in tracks.values() if track.net == pin.net]
@@ -296,7 +297,7 @@ def assemble(layout, block, plan):
             wire(drawn(track.net), track.metal, db.DPoint(low, track.at), db.DPoint(high, track.at), track.width)
         else:
             wire(drawn(track.net), track.metal, db.DPoint(track.at, low), db.DPoint(track.at, high), track.width)
-    _join(block, cell, wiring, _pins(block, placed, cells))
+    _join(block, cell, wiring, found)
     for port, (track, first, second) in labels.items():
         low, high = sorted((first, second))
         half = track.width / 2
@@ -322,9 +323,10 @@ def _join(block, cell, wiring, found):
             if region.is_empty():
                 continue
             for other, earlier in owners:
-                if not (earlier & region).is_empty() or not earlier.interacting(region).is_empty():
-                    touch = (earlier.interacting(region).bbox()).to_dtype(layout.dbu)
-                    _refuse(block, f"wires of {other} and {net} touch on {names[layer]} near {touch}")
+                touching = earlier.interacting(region)
+                if not touching.is_empty():
+                    _refuse(block, f"wires of {other} and {net} touch on {names[layer]} near "
+                                   f"{touching.bbox().to_dtype(layout.dbu)}")
             owners.append((net, region))
         for pin in found:
             if names[layer] != pin.metal:
@@ -334,7 +336,7 @@ def _join(block, cell, wiring, found):
                 if net != pin.net and not region.interacting(area).is_empty():
                     _refuse(block, f"a wire of {net} touches pin {pin.instance}.{pin.port} of {pin.net}")
     for part in wiring.values():
-        for layer in layers + [layout.layer(*pdk.LAYERS[name + ".pin"]) for name in pdk.PIN_METALS]:
+        for layer in layers:
             cell.shapes(layer).insert(part.shapes(layer))
         layout.delete_cell(part.cell_index())
 
