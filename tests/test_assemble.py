@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from thali import library, pdk, tiler
-from thali.assemble import Floorplan, Place, Tap, Track, assemble, pins
+from thali.assemble import Floorplan, Place, Tap, Track, _placements, assemble, pins
 from thali.blocks import tia
 from thali.primitives import Block, Device, Instance
 
@@ -180,3 +180,14 @@ def test_outputs_leave_the_second_pair_by_one_tap():
         tracks = [track for track in tia.CORE_FLOORPLAN.tracks if track.net == net]
         assert len(tracks) == 1
         assert tia.CORE_FLOORPLAN.taps[("gain_pair", port)].track == tracks[0].name
+
+
+# a place is where the array's own lower-left corner lands, whichever way it is turned
+@pytest.mark.parametrize("orientation", ["R0", "MX", "R180", "R90"])
+def test_place_is_the_arrays_own_corner(orientation):
+    owner = layout()
+    cells = {array.name: tiler.tile(owner, array) for array in (FIRST, SECOND)}
+    places = (Place("first", 0.0, 0.0, orientation), Place("second", 40.0, 0.0))
+    placed = _placements(CHAIN, Floorplan(places=places, tracks=TRACKS), cells)
+    corner = placed["first"][0] * cells[FIRST.name].dbbox().p1
+    assert (round(corner.x, 3), round(corner.y, 3)) == (0.0, 0.0)

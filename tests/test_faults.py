@@ -1,5 +1,7 @@
+import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -26,3 +28,13 @@ def test_every_fault_entry_has_its_patch():
         faults = tomllib.load(handle)["fault"]
     named = {ROOT / fault["patch"] for fault in faults}
     assert named == set(PATCHES)
+
+
+# signoff counts a fault whose build fails as not caught, so every patched copy must still build
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_fault_copy_builds(tmp_path, patch):
+    shutil.copytree(ROOT / "thali", tmp_path / "thali")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    result = subprocess.run([sys.executable, "-m", "thali.build", "--out", str(tmp_path / "build")], cwd=tmp_path,
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert result.returncode == 0, result.stderr[-2000:]

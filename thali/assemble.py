@@ -10,7 +10,9 @@ from thali.route import CUTS, STACK, label, snap, stack, wire
 
 CUT_LAYERS = tuple(cut for cut, *_ in CUTS.values())
 
-# bbox lower-left of the placed, turned or mirrored instance, in um of the block
+# where the lower-left corner of the array's own outline lands, in um of the block, before the
+# array is turned or mirrored about that corner. An array that grows or shrinks (a fault that
+# halves a string, say) keeps every pin near that corner in place.
 Place = namedtuple("Place", "instance x y orientation", defaults=("R0",))
 
 # a straight wire of one net: axis "h" runs along x at y = at, "v" along y at x = at
@@ -129,9 +131,8 @@ def _placements(block, plan, cells):
         if place.orientation not in ORIENTATIONS:
             _refuse(block, f"{place.instance}: unknown orientation {place.orientation!r}")
         child = cells[by_name[place.instance].cell.name]
-        turn = db.DTrans(ORIENTATIONS[place.orientation], 0, 0)
-        outline = child.dbbox().transformed(turn)
-        trans = db.DTrans(ORIENTATIONS[place.orientation], snap(place.x - outline.left), snap(place.y - outline.bottom))
+        corner = db.DTrans(ORIENTATIONS[place.orientation], 0, 0) * child.dbbox().p1
+        trans = db.DTrans(ORIENTATIONS[place.orientation], snap(place.x - corner.x), snap(place.y - corner.y))
         placed[place.instance] = (trans, child.dbbox().transformed(trans))
     missing = [name for name in by_name if name not in placed]
     if missing:

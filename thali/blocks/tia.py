@@ -139,7 +139,8 @@ TIA = Block("tia", PORTS, (
 # core floorplan, from the bottom: the bias row, the tail tracks, the feedback row, the
 # input and output tracks, the two pairs, the first-stage collector tracks, the loads and
 # the compensation. INP and INN enter on the left and OUTP and OUTN leave on the right; the
-# loop's nets leave at the bottom.
+# loop's nets leave at the bottom. A place is the array's own lower-left corner, which lies on
+# the top edge of a mirrored array and on the right edge of a turned one.
 BIAS_ROW, FEEDBACK_ROW, PAIR_ROW, LOAD_ROW, COMPENSATION_ROW = 3.0, 24.0, 42.0, 69.0, 86.5
 VSS_BIAS, VCC_BIAS, E1, E2A, E2B, VSS_FEEDBACK = 1.0, 17.4, 18.6, 19.4, 20.2, 22.6
 VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
@@ -159,18 +160,18 @@ Z1B_TOP, Z1A_TOP = 80.0, 84.0
 
 CORE_FLOORPLAN = Floorplan(
     places=(
-        Place("bias_resistor", 5.5, BIAS_ROW, "MX"),
-        Place("mirror", 19.5, BIAS_ROW, "MX"),
-        Place("degeneration", 80.0, BIAS_ROW, "MX"),
-        Place("correction", 0.5, FEEDBACK_ROW, "MX"),
-        Place("feedback", 12.14, FEEDBACK_ROW, "R180"),
-        Place("second_load", 62.5, FEEDBACK_ROW, "MX"),
-        Place("sense_input", 118.5, 10.0, "MX"),
+        Place("bias_resistor", 5.5, BIAS_ROW + 10.28, "MX"),
+        Place("mirror", 19.5, BIAS_ROW + 13.76, "MX"),
+        Place("degeneration", 80.0, BIAS_ROW + 7.53, "MX"),
+        Place("correction", 0.5, FEEDBACK_ROW + 11.56, "MX"),
+        Place("feedback", 40.2, FEEDBACK_ROW + 11.68, "R180"),
+        Place("second_load", 62.5, FEEDBACK_ROW + 8.7, "MX"),
+        Place("sense_input", 118.5, 38.48, "MX"),
         Place("input_pair", 0.0, PAIR_ROW),
-        Place("gain_pair", 54.0, PAIR_ROW, "MX"),
+        Place("gain_pair", 54.0, PAIR_ROW + 21.97, "MX"),
         Place("first_load", 18.0, LOAD_ROW),
         Place("zero", 56.0, LOAD_ROW),
-        Place("compensation", Z1A_TOP - 15.48, COMPENSATION_ROW, "R90"),
+        Place("compensation", Z1A_TOP + 24.32, COMPENSATION_ROW, "R90"),
     ),
     tracks=(
         Track("inp", "INP", "Metal5", "h", INP_TRACK),
