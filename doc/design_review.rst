@@ -38,31 +38,31 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - Separate ROW and ROW/schematic rows. Invariant rows name no cell, and the invariants bench holds an array.
      - every signoff run, with the pending list narrowed in the change that meets a row
-     - met for the 28 arrays built so far. CI signoff, 2026-12-21: array_lvs, centroid, edge_dummies, rings and inductors pass with every array inspected
+     - met for the 28 arrays and the core built so far. CI signoff, 2026-12-21 (e52d455): array_lvs, centroid, edge_dummies, rings and inductors pass with every array inspected on its own and again as placed in ``tia_core``
    * - DR5
      - With the NBL ring deleted, the pair still lies inside the substrate ring, so an "any ring" rule reads 0.
      - serious
      - Every npn13G2 must lie inside a closed nBuLay band on VCC, inside a closed p+ band on VSS.
      - deleted_nbl_ring fault, and ``test_pair_without_one_ring_counts_every_device``
-     - met. CI signoff, 2026-12-21: deleted_nbl_ring caught by the rings row, and every rppd and sg13_lv_nmos device inside its closed p+ band on VSS
+     - met. CI signoff, 2026-12-21: deleted_nbl_ring caught by the rings row, and every rppd and sg13_lv_nmos device inside its closed p+ band on VSS. In a block only the top cell's labels name nets, so an NBL ring that the core leaves untied counts 6 devices in ``test_block_with_an_untied_nbl_ring_misses_rings``, where the kit's LVS and signoff's lvs both match
    * - DR6
      - Flattened or renamed arrays, a wrong class name or a wrong layer number made the invariant figures read 0.
      - serious
      - The command prints what it inspected and fails when it recognises fewer arrays than were built or than the hierarchy holds.
      - removed_end_dummy, dropped_netlist_device and planted_inductor faults, and the flattened, renamed, missing, garbled and unknown-class cases of the invariant tests
-     - met. CI signoff, 2026-12-21: the three faults caught by edge_dummies, array_lvs and inductors over all 28 arrays
+     - met. CI signoff, 2026-12-21 (e52d455): the three faults caught by edge_dummies, array_lvs and inductors over all 28 arrays and ``tia_core``
    * - DR7
      - An ntap1 PCell extracts in the kit's KLayout LVS as a device with a well net of its own.
      - serious
      - Ring contacts are drawn from plain Activ, nSD, pSD, Cont and Metal1 shapes.
      - KLayout LVS of every array (array_lvs row)
-     - met for all 28 arrays, whose rings and straps are plain shapes. CI signoff, 2026-12-21: array_lvs 0
+     - met for all 28 arrays and ``tia_core``, whose rings and straps are plain shapes. CI signoff, 2026-12-21 (e52d455): array_lvs 0
    * - DR8
      - 28 minutes on 8 cores became about 78 minutes on 2.
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met, with 3 minutes to spare. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2523 s at the arrays change (aad6536), of which the removed_correction fault's nine eye runs, one after another, are the last 18 minutes. A run of the same change before the invariants ran one kit LVS over every cell took 3134 s
+     - met, with 8 minutes to spare. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2221 s at the core layout change (e52d455), of which pytest takes 420 s and the eleven faults 1140 s. The arrays change (aad6536) took 2523 s, and a run of it before the invariants ran one kit LVS over every cell 3134 s
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
@@ -74,7 +74,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
-     - met for the ten fault entries built so far. CI signoff, 2026-12-21: 8 of 10 caught, cut_cmim_spacing among them by drc (MIM.b), and halved_feedback and halved_input_emitters are listed misses. ``test_fault_patch_applies_exactly`` fails a patch that no longer applies without fuzz, as dropped_netlist_device did in the CI run of de775af
+     - met for the eleven fault entries built so far. CI signoff, 2026-12-21 (e52d455): 9 of 11 caught, open_output_strap among them by the lvs of ``tia_core`` and cut_cmim_spacing by drc (MIM.b), and halved_feedback and halved_input_emitters are listed misses. ``test_fault_patch_applies_exactly`` fails a patch that no longer applies without fuzz, as dropped_netlist_device did in the CI run of de775af, and ``test_fault_copy_builds`` fails a patched copy that does not build, as removed_end_dummy and halved_feedback did when the core's floorplan placed arrays by their outline's lower-left corner
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious

@@ -130,6 +130,8 @@ From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --s
 
 The arrays step changed the netlist in three ways that the table does not see: the loop filter's two folded segments a side became eight straight ones of the same resistance, the cap_cmim dummies are shorted to their array's bottom plate, and the decoupling is 6 x 10 units. The same four `signoff sim` runs on that netlist, 2026-12-21, read the transimpedance, bandwidth, input noise and power above within one unit of the table's last digit at every corner, and high-pass corners within 0.01 MHz of those below. Their eye was 131.6 mV at its worst corner (ss_rbcs_hwcs) and 176.99 mV at its best, and the largest Vce 1.108 V (ff_rbcs_hbcs).
 
+The CI run of the core layout change (e52d455), 2026-12-21, reads the worst corner of the transimpedance, bandwidth, input noise and power rows as in the table, to its last digit, with the TIA one level deeper around `tia_core`. Its eye is 125.1 mV at its worst corner (ss_rbcs_hwcs) and its largest Vce 1.118 V (ff_rbcs_hbcs).
+
 The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
@@ -154,7 +156,7 @@ From the same runs. The leftover offset is OUTP - OUTN at 67 uA (`loop_offset_mv
 
 The leftover offset is at most 2.18 mV against the 5 mV that the design review asks for (OL1), the high-pass corner at most 0.77 MHz against 1 MHz, and the loop's share of the input noise at most 0.260 uA rms against 0.3 uA (OL2), at ff_rbcs_hwcs, which is also the worst corner for the input noise row.
 
-The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-21, the samples lie between -6.49 mV and +0.67 mV with a sigma of 1.65 mV, and the row reads -8.38 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.55 mV over the same samples. The run of 2026-12-20, before the loop filter's segments were straightened, read -8.28 mV with a sigma of 1.73 mV, because the mismatch draws fall on a different set of devices. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
+The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-21, the samples lie between -6.49 mV and +0.67 mV with a sigma of 1.65 mV, and the row reads -8.38 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.55 mV over the same samples. The run of 2026-12-20, before the loop filter's segments were straightened, read -8.28 mV with a sigma of 1.73 mV, because the mismatch draws fall on a different set of devices. The CI run of the core layout, 2026-12-21, reads -7.92 mV, because the correction pair and the sense resistors now come ahead of the rest of the loop in the netlist, and the same seeds fall on other devices. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
 
 ### Run-to-run spread of the eye
 
