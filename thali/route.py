@@ -43,7 +43,7 @@ def cut_array(cell, name, area, size, space, enclosure, array_space=None):
 
 
 # metal stack from the bottom, and the cut between each metal and the one above with its
-# size, space and enclosure
+# size, space, enclosure and the wider space inside a large array
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = {
     "Metal1": ("Via1", "V1.a", "V1.b", "V1.c1", "Vn.b1"),
