@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - met, with 8 minutes to spare. ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21, 2221 s at the core layout change (e52d455), of which pytest takes 420 s and the eleven faults 1140 s. The arrays change (aad6536) took 2523 s, and a run of it before the invariants ran one kit LVS over every cell 3134 s
+     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21: 2221 s at the core layout change (e52d455), and 2942 s, over the limit, at ad55e9d with no change to the code, in which pytest took 485 s against 420 s and the faults 1602 s against 1140 s. The removed_correction fault's nine eye runs, one after another, were 18 to 20 minutes of each, so that fault is now caught by an own test of one transient run. The arrays change (aad6536) took 2523 s, and a run of it before the invariants ran one kit LVS over every cell 3134 s
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
@@ -86,7 +86,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The TIA removes the mean photocurrent with a slow offset loop, and ``eye_mv`` is judged about a threshold at zero, so 40 mV needs 20 mV on each side.
      - eye bench at nine corners on the schematic and after extraction, the eye script's tests, and ``test_one_sided_output_fails_about_zero``
-     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 115.5 mV or more about zero at nine corners in three runs (the spread of trnoise is 5.2 mV at that corner, TIA, Run-to-run spread of the eye), and removed_correction, which deletes the correction pair, caught by the same row (-81.4 mV to -50.2 mV). The row after extraction waits for the TIA layout (tia:spec:eye_opening)
+     - met on the schematic. CI signoff, 2026-12-20: eye_opening/schematic 115.5 mV or more about zero at nine corners in three runs (the spread of trnoise is 5.2 mV at that corner, TIA, Run-to-run spread of the eye), and removed_correction, which deletes the correction pair, caught by the same row (-81.4 mV to -50.2 mV). Since 2026-12-21 the fault is caught by ``test_eye_sign_against_outp_polarity`` at tt (-37.7 mV on the patched copy), because the row's nine corners made the two-core CI run too long. The row after extraction waits for the TIA layout (tia:spec:eye_opening)
    * - SR2
      - The two feedback strings are matched halves but were planned as separate arrays beside their input devices, so the centroid row would fail after layout, or read zero if it saw only HBT pairs.
      - serious

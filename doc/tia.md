@@ -301,4 +301,4 @@ Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the de
 
 With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.10 GHz to 8.87 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
 
-The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run catches it by the eye row with -81.4 mV to -50.2 mV.
+The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run of 2026-12-20 caught it by the eye row with -81.4 mV to -50.2 mV. Those nine eye runs, one after another, took 18 to 20 minutes of the two-core CI run, and with the core's layout that run reached 2942 s, over its 45 minutes. The entry is therefore caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
