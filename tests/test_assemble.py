@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -191,3 +194,73 @@ def test_place_is_the_arrays_own_corner(orientation):
     placed = _placements(CHAIN, Floorplan(places=places, tracks=TRACKS), cells)
     corner = placed["first"][0] * cells[FIRST.name].dbbox().p1
     assert (round(corner.x, 3), round(corner.y, 3)) == (0.0, 0.0)
+
+
+# the chain inside an outer block, its middle net a port that only a label reaches one level up
+PROBED = Block("chain_probed", ("A", "B", "M", "VSS"), CHAIN.instances)
+OUTER = Block("outer", ("A", "B", "VSS"), (
+    Instance("inner", PROBED, {"A": "A", "B": "B", "M": "M", "VSS": "VSS"}),
+))
+
+
+def outer_plan(**changes):
+    """Tracks on the inner block's port pins, which lie as far up as the inner block is placed."""
+    owner = layout()
+    KEPT.append(owner)
+    dy = 20.0 - assemble(owner, PROBED, plan()).dbbox().bottom
+    tracks = (Track("a", "A", "Metal3", "h", -2.0 + dy), Track("b", "B", "Metal3", "h", 10.5 + dy),
+              Track("vss", "VSS", "Metal3", "h", 12.0 + dy))
+    return Floorplan(**{"places": (Place("inner", 0.0, 20.0),), "tracks": tracks, "edges": EDGES,
+                        "labels": ("M",), **changes})
+
+
+def build_outer(floorplan, plans):
+    owner = layout()
+    KEPT.append(owner)
+    return assemble(owner, OUTER, floorplan, plans)
+
+
+def test_block_inside_a_block_is_assembled_and_labelled():
+    cell = build_outer(outer_plan(), {"chain_probed": plan()})
+    assert {port for port, _, _ in pins(cell)} == {"A", "B", "VSS", "M"}
+    assert {"A", "B", "M", "VSS"} <= set(nets(cell))
+    assert {cell.layout().cell(index).name for index in cell.each_child_cell()} == {"chain_probed"}
+
+
+def test_block_without_a_floorplan_is_refused():
+    with pytest.raises(ValueError, match="chain_probed is a block with no floorplan"):
+        build_outer(outer_plan(), {})
+
+
+def test_label_of_a_port_or_unknown_net_is_refused():
+    plans = {"chain_probed": plan()}
+    with pytest.raises(ValueError, match="no inner net"):
+        build_outer(outer_plan(labels=("nokit_net",)), plans)
+    with pytest.raises(ValueError, match="no inner net"):
+        build_outer(outer_plan(labels=("A",)), plans)
+
+
+def test_array_that_two_levels_place_is_drawn_once():
+    owner = layout()
+    KEPT.append(owner)
+    cells = {}
+    assemble(owner, PROBED, plan(), {}, cells)
+    first = cells[FIRST.name]
+    assemble(owner, Block("chain_again", PROBED.ports, PROBED.instances), plan(), {}, cells)
+    assert cells[FIRST.name] is first
+    assert [cell.name for cell in owner.each_cell()].count(FIRST.name) == 1
+
+
+def test_tia_floorplan_names_only_what_the_block_has():
+    nets = set(tia.TIA.nets)
+    assert {track.net for track in tia.TIA_FLOORPLAN.tracks} <= nets
+    assert {place.instance for place in tia.TIA_FLOORPLAN.places} == {item.name for item in tia.TIA.instances}
+
+
+# every inner net that a bench probes as xdut.NET is labelled in the block's top cell
+def test_probed_nets_are_labelled():
+    probed = set()
+    for deck in (Path(__file__).parent.parent / "benches").glob("*.sp"):
+        probed |= set(re.findall(r"xdut\.(\w+)", deck.read_text()))
+    assert probed
+    assert probed - set(tia.TIA.ports) <= set(tia.TIA_FLOORPLAN.labels)

@@ -47,6 +47,7 @@ class Floorplan:
     joins: tuple = ()
     taps: dict = field(default_factory=dict)
     edges: dict = field(default_factory=dict)
+    labels: tuple = ()
 
 
 Pin = namedtuple("Pin", "instance port net metal area")
@@ -95,6 +96,9 @@ def _check(block, plan):
             _refuse(block, f"an edge is given for {net}, which is not a port of the block")
         if side not in EDGES:
             _refuse(block, f"{net}: unknown edge {side!r}")
+    for net in plan.labels:
+        if net not in nets or net in block.ports:
+            _refuse(block, f"a label is given for {net}, which is no inner net of the block")
     instances = {instance.name: instance for instance in block.instances}
     for (name, port), tap in plan.taps.items():
         if name not in instances or port not in instances[name].cell.ports:
@@ -183,7 +187,7 @@ def _landing(pin, track, along):
 
 
 def _on_line(area, track):
-    half = track.width / 2
+    half = track.width / 2 - pdk.DBU / 2
     if track.axis == "h":
         return area.bottom <= track.at - half and track.at + half <= area.top
     return area.left <= track.at - half and track.at + half <= area.right
@@ -193,17 +197,24 @@ def _square(point, size):
     return db.DBox(point.x - size / 2, point.y - size / 2, point.x + size / 2, point.y + size / 2)
 
 
-def assemble(layout, block, plan):
+def assemble(layout, block, plan, plans=None, cells=None):
     """The block's top cell: its instances at their places, every pin joined by a stub to a track
-    of its net, and every port labelled on a track."""
+    of its net, and every port and listed inner net labelled. An inner block is assembled first
+    from its own floorplan in plans, and an array or block that two levels place is drawn once."""
     tracks = _check(block, plan)
+    plans = plans or {}
+    cells = {} if cells is None else cells
 
     # child cells, then instances at their places
-    cells = {}
     for child in block.cells:
-        if not isinstance(child, Array):
-            _refuse(block, f"{child.name} is a block, and blocks inside blocks are not assembled yet")
-        cells[child.name] = tiler.tile(layout, child)
+        if child.name in cells:
+            continue
+        if isinstance(child, Array):
+            cells[child.name] = tiler.tile(layout, child)
+        elif child.name not in plans:
+            _refuse(block, f"{child.name} is a block with no floorplan")
+        else:
+            cells[child.name] = assemble(layout, child, plans[child.name], plans, cells)
     cell = layout.create_cell(block.name)
     placed = _placements(block, plan, cells)
     for instance in block.instances:
@@ -223,12 +234,20 @@ def assemble(layout, block, plan):
     # every pin to a track of its net
     found = _pins(block, placed, cells)
     reach = {name: [] for name in tracks}
+    alone = {}
     for pin in found:
         tap = plan.taps.get((pin.instance, pin.port))
         if tap is None:
             candidates = [track for track in tracks.values() if track.net == pin.net]
+            others = [other for other in found if other.net == pin.net and other is not pin]
+            if not candidates and not others and pin.net not in block.ports:
+                alone[pin.net] = pin
+                continue
             if not candidates:
                 _refuse(block, f"{pin.instance}.{pin.port} on {pin.net}: no wire reaches it, the net has no track")
+            lying = [track for track in candidates if track.metal == pin.metal and _on_line(pin.area, track)]
+            if len(candidates) > 1 and len(lying) == 1:
+                candidates = lying
             if len(candidates) > 1:
                 _refuse(block, f"{pin.instance}.{pin.port} on {pin.net}: the net has {len(candidates)} tracks, "
                                f"and the floorplan taps it to none")
@@ -287,6 +306,16 @@ def assemble(layout, block, plan):
         reach[track.name].append(end)
         inward = PORT_PIN if side in ("left", "bottom") else -PORT_PIN
         labels[port] = (track, end, end + inward)
+    for net in plan.labels:
+        owned = [track for track in tracks.values() if track.net == net]
+        if owned:
+            track = owned[0]
+            middle = snap((min(reach[track.name]) + max(reach[track.name])) / 2)
+            labels[net] = (track, middle - PORT_PIN / 2, middle + PORT_PIN / 2)
+        elif net in alone:
+            labels[net] = alone[net]
+        else:
+            _refuse(block, f"{net} has no track and more than one pin, so it has no place for a label")
 
     # tracks over all they reach
     for name, points in reach.items():
@@ -299,7 +328,11 @@ def assemble(layout, block, plan):
         else:
             wire(drawn(track.net), track.metal, db.DPoint(track.at, low), db.DPoint(track.at, high), track.width)
     _join(block, cell, wiring, found)
-    for port, (track, first, second) in labels.items():
+    for port, place in labels.items():
+        if isinstance(place, Pin):
+            label(cell, place.metal, port, place.area)
+            continue
+        track, first, second = place
         low, high = sorted((first, second))
         half = track.width / 2
         if track.axis == "h":
@@ -342,11 +375,11 @@ def _join(block, cell, wiring, found):
         layout.delete_cell(part.cell_index())
 
 
-def write(block, plan, path):
-    """The block's GDS, with every array cell it places."""
+def write(block, plan, path, plans=None):
+    """The block's GDS, with every array and inner block it places."""
     layout = db.Layout()
     layout.dbu = pdk.DBU
     layout.technology_name = pdk.TECHNOLOGY
-    assemble(layout, block, plan)
+    assemble(layout, block, plan, plans)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)

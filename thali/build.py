@@ -31,19 +31,18 @@ def build(out):
         netlist.write(array, os.path.join(out, "netlist", array.name + ".cdl"), "klayout")
         names.append(cell.name)
 
-    # assembled blocks, then those that are schematics only until their layout is assembled
-    for block, plan in ((tia.TIA_CORE, tia.CORE_FLOORPLAN),):
-        assemble.write(block, plan, os.path.join(out, "gds", block.name + ".gds"))
+    # assembled blocks, each after the blocks it places
+    for block in tia.TIA.blocks + [tia.TIA]:
+        assemble.write(block, tia.FLOORPLANS[block.name], os.path.join(out, "gds", block.name + ".gds"), tia.FLOORPLANS)
         names.append(block.name)
         netlist.write_block(block, os.path.join(out, "netlist", block.name + ".spice"), "kit")
         netlist.write_block(block, os.path.join(out, "netlist", block.name + ".cdl"), "klayout")
-    netlist.write_block(tia.TIA, os.path.join(out, "netlist", "tia.spice"), "kit")
     with open(os.path.join(out, "cells.txt"), "w") as handle:
         handle.write("\n".join(names) + "\n")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="writes the GDS and netlists of every array, and the netlists of the blocks")
+    parser = argparse.ArgumentParser(description="writes the GDS and netlists of every array and block")
     parser.add_argument("--out", default="build")
     build(parser.parse_args().out)
 

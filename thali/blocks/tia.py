@@ -207,8 +207,8 @@ CORE_FLOORPLAN = Floorplan(
         Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 0.8),
         Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 0.8),
         Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.0),
-        Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
         Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 2.0),
+        Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
     ),
     joins=(
         ("e1_bus", "e1_drop"), ("e1_tail", "e1_drop"),
@@ -260,7 +260,149 @@ CORE_FLOORPLAN = Floorplan(
         ("gain_pair", "EA"): Tap("e2a_bus"),
         ("gain_pair", "EB"): Tap("e2b_bus"),
     },
-    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right",
+    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right", "VCC": "bottom", "VSS": "bottom",
            "loop_inp": "bottom", "loop_inn": "bottom", "loop_gp": "bottom", "loop_gn": "bottom",
            "loop_sp": "bottom", "loop_sn": "bottom"},
 )
+
+
+# block floorplan, from the bottom: the loop's capacitors, its filter resistor, the resistor row
+# and the pair row with the loop's tracks between them, the decoupling, and the core at the top,
+# so that INP and INN enter on the left and OUTP and OUTN leave on the right as in the core. The
+# loop's nets run down the left margin and under the capacitors' plates on Metal3 and Metal4,
+# which no capacitor array uses.
+CORE_Y = 508.0
+LOOP_CAPACITOR_Y, LOOP_COMMON_Y, FILTER_TOP, RESISTOR_TOP, PAIR_ROW_TOP, DECOUPLING_Y = (
+    2.0, 148.0, 252.0, 309.0, 358.5, 362.0)
+RESISTOR_ROW = RESISTOR_TOP - 52.68
+LOOP_VSS_LOW = FILTER_TOP + 1.8
+LOOP_X = 10.0
+
+# the core's ports at its bottom edge, in the block
+CORE_GP, CORE_GN, CORE_SP, CORE_SN = 2.75, 3.55, 4.35, 5.15
+CORE_VCC, CORE_VSS, CORE_INN, CORE_INP = 111.15, 114.15, 124.83, 125.73
+LOOP_C2A_LEFT, LOOP_C2B_LEFT, VCC_LEFT = 6.4, 7.2, 1.0
+
+# the loop's tracks between the resistor row and the pair row
+CHANNEL = RESISTOR_TOP + 0.8
+(LOOP_VSS, LOOP_VCC, LOOP_INP, LOOP_INN, LOOP_C1A, LOOP_C1B, LOOP_E1, LOOP_C2A, LOOP_C2B, LOOP_E2,
+ LOOP_BIAS, LOOP_SP, LOOP_SN) = (CHANNEL + 1.0, CHANNEL + 2.6, CHANNEL + 3.8, CHANNEL + 4.6, CHANNEL + 5.4,
+                                 CHANNEL + 6.2, CHANNEL + 7.0, CHANNEL + 7.8, CHANNEL + 8.6, CHANNEL + 9.4,
+                                 CHANNEL + 10.2, CHANNEL + 11.0, CHANNEL + 11.8)
+
+# the plates' strips on TopMetal2, in the block
+DECOUPLING_STRIP = DECOUPLING_Y + 31.32 + 1.0
+LOOP_CAPACITOR_STRIP = LOOP_CAPACITOR_Y + 31.32 + 1.0
+COMMON_GN_STRIP, COMMON_GP_STRIP = LOOP_COMMON_Y + 35.32 + 1.0, LOOP_COMMON_Y + 39.32 + 1.0
+SENSE_FILTER_X = 73.0
+SENSE_STRIP_X = SENSE_FILTER_X + 35.1
+
+TIA_FLOORPLAN = Floorplan(
+    places=(
+        Place("core", 0.0, CORE_Y),
+        Place("decoupling", 0.0, DECOUPLING_Y),
+        Place("sense_pair", LOOP_X, PAIR_ROW_TOP, "MX"),
+        Place("loop_pair", 67.0, PAIR_ROW_TOP, "MX"),
+        Place("loop_mirror", 127.0, PAIR_ROW_TOP, "MX"),
+        Place("correction_p_degeneration", LOOP_X, RESISTOR_TOP, "MX"),
+        Place("correction_n_degeneration", LOOP_X + 11.0, RESISTOR_TOP, "MX"),
+        Place("loop_bias_resistor", LOOP_X + 22.5, RESISTOR_TOP, "MX"),
+        Place("sense_load", LOOP_X + 34.0, RESISTOR_TOP, "MX"),
+        Place("loop_load", LOOP_X + 48.0, RESISTOR_TOP, "MX"),
+        Place("sense_filter", SENSE_FILTER_X, RESISTOR_TOP - 49.8),
+        Place("loop_filter", LOOP_X, FILTER_TOP, "R270"),
+        Place("loop_common", LOOP_X, LOOP_COMMON_Y),
+        Place("loop_capacitor", LOOP_X, LOOP_CAPACITOR_Y),
+    ),
+    tracks=(
+        Track("inp", "INP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
+        Track("inn", "INN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
+        Track("outp", "OUTP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
+        Track("outn", "OUTN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
+        Track("vcc", "VCC", "Metal4", "v", CORE_VCC, 2.0),
+        Track("vss", "VSS", "Metal4", "v", CORE_VSS, 2.0),
+        Track("vcc_strip", "VCC", "TopMetal2", "h", DECOUPLING_STRIP, 2.0),
+        Track("vcc_left", "VCC", "Metal4", "v", VCC_LEFT, 0.4),
+        Track("vcc_under", "VCC", "Metal3", "h", DECOUPLING_STRIP, 1.0),
+        Track("loop_vcc", "VCC", "Metal3", "h", LOOP_VCC, 1.0),
+        Track("loop_vss", "VSS", "Metal3", "h", LOOP_VSS, 1.0),
+        Track("loop_vss_low", "VSS", "Metal3", "h", LOOP_VSS_LOW, 1.0),
+        Track("loop_gp", "loop_gp", "Metal4", "v", CORE_GP),
+        Track("loop_gn", "loop_gn", "Metal4", "v", CORE_GN),
+        Track("loop_sp", "loop_sp", "Metal4", "v", CORE_SP),
+        Track("loop_sn", "loop_sn", "Metal4", "v", CORE_SN),
+        Track("loop_inp", "loop_inp", "Metal4", "v", CORE_INP),
+        Track("loop_inn", "loop_inn", "Metal4", "v", CORE_INN),
+        Track("loop_sp_channel", "loop_sp", "Metal3", "h", LOOP_SP),
+        Track("loop_sn_channel", "loop_sn", "Metal3", "h", LOOP_SN),
+        Track("loop_inp_channel", "loop_inp", "Metal3", "h", LOOP_INP),
+        Track("loop_inn_channel", "loop_inn", "Metal3", "h", LOOP_INN),
+        Track("loop_inp_strip", "loop_inp", "TopMetal2", "v", SENSE_STRIP_X, 2.0),
+        Track("loop_c1a", "loop_c1a", "Metal3", "h", LOOP_C1A),
+        Track("loop_c1b", "loop_c1b", "Metal3", "h", LOOP_C1B),
+        Track("loop_e1", "loop_e1", "Metal3", "h", LOOP_E1),
+        Track("loop_c2a", "loop_c2a", "Metal3", "h", LOOP_C2A),
+        Track("loop_c2b", "loop_c2b", "Metal3", "h", LOOP_C2B),
+        Track("loop_c2a_left", "loop_c2a", "Metal4", "v", LOOP_C2A_LEFT),
+        Track("loop_c2b_left", "loop_c2b", "Metal4", "v", LOOP_C2B_LEFT),
+        Track("loop_e2", "loop_e2", "Metal3", "h", LOOP_E2),
+        Track("loop_bias", "loop_bias", "Metal3", "h", LOOP_BIAS),
+        Track("capacitor_gp", "loop_gp", "TopMetal2", "h", LOOP_CAPACITOR_STRIP, 2.0),
+        Track("common_gp", "loop_gp", "TopMetal2", "h", COMMON_GP_STRIP, 2.0),
+        Track("common_gn", "loop_gn", "TopMetal2", "h", COMMON_GN_STRIP, 2.0),
+    ),
+    joins=(
+        ("vcc_strip", "vcc_left"), ("vcc_under", "vcc_left"), ("vcc_under", "vcc"), ("loop_vcc", "vcc"),
+        ("loop_vss", "vss"), ("loop_vss_low", "vss"),
+        ("loop_sp_channel", "loop_sp"), ("loop_sn_channel", "loop_sn"),
+        ("loop_inp_channel", "loop_inp"), ("loop_inn_channel", "loop_inn"), ("loop_inp_channel", "loop_inp_strip"),
+        ("loop_c2a", "loop_c2a_left"), ("loop_c2b", "loop_c2b_left"),
+        ("capacitor_gp", "loop_gp"), ("common_gp", "loop_gp"), ("common_gn", "loop_gn"),
+    ),
+    taps={
+        ("sense_filter", "loop_inn"): Tap("loop_inn_channel", 0.3),
+        ("sense_filter", "loop_inp"): Tap("loop_inp_strip"),
+        ("sense_pair", "BA"): Tap("loop_inp_channel", 0.02),
+        ("sense_pair", "BB"): Tap("loop_inn_channel", 0.02),
+        ("loop_filter", "loop_c2a"): Tap("loop_c2a_left"),
+        ("loop_filter", "loop_c2b"): Tap("loop_c2b_left"),
+        ("loop_capacitor", "loop_gp"): Tap("capacitor_gp"),
+        ("loop_common", "loop_gp"): Tap("common_gp"),
+        ("loop_common", "loop_gn"): Tap("common_gn"),
+        ("loop_capacitor", "loop_gn"): Tap("loop_gn", 0.0),
+        ("loop_filter", "loop_gp"): Tap("loop_gp"),
+        ("loop_filter", "loop_gn"): Tap("loop_gn"),
+        ("correction_p_degeneration", "loop_sp"): Tap("loop_sp_channel"),
+        ("correction_n_degeneration", "loop_sn"): Tap("loop_sn_channel"),
+        ("loop_pair", "CA"): Tap("loop_c2a", 0.95),
+        ("loop_pair", "CB"): Tap("loop_c2b", 0.9),
+        ("loop_pair", "BA"): Tap("loop_c1a", 0.05),
+        ("loop_pair", "BB"): Tap("loop_c1b", 0.1),
+        ("loop_mirror", "loop_bias"): Tap("loop_bias", 0.7),
+        ("loop_mirror", "loop_e1"): Tap("loop_e1", 0.25),
+        ("loop_mirror", "loop_e2"): Tap("loop_e2", 0.9),
+        ("loop_load", "loop_c2a"): Tap("loop_c2a"),
+        ("loop_load", "loop_c2b"): Tap("loop_c2b"),
+        ("sense_pair", "VCC"): Tap("loop_vcc", 0.9),
+        ("loop_pair", "VCC"): Tap("loop_vcc", 0.75),
+        ("sense_load", "VCC"): Tap("loop_vcc"),
+        ("loop_load", "VCC"): Tap("loop_vcc"),
+        ("loop_bias_resistor", "VCC"): Tap("loop_vcc"),
+        ("sense_pair", "VSS"): Tap("loop_vss", 0.184),
+        ("loop_pair", "VSS"): Tap("loop_vss", 0.95),
+        ("loop_mirror", "VSS"): Tap("loop_vss", 0.9),
+        ("sense_load", "VSS"): Tap("loop_vss_low", 0.5),
+        ("loop_load", "VSS"): Tap("loop_vss_low", 0.5),
+        ("correction_p_degeneration", "VSS"): Tap("loop_vss_low", 0.5),
+        ("correction_n_degeneration", "VSS"): Tap("loop_vss_low", 0.5),
+        ("loop_bias_resistor", "VSS"): Tap("loop_vss_low", 0.5),
+        ("decoupling", "VSS"): Tap("vss", 0.5),
+        ("loop_common", "VSS"): Tap("vss", 0.5),
+        ("loop_filter", "VSS"): Tap("vss", 0.5),
+    },
+    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right", "VCC": "bottom", "VSS": "bottom"},
+    labels=("c1a", "c1b", "e1", "e2a", "e2b", "bias", "loop_gp", "loop_gn", "loop_sp", "loop_sn",
+            "loop_c1a", "loop_c1b", "loop_e1", "loop_c2a", "loop_c2b", "loop_e2"),
+)
+
+FLOORPLANS = {"tia_core": CORE_FLOORPLAN, "tia": TIA_FLOORPLAN}
