@@ -25,7 +25,7 @@ set num_threads=1
 * The source holds the mean photocurrent until the pattern starts at 1 ns, so the
 * operating point is the settled offset loop's. The largest step is the photodiode
 * model's trnoise step.
-tran 2p 20.05n 0 2p
+tran 2p 13.85n 0 2p
 
 * collector-emitter voltage of every npn13G2 that carries current
 let vce_input_a = v(xdut.c1a) - v(xdut.e1)

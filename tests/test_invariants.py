@@ -104,18 +104,19 @@ def test_built_arrays_meet_every_row(built):
     assert "tia_loop_common: sides loop_gn and loop_gp, 8 devices each, 0.0 nm apart" in result.stdout
     assert "tia_mirror: sides e2a and e2b, 12 devices each, 0.0 nm apart" in result.stdout
     assert "tia_correction: sides DA,GA,loop_sp and DB,GB,loop_sn, 2 devices each, 0.0 nm apart" in result.stdout
-    # each array on its own, then again where the core places it; a turned array's columns are rows
-    placed = build.arrays() + [instance.cell for instance in tia.TIA_CORE.instances]
-    turned = {place.instance for place in tia.CORE_FLOORPLAN.places if place.orientation in ("R90", "R270")}
-    rows = sum(len(array.pattern.rows) for array in build.arrays())
-    rows += sum(instance.cell.pattern.columns if instance.name in turned else len(instance.cell.pattern.rows)
-                for instance in tia.TIA_CORE.instances)
+    # each array on its own, where the core places it, and where the block places the core and
+    # the rest; a turned array's rows are read in its own frame
+    core = [instance.cell for instance in tia.TIA_CORE.instances]
+    placed = build.arrays() + core + core + [instance.cell for instance in tia.TIA.instances if instance.name != "core"]
+    rows = sum(len(array.pattern.rows) for array in placed)
     assert f"row ends: {2 * rows}, arrays: {len(placed)};" in result.stdout
     ringed = [array for array in placed if array.rings]
     assert f"(npn13G2, rppd, sg13_lv_nmos), arrays: {len(ringed)};" in result.stdout
     assert "lvs_mismatches = 0" in result.stdout
-    assert result.stdout.count(" in the .cdl, ") == len(build.arrays()) + 1
-    assert f"{len(tia.TIA_CORE.instances)} subcircuit and" in result.stdout
+    assert result.stdout.count(" in the .cdl, ") == len(build.arrays()) + 2
+    assert f"tia_core: 126 devices extracted, 126 in the .cdl, 0 device, {len(tia.TIA_CORE.instances)} subcircuit" in result.stdout
+    assert f" in the .cdl, 0 device, {len(tia.TIA.instances)} subcircuit and" in result.stdout
+    assert "tia/tia_loop_filter at r270" in result.stdout
     assert "tia_core/hbt_pair_2 at r0" in result.stdout
     assert "tia_core/tia_feedback at r180 *1 38170,34150: sides INN,OUTN and INP,OUTP, 4 devices each" in result.stdout
 
@@ -245,6 +246,24 @@ def test_rows_and_bare_ends():
     assert edges.figure({"a": row[1:-1]})[0] == 2
     second = [device(item.name + "r", item.position[0], 9000, dummy=item.dummy) for item in row]
     assert [len(found) for found in edges.rows(row + second)] == [4, 4]
+
+
+# the same row placed a quarter turn round runs along y, with its boxes turned too
+def quarter(item):
+    frame = db.Box(item.frame.bottom, item.frame.left, item.frame.top, item.frame.right)
+    return item._replace(frame=frame, position=(item.position[1], item.position[0]), turned=True)
+
+
+def test_turned_row_is_read_along_y():
+    row = [device("D1", 0, dummy=True), device("A1", 6700), device("B1", 13400), device("D2", 20100, dummy=True)]
+    turned = [quarter(item) for item in row]
+    assert [len(found) for found in edges.rows(turned)] == [4]
+    assert edges.figure({"a": turned})[0] == 0
+    assert edges.figure({"a": turned[:-1]})[0] == 1
+    assert edges.figure({"a": turned[::-1][1:]})[0] == 1
+    # read as if it were not turned, each device would be a row of its own
+    unturned = [item._replace(turned=False) for item in turned]
+    assert [len(found) for found in edges.rows(unturned)] == [1, 1, 1, 1]
 
 
 def test_row_end_without_dummy_is_counted(built, tmp_path):

@@ -27,7 +27,7 @@ PRBS7_PERIOD = 127
 
 # the source holds the mean until the pattern starts, then runs whole periods
 PATTERN_START = 1e-9
-PATTERN_PERIODS = 3
+PATTERN_PERIODS = 2
 
 # trnoise sample step, and the resistor temperature of the .noise generator
 NOISE_STEP = 2e-12

@@ -389,7 +389,7 @@ TIA_FLOORPLAN = Floorplan(
         ("loop_load", "VCC"): Tap("loop_vcc"),
         ("loop_bias_resistor", "VCC"): Tap("loop_vcc"),
         ("sense_pair", "VSS"): Tap("loop_vss", 0.184),
-        ("loop_pair", "VSS"): Tap("loop_vss", 0.95),
+        ("loop_pair", "VSS"): Tap("loop_vss", 0.05),
         ("loop_mirror", "VSS"): Tap("loop_vss", 0.9),
         ("sense_load", "VSS"): Tap("loop_vss_low", 0.5),
         ("loop_load", "VSS"): Tap("loop_vss_low", 0.5),

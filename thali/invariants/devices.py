@@ -6,8 +6,9 @@ from thali.invariants import InvariantError
 from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS, anchor, is_dummy
 from thali.invariants.layers import show
 
-# position: body centroid in nm; frame: the marker box in database units
-Placed = namedtuple("Placed", "name kind nets frame position array dummy roles")
+# position: body centroid in nm; frame: the marker box in database units; turned: the array is
+# placed a quarter turn round, so that its rows run along y
+Placed = namedtuple("Placed", "name kind nets frame position array dummy roles turned", defaults=(False,))
 
 
 def label(device):
@@ -63,9 +64,9 @@ def place(extracted, markers, geometry):
         if found is None:
             raise InvariantError(f"device {device.name} ({device.kind}): no {show(kind.marker)} shape "
                                  f"gives its trans {device.origin}")
-        frame, array = found
+        frame, array, quarter = found
         position = body_position(device.kind, frame, geometry)
         opened = {terminal for terminal, role in device.roles.items() if role == "open"}
         placed.append(Placed(device.name, device.kind, device.nets, frame, position, array,
-                             is_dummy(device.kind, device.nets, opened), device.roles))
+                             is_dummy(device.kind, device.nets, opened), device.roles, quarter))
     return placed

@@ -7,17 +7,26 @@ from thali.invariants.kinds import describe_dummy
 PITCH_TOLERANCE = 1.0
 
 
+def across(device):
+    """Bottom and top of the marker box, and the body position along the row, in the array's own frame."""
+    if device.turned:
+        return device.frame.left, device.frame.right, device.position[1]
+    return device.frame.bottom, device.frame.top, device.position[0]
+
+
 def rows(devices):
-    """Devices whose marker boxes overlap in y share a row; each row runs left to right."""
+    """Devices whose marker boxes overlap across the row share a row; each row runs from its
+    left end in the array's own frame, which is along y in an array placed a quarter turn round."""
     found, top = [], None
-    for device in sorted(devices, key=lambda item: (item.frame.bottom, item.frame.left)):
-        if found and device.frame.bottom < top:
+    for device in sorted(devices, key=lambda item: (across(item)[0], across(item)[2])):
+        bottom, upper, _ = across(device)
+        if found and bottom < top:
             found[-1].append(device)
-            top = max(top, device.frame.top)
+            top = max(top, upper)
         else:
             found.append([device])
-            top = device.frame.top
-    return [sorted(row, key=lambda item: item.position[0]) for row in found]
+            top = upper
+    return [sorted(row, key=lambda item: across(item)[2]) for row in found]
 
 
 def off_pitch(row):
@@ -26,7 +35,7 @@ def off_pitch(row):
     Only rows with two non-dummy devices side by side have such a step, so a row of dummies
     alone, or with one device between them, is not judged here.
     """
-    steps = [right.position[0] - left.position[0] for left, right in zip(row, row[1:])
+    steps = [across(right)[2] - across(left)[2] for left, right in zip(row, row[1:])
              if not left.dummy and not right.dummy]
     if not steps:
         return []
@@ -34,7 +43,7 @@ def off_pitch(row):
     active = [index for index, device in enumerate(row) if not device.dummy]
     for end, inner, outer in (("left", active[0], active[0] - 1), ("right", active[-1], active[-1] + 1)):
         if 0 <= outer < len(row) and row[outer].dummy:
-            step = abs(row[inner].position[0] - row[outer].position[0])
+            step = abs(across(row[inner])[2] - across(row[outer])[2])
             if all(abs(step - other) > PITCH_TOLERANCE for other in steps):
                 found.append((end, row[outer], step))
     return found
@@ -75,7 +84,7 @@ def figure(arrays):
                      f"({', '.join(describe_dummy(kind) for kind in kinds)})")
         for index, end, device, reason in bare:
             lines.append(f"{name}: row {index + 1} {end} end is {label(device)}, {reason}")
-    lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y; "
+    lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y, or in x where an array is placed a quarter turn round; "
                     f"an end dummy must stand from the first non-dummy device at a step that two non-dummy "
                     f"neighbours in its row keep, within {PITCH_TOLERANCE:g} nm; a border row of dummies alone "
                     f"must be as long as the array's longest row")

@@ -99,25 +99,30 @@ def markers(cell, kind, geometry):
             for element in path[:owners[-1]]:
                 trans = trans * element.specific_cplx_trans()
             array = placement(path[owners[-1]].inst().parent_cell.name, trans)
-            owner = (array, str(trans * path[owners[-1]].specific_cplx_trans()))
+            owner = (array, str(trans * path[owners[-1]].specific_cplx_trans()), turned(trans))
         else:
             array = placement(item.cell().name, item.trans())
-            owner = (array, None)
+            owner = (array, None, turned(item.trans()))
         if KINDS[kind].merged:
             groups.setdefault(owner, db.Region()).insert(shape)
         else:
-            _add(found, kind, shape.bbox(), array, cell.layout().dbu)
-    for (array, _), region in groups.items():
+            _add(found, kind, shape.bbox(), array, cell.layout().dbu, owner[2])
+    for (array, _, quarter), region in groups.items():
         for polygon in region.merged().each():
-            _add(found, kind, polygon.bbox(), array, cell.layout().dbu)
+            _add(found, kind, polygon.bbox(), array, cell.layout().dbu, quarter)
     return found
 
 
-def _add(found, kind, box, array, dbu):
+def turned(trans):
+    """Whether an array placed by trans has its rows along y."""
+    return round(trans.angle) % 180 == 90
+
+
+def _add(found, kind, box, array, dbu, quarter):
     point = anchor(kind, box, dbu)
     if point in found:
         raise InvariantError(f"two {show(KINDS[kind].marker)} shapes give a {kind} at {point}")
-    found[point] = (box, array)
+    found[point] = (box, array, quarter)
 
 
 class Geometry:
