@@ -38,6 +38,14 @@ let in_rms_ua = onoise_total / $transimpedance * 1e6
 echo "in_rms_ua = $&in_rms_ua"
 set closed = "$&in_rms_ua"
 
+* spectra of both runs for python3 -m thali.noise_check
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+setplot previous
+wrdata noise_closed.txt onoise_spectrum
+setplot next
+
 * same, with the correction gates held at ground, so that the offset loop sinks nothing
 alter roff_p 1
 alter roff_n 1
@@ -47,6 +55,9 @@ set transimpedance = "$&reference"
 noise v(OUTP,OUTN) iphoto dec 50 1meg 10g
 let in_open_ua = onoise_total / $transimpedance * 1e6
 echo "in_open_ua = $&in_open_ua"
+setplot previous
+wrdata noise_held.txt onoise_spectrum
+setplot next
 let loop_noise_ua = sqrt($closed^2 - in_open_ua^2)
 echo "loop_noise_ua = $&loop_noise_ua"
 .endc
