@@ -214,6 +214,13 @@ def test_case_holds_24_segments_a_side():
     assert len(segments) == 2 * 24 + 2
 
 
+# the case that the check was written for: the run that read 3.2 mV of filter noise above 8 GHz
+@pytest.mark.xfail(strict=True, reason="ngspice 45 runs the 24-segment case as stably as the 8-segment "
+                                       "filter, so the case does not show the symptom and the check passes on it")
+def test_check_fails_on_the_24_segment_case(run, monkeypatch, case):
+    failed(checked(run, monkeypatch, case[0]))
+
+
 # ngspice 45 runs the case as stably as the 8-segment filter, so the check passes on it and
 # reads what it reads on the present netlist; the test fails if the instability returns
 def test_24_segment_case_reads_as_the_present_netlist(run, monkeypatch, present, case):
