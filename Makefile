@@ -1,6 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
+# pytest runs on every core that the process may use, as signoff does
+WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 .PHONY: all install layout models test clean
 
 all: install layout models
@@ -19,7 +22,7 @@ models:
 # signoff runs even when pytest fails, so that one run shows both
 test: all
 	@status=0; \
-	$(PYTHON) -m pytest -q || status=1; \
+	$(PYTHON) -m pytest -q -n $(WORKERS) || status=1; \
 	signoff run signoff/tia.toml || status=1; \
 	exit $$status
 

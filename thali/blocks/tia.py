@@ -271,7 +271,7 @@ CORE_FLOORPLAN = Floorplan(
 # so that INP and INN enter on the left and OUTP and OUTN leave on the right as in the core. The
 # loop's nets run down the left margin and under the capacitors' plates on Metal3 and Metal4,
 # which no capacitor array uses.
-CORE_Y = 508.0
+CORE_Y = 520.0
 LOOP_CAPACITOR_Y, LOOP_COMMON_Y, FILTER_TOP, RESISTOR_TOP, PAIR_ROW_TOP, DECOUPLING_Y = (
     2.0, 148.0, 252.0, 309.0, 358.5, 362.0)
 RESISTOR_ROW = RESISTOR_TOP - 52.68
@@ -286,9 +286,14 @@ LOOP_C2A_LEFT, LOOP_C2B_LEFT, VCC_LEFT = 6.4, 7.2, 1.0
 # the loop's tracks between the resistor row and the pair row
 CHANNEL = RESISTOR_TOP + 0.8
 (LOOP_VSS, LOOP_VCC, LOOP_INP, LOOP_INN, LOOP_C1A, LOOP_C1B, LOOP_E1, LOOP_C2A, LOOP_C2B, LOOP_E2,
- LOOP_BIAS, LOOP_SP, LOOP_SN) = (CHANNEL + 1.0, CHANNEL + 2.6, CHANNEL + 3.8, CHANNEL + 4.6, CHANNEL + 5.4,
-                                 CHANNEL + 6.2, CHANNEL + 7.0, CHANNEL + 7.8, CHANNEL + 8.6, CHANNEL + 9.4,
-                                 CHANNEL + 10.2, CHANNEL + 11.0, CHANNEL + 11.8)
+ LOOP_BIAS) = (CHANNEL + 1.0, CHANNEL + 2.6, CHANNEL + 3.8, CHANNEL + 4.6, CHANNEL + 5.4, CHANNEL + 6.2,
+               CHANNEL + 7.0, CHANNEL + 7.8, CHANNEL + 8.6, CHANNEL + 9.4, CHANNEL + 10.2)
+
+# the correction pair's source degeneration lies turned between the decoupling and the core, so
+# that the sources' nets stay short: wiring capacitance on them bypasses the degeneration and lets
+# the pair's channel noise reach INP and INN
+DEGENERATION_TOP = CORE_Y - 1.5
+DEGENERATION_VSS = DECOUPLING_Y + 142.2 + 1.2
 
 # the plates' strips on TopMetal2, in the block
 DECOUPLING_STRIP = DECOUPLING_Y + 31.32 + 1.0
@@ -304,8 +309,8 @@ TIA_FLOORPLAN = Floorplan(
         Place("sense_pair", LOOP_X, PAIR_ROW_TOP, "MX"),
         Place("loop_pair", 67.0, PAIR_ROW_TOP, "MX"),
         Place("loop_mirror", 127.0, PAIR_ROW_TOP, "MX"),
-        Place("correction_p_degeneration", LOOP_X, RESISTOR_TOP, "MX"),
-        Place("correction_n_degeneration", LOOP_X + 11.0, RESISTOR_TOP, "MX"),
+        Place("correction_p_degeneration", 8.0, DEGENERATION_TOP, "R270"),
+        Place("correction_n_degeneration", 41.0, DEGENERATION_TOP, "R270"),
         Place("loop_bias_resistor", LOOP_X + 22.5, RESISTOR_TOP, "MX"),
         Place("sense_load", LOOP_X + 34.0, RESISTOR_TOP, "MX"),
         Place("loop_load", LOOP_X + 48.0, RESISTOR_TOP, "MX"),
@@ -333,8 +338,7 @@ TIA_FLOORPLAN = Floorplan(
         Track("loop_sn", "loop_sn", "Metal4", "v", CORE_SN),
         Track("loop_inp", "loop_inp", "Metal4", "v", CORE_INP),
         Track("loop_inn", "loop_inn", "Metal4", "v", CORE_INN),
-        Track("loop_sp_channel", "loop_sp", "Metal3", "h", LOOP_SP),
-        Track("loop_sn_channel", "loop_sn", "Metal3", "h", LOOP_SN),
+        Track("degeneration_vss", "VSS", "Metal3", "h", DEGENERATION_VSS, 1.0),
         Track("loop_inp_channel", "loop_inp", "Metal3", "h", LOOP_INP),
         Track("loop_inn_channel", "loop_inn", "Metal3", "h", LOOP_INN),
         Track("loop_inp_strip", "loop_inp", "TopMetal2", "v", SENSE_STRIP_X, 2.0),
@@ -353,8 +357,7 @@ TIA_FLOORPLAN = Floorplan(
     ),
     joins=(
         ("vcc_strip", "vcc_left"), ("vcc_under", "vcc_left"), ("vcc_under", "vcc"), ("loop_vcc", "vcc"),
-        ("loop_vss", "vss"), ("loop_vss_low", "vss"),
-        ("loop_sp_channel", "loop_sp"), ("loop_sn_channel", "loop_sn"),
+        ("loop_vss", "vss"), ("loop_vss_low", "vss"), ("degeneration_vss", "vss"),
         ("loop_inp_channel", "loop_inp"), ("loop_inn_channel", "loop_inn"), ("loop_inp_channel", "loop_inp_strip"),
         ("loop_c2a", "loop_c2a_left"), ("loop_c2b", "loop_c2b_left"),
         ("capacitor_gp", "loop_gp"), ("common_gp", "loop_gp"), ("common_gn", "loop_gn"),
@@ -372,8 +375,6 @@ TIA_FLOORPLAN = Floorplan(
         ("loop_capacitor", "loop_gn"): Tap("loop_gn", 0.0),
         ("loop_filter", "loop_gp"): Tap("loop_gp"),
         ("loop_filter", "loop_gn"): Tap("loop_gn"),
-        ("correction_p_degeneration", "loop_sp"): Tap("loop_sp_channel"),
-        ("correction_n_degeneration", "loop_sn"): Tap("loop_sn_channel"),
         ("loop_pair", "CA"): Tap("loop_c2a", 0.95),
         ("loop_pair", "CB"): Tap("loop_c2b", 0.9),
         ("loop_pair", "BA"): Tap("loop_c1a", 0.05),
@@ -393,8 +394,8 @@ TIA_FLOORPLAN = Floorplan(
         ("loop_mirror", "VSS"): Tap("loop_vss", 0.9),
         ("sense_load", "VSS"): Tap("loop_vss_low", 0.5),
         ("loop_load", "VSS"): Tap("loop_vss_low", 0.5),
-        ("correction_p_degeneration", "VSS"): Tap("loop_vss_low", 0.5),
-        ("correction_n_degeneration", "VSS"): Tap("loop_vss_low", 0.5),
+        ("correction_p_degeneration", "VSS"): Tap("degeneration_vss", 0.05),
+        ("correction_n_degeneration", "VSS"): Tap("degeneration_vss", 0.05),
         ("loop_bias_resistor", "VSS"): Tap("loop_vss_low", 0.5),
         ("decoupling", "VSS"): Tap("vss", 0.5),
         ("loop_common", "VSS"): Tap("vss", 0.5),

@@ -26,13 +26,14 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/tiler.py`, `thali/rings.py`, `thali/route.py` | layout generators: placement of every array, guard rings, shapes and vias |
 | `thali/wiring/` | wiring of each device kind: the HBT pairs' grid, and stubs to packed tracks for rppd, cap_cmim and sg13_lv_nmos |
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
-| `thali/assemble.py` | block assembler: places a block's arrays by a floorplan and draws each net on named tracks |
+| `thali/assemble.py` | block assembler: places a block's arrays and inner blocks by a floorplan and draws each net on named tracks |
 | `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
-| `thali/blocks/tia.py` | TIA topology, sizing and the core's floorplan, from which `make layout` writes `build/gds/tia_core.gds` and the netlists of `tia_core` and `tia` |
+| `thali/blocks/tia.py` | TIA topology, sizing and the floorplans of the core and of the block, from which `make layout` writes `build/gds/tia_core.gds`, `build/gds/tia.gds` and their netlists |
 | `thali/parasitics.py`, `thali/predict.py` | the core's fast-net capacitance against its budget, and the ac bench rerun with it (`python3 -m thali.parasitics`, `python3 -m thali.predict`) |
 | `thali/invariants/` | KLayout LVS per array and block, and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
 | `thali/eye.py` | eye and Vce figures of a transient run (`python3 -m thali.eye`) |
+| `thali/noise_check.py` | the noise bench's check of its own spectra (`python3 -m thali.noise_check`) |
 | `models/` | photodiode model, PRBS7 photocurrent source and mean photocurrent, generated and committed |
 | `benches/` | ngspice testbenches: `ac.sp`, `noise.sp`, `op.sp` and `eye.sp` of the TIA, and `photodiode.sp` |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |

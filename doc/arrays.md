@@ -19,7 +19,7 @@ An rppd or NMOS array of several rows whose pins sit on the ring's net in an inn
 
 ## Built arrays
 
-`make layout` draws the library's arrays in `thali/library.py` and every array that the TIA places, each once, assembles `tia_core` from them, and lists all of these cells in `build/cells.txt`. The four arrays after the npn13G2 pairs are sizes that no block uses. Area and wiring capacitance are signoff's figures from `signoff run signoff/tia.toml --only drc,lvs,pex`, 2026-12-21, in which drc, lvs and pex passed on all 28 cells.
+`make layout` draws the library's arrays in `thali/library.py` and every array that the TIA places, each once, assembles `tia_core` and then `tia` from them, and lists all of these cells in `build/cells.txt`. The four arrays after the npn13G2 pairs are sizes that no block uses. Area and wiring capacitance are signoff's figures from `signoff run signoff/tia.toml --only drc,lvs,pex`, 2026-12-21, in which drc, lvs and pex passed on all 28 cells.
 
 | Array | Device | Unit | Pattern | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|

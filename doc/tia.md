@@ -103,6 +103,38 @@ From `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, at the mean phot
 
 The input pair's tail is lowest at ff_rwcs_hbcs (0.237 V), 85 mV under its value without the loop, because the correction current now flows in the INN feedback resistor as well. The second gain pair of the loop has its tail at 0.157 V there. The eye bench judges the largest Vce of every current-carrying npn13G2 over the transient run (see Results).
 
+## Results after extraction
+
+RESULTS_AFTER_EXTRACTION
+
+### Eye run time
+
+One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
+
+### Output load
+
+The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The ac bench was rerun on the extracted block of `signoff sim signoff/tia.toml ac`, 2026-12-21, with each output's load changed from 50 fF, one thread a run.
+
+| Load a side | tt bandwidth (GHz) | tt peaking (dB) | ss_rwcs_hwcs bandwidth (GHz) | ss_rwcs_hwcs peaking (dB) | ff_rbcs_hbcs bandwidth (GHz) | ff_rbcs_hbcs peaking (dB) |
+|---|---|---|---|---|---|---|
+| 25 fF | 10.52 | 4.78 | 8.21 | 3.27 | 13.10 | 6.28 |
+| 50 fF | 10.33 | 6.24 | 8.16 | 4.34 | 12.72 | 8.14 |
+| 100 fF | 9.48 | 8.47 | 7.63 | 6.02 | 11.49 | 10.95 |
+
+The transimpedance does not move with the load (64.15 dBohm, 64.66 dBohm and 63.48 dBohm at the three corners). At 100 fF the slowest corner falls under the 8 GHz row, so the next stage must present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
+
+### Noise check
+
+The noise bench writes the output noise density of both of its runs, with the offset loop closed and with the correction gates held at ground, to `noise_closed.txt` and `noise_held.txt` in its run folder, and its post `python3 -m thali.noise_check` compares them from 100 MHz to 10 GHz. More than two decades above the loop's high-pass corner the filter's capacitors shunt the gates, so only the correction pair's own drain noise reaches the inputs, and it is smaller than the rest of the amplifier's. The closed run may therefore read at most 1.414 (the square root of 2) times the held run's density at any point of the band. A larger ratio is a spurious contribution, such as the 3.2 mV of filter noise that ngspice once gave above 8 GHz with 24 rppd segments a side, and it fails the run. A missing or unreadable spectrum fails it too.
+
+| Figure | Meaning |
+|---|---|
+| loop_ratio | largest ratio of the closed to the held output noise density from 100 MHz to 10 GHz |
+| loop_ratio_ghz | frequency of that ratio |
+| closed_band_uv, held_band_uv | output noise of each run integrated over the same band |
+
+On the schematic, in `signoff sim signoff/tia.toml noise --schematic`, 2026-12-21, loop_ratio lies between 1.057 (ss_rbcs_hwcs) and 1.077 (ff_rwcs_hbcs and ff_rbcs_hbcs), 31 % under the limit. With ngspice 45 the 24-segment filter of the case `tests/cases/noise_24_segments.spice` (l 39.82 um, the same 494.4 kohm a side) reads as the 8-segment one at all nine corners, within 4e-6 uA on the input noise and to four digits on loop_ratio, so the instability is not reproduced, and `test_check_fails_on_the_24_segment_case` is a strict expected failure. The recorded 3.2 mV, spread evenly over 8 GHz to 10 GHz of the tt spectrum, reads a ratio of 5.04 (`test_spurious_noise_above_8_ghz_fails`).
+
 ## Results on the schematic
 
 From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --schematic` and `eye --schematic`, 2026-12-20, on the netlist of this step. The limits are the specification's: transimpedance at least 55 dBohm, bandwidth at least 8 GHz, input noise at most 1.5 uA rms, power at most 15 mW, eye at least 40 mV about zero and Vce at most 1.5 V. Peaking (2 dB to 5 dB) and PSRR (at least 30 dB) are stretch rows.
@@ -280,6 +312,26 @@ The whole TIA will add the wiring between the core and the loop and the port rou
 ### Extraction with resistance
 
 `signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core reads 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", because its "rc" figures follow those resistances and not the wiring.
+
+## Block layout
+
+The block `tia` is one cell, `build/gds/tia.gds`, 146.9 um wide and 630.7 um tall (92675 um2 by signoff's lvs), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
+
+| Row, from the top | Cells |
+|---|---|
+| core | `tia_core` |
+| decoupling | `tia_decoupling`, directly under the core's VCC and VSS ports |
+| pair row, mirrored so that its pins face down | `hbt_pair_4` (sense pair), `hbt_pair_2` (loop's second pair), `tia_loop_mirror` |
+| loop channel | 13 tracks on Metal3 of the loop's nets, VCC and VSS |
+| resistor row, mirrored so that its pins face up | `tia_correction_p_degeneration`, `tia_correction_n_degeneration`, `tia_loop_bias_resistor`, `tia_sense_load`, `tia_loop_load`, `tia_sense_filter` |
+| filter | `tia_loop_filter`, turned by 270 degrees |
+| capacitors | `tia_loop_common`, `tia_loop_capacitor` |
+
+Every pin of the two loop rows reaches its track in the channel between them through a stub on Metal4, so the rows share one set of tracks. The loop's gates, sources and filter inputs run on Metal4 down the left margin and under the capacitors' plates, which use Metal5 and the top metals only. The capacitors' top plates are reached from TopMetal2 tracks on their strips, joined to the Metal4 and Metal3 tracks outside the plates. VCC and VSS run down from the core on 2 um Metal4 tracks to the bottom edge and feed the loop rows through 1 um Metal3 tracks. VSS is the one substrate net, and every substrate ring of the block is tied to it.
+
+The block's own wiring adds 0.55 fF to ground on OUTP and on OUTN (their tracks run 15 um past the core to the block's right edge) and 0.04 fF on INP and INN. `python3 -m thali.parasitics build/extracted/tia.spice` after `signoff extract signoff/tia.toml tia`, 2026-12-21, reads INP 7.67 fF, INN 7.54 fF, OUTP 9.55 fF and OUTN 11.23 fF, the other nets and pairs as in the core's table.
+
+Every inner net that a bench probes (c1a, c1b, e1, e2a, e2b, bias and the loop's nets) is labelled in the top cell, on its first track or, for a net of the core alone, on the core's port pin, so that a fault run can probe it. `test_probed_nets_are_labelled` reads the benches for `xdut.` probes and holds them to the floorplan's labels. The edge-dummy check reads the rows of a turned array in the array's own frame, so the turned filter and compensation are judged as drawn.
 
 ## Transistor-level faults on the schematic
 
