@@ -11,6 +11,11 @@ BUS_PITCH = 0.9
 STRAP_WIDTH = 0.7
 COLUMN_GAP = 0.0
 
+# an emitter's Via2 landing runs 1.6 um along its bus, inside the PCell's 1.85 um Metal2, so
+# that it holds four cuts and each carries under the 0.4 mA of the SG13G2 Process Specification,
+# section 2.15
+EMITTER_LANDING = 1.6
+
 # how each terminal leaves its device: a stub to a track above or below the row,
 # or a bus along the row on the next metal up
 PLANS = {"npn13G2": {"C": "above", "B": "below", "E": "along"}}
@@ -142,8 +147,8 @@ def _connect(cell, plan, wiring, placed, track_y, row_index, segments, offsets):
         x, centre_y = snap(area.center().x), snap(area.center().y)
         if plan[terminal] == "along":
             centre_y = snap(centre_y + offsets[(terminal, net)])
-            half = BUS_WIDTH / 2
-            via(cell, metal, upper, db.DBox(x - half, centre_y - half, x + half, centre_y + half))
+            half, reach = BUS_WIDTH / 2, EMITTER_LANDING / 2
+            via(cell, metal, upper, db.DBox(x - reach, centre_y - half, x + reach, centre_y + half))
             segments.setdefault((upper, net, row_index, centre_y), []).append(x)
             continue
         y = track_y[(terminal, net)]
