@@ -142,7 +142,7 @@ TIA = Block("tia", PORTS, (
 # loop's nets leave at the bottom. A place is the array's own lower-left corner, which lies on
 # the top edge of a mirrored array and on the right edge of a turned one.
 BIAS_ROW, FEEDBACK_ROW, PAIR_ROW, LOAD_ROW, COMPENSATION_ROW = 3.0, 24.0, 42.0, 69.0, 86.5
-VSS_BIAS, VCC_BIAS, E1, E2A, E2B, VSS_FEEDBACK = 1.0, 17.4, 18.6, 19.4, 20.2, 22.6
+VSS_BIAS, E1_TAIL, VCC_BIAS, E2A_TAIL, E2B_TAIL, VSS_FEEDBACK = 1.4, 15.7, 17.4, 19.05, 21.3, 23.15
 VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
 
 # the fast tracks are Metal5, the farthest from the substrate below the capacitors' plates, and
@@ -151,9 +151,22 @@ VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
 INP_TRACK, INN_TRACK, VCC_OUTPUTS = 37.0, 39.6, 41.2
 C1B, C1A = 64.8, 67.6
 
-# the emitter buses run out of the pairs at their own height, to drops beside the pairs
-E1_BUS, E2A_BUS, E2B_BUS = PAIR_ROW + 10.755, PAIR_ROW + 11.665, PAIR_ROW + 10.765
-E1_DROP, E2A_DROP, GAIN_VSS, E2B_DROP, VCC_RIGHT, VSS_RIGHT = 52.9, 53.7, 56.6, 107.0, 110.0, 113.0
+# The degeneration stands turned on the second pair's right, with its e2a end level with the
+# EA strap, 14.63 um under the turned array's top edge, and its e2b end 8.4 um lower. EA runs straight out to it on 3 um of Metal3. EB ends
+# under EA, so e2b climbs to Metal4 at the end of its strap, crosses over both straps and falls
+# to its own Metal3 link past the end of the pair's collector and base tracks. The drops to the
+# mirror carry only the tail currents and are no wider than their joins need, because each
+# micrometre of width that crosses OUTP and OUTN adds about 0.1 fF to both.
+E2A_STRAP, E2B_STRAP = PAIR_ROW + 11.665, PAIR_ROW + 10.765
+E2B_CROSS, E2B_LINK = (E2A_STRAP + E2B_STRAP) / 2, E2A_STRAP - 8.4
+DEGENERATION_X = 106.5
+E1_DROP, GAIN_VSS, E2B_RISE, E2B_FALL, E2A_DROP, E2B_DROP = 52.9, 56.6, 83.58, 94.5, 99.0, 104.0
+VCC_RIGHT, VSS_RIGHT = 110.0, 113.0
+
+# The mirror's 4.9 mA leaves its ring by one tap, whose landing on the ring's 0.5 um pin is as
+# long as the track is wide, 16 cuts a level. The track runs past its join with vss_bias by half
+# its width, which is as far down as the port tracks reach.
+VSS_MIRROR = 48.92
 
 # the compensation's plates are TopMetal2 strips, reached from below its Metal5 sheet
 Z1B_TOP, Z1A_TOP = 80.0, 84.0
@@ -162,7 +175,7 @@ CORE_FLOORPLAN = Floorplan(
     places=(
         Place("bias_resistor", 5.5, BIAS_ROW + 10.28, "MX"),
         Place("mirror", 19.5, BIAS_ROW + 13.76, "MX"),
-        Place("degeneration", 80.0, BIAS_ROW + 7.53, "MX"),
+        Place("degeneration", DEGENERATION_X, E2A_STRAP + 14.63, "R270"),
         Place("correction", 0.5, FEEDBACK_ROW + 11.56, "MX"),
         Place("feedback", 40.2, FEEDBACK_ROW + 11.68, "R180"),
         Place("second_load", 62.5, FEEDBACK_ROW + 8.7, "MX"),
@@ -180,15 +193,17 @@ CORE_FLOORPLAN = Floorplan(
         Track("outn", "OUTN", "Metal5", "h", INN_TRACK),
         Track("c1a", "c1a", "Metal5", "h", C1A),
         Track("c1b", "c1b", "Metal5", "h", C1B),
-        Track("e1_bus", "e1", "Metal3", "h", E1_BUS),
-        Track("e1_drop", "e1", "Metal4", "v", E1_DROP),
-        Track("e1_tail", "e1", "Metal3", "h", E1),
-        Track("e2a_bus", "e2a", "Metal3", "h", E2A_BUS),
-        Track("e2a_drop", "e2a", "Metal4", "v", E2A_DROP),
-        Track("e2a_tail", "e2a", "Metal3", "h", E2A),
-        Track("e2b_bus", "e2b", "Metal3", "h", E2B_BUS),
-        Track("e2b_drop", "e2b", "Metal4", "v", E2B_DROP),
-        Track("e2b_tail", "e2b", "Metal3", "h", E2B),
+        Track("e1_drop", "e1", "Metal4", "v", E1_DROP, 1.2),
+        Track("e1_tail", "e1", "Metal3", "h", E1_TAIL, 2.0),
+        Track("e2a_link", "e2a", "Metal3", "h", E2A_STRAP, 3.0),
+        Track("e2a_drop", "e2a", "Metal4", "v", E2A_DROP, 1.0),
+        Track("e2a_tail", "e2a", "Metal3", "h", E2A_TAIL, 2.0),
+        Track("e2b_link", "e2b", "Metal3", "h", E2B_LINK, 3.0),
+        Track("e2b_rise", "e2b", "Metal4", "v", E2B_RISE, 2.4),
+        Track("e2b_cross", "e2b", "Metal4", "h", E2B_CROSS, 1.4),
+        Track("e2b_fall", "e2b", "Metal4", "v", E2B_FALL, 2.0),
+        Track("e2b_drop", "e2b", "Metal4", "v", E2B_DROP, 1.0),
+        Track("e2b_tail", "e2b", "Metal3", "h", E2B_TAIL, 2.0),
         Track("bias", "bias", "Metal4", "v", 18.7),
         Track("z1a", "z1a", "Metal3", "h", Z1A),
         Track("z1b", "z1b", "Metal3", "h", Z1B),
@@ -204,20 +219,21 @@ CORE_FLOORPLAN = Floorplan(
         Track("vcc_outputs", "VCC", "Metal3", "h", VCC_OUTPUTS, 1.0),
         Track("vcc_bias", "VCC", "Metal3", "h", VCC_BIAS, 0.8),
         Track("vcc_right", "VCC", "Metal4", "v", VCC_RIGHT, 2.0),
-        Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 0.8),
-        Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 0.8),
-        Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.0),
+        Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 1.4),
+        Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 1.2),
+        Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.8),
         Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 2.0),
         Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
+        Track("vss_mirror", "VSS", "Metal4", "v", VSS_MIRROR, 6.6),
     ),
     joins=(
-        ("e1_bus", "e1_drop"), ("e1_tail", "e1_drop"),
-        ("e2a_bus", "e2a_drop"), ("e2a_tail", "e2a_drop"),
-        ("e2b_bus", "e2b_drop"), ("e2b_tail", "e2b_drop"),
+        ("e1_tail", "e1_drop"), ("e2a_link", "e2a_drop"), ("e2a_tail", "e2a_drop"),
+        ("e2b_cross", "e2b_rise"), ("e2b_cross", "e2b_fall"), ("e2b_link", "e2b_fall"), ("e2b_link", "e2b_drop"),
+        ("e2b_tail", "e2b_drop"),
         ("z1a", "z1a_top"), ("z1b", "z1b_top"),
         ("vcc_loads", "vcc_right"), ("vcc_outputs", "vcc_right"), ("vcc_bias", "vcc_right"),
         ("vss_loads", "vss_right"), ("vss_feedback", "vss_right"), ("vss_bias", "vss_right"),
-        ("vss_feedback", "vss_gain"),
+        ("vss_feedback", "vss_gain"), ("vss_bias", "vss_mirror"),
     ),
     taps={
         ("input_pair", "BA"): Tap("inp", 0.1),
@@ -234,14 +250,16 @@ CORE_FLOORPLAN = Floorplan(
         ("gain_pair", "VSS"): Tap("vss_gain", 0.05),
         ("correction", "DA"): Tap("inp", 0.88),
         ("correction", "VSS"): Tap("vss_feedback", 0.5),
-        ("mirror", "e1"): Tap("e1_tail", 0.7),
-        ("mirror", "e2a"): Tap("e2a_tail", 0.8),
-        ("mirror", "e2b"): Tap("e2b_tail", 0.9),
+        # each drain track is reached at x 56, 47.5 and 50 with half its units on either side,
+        # so that the 0.3 um track carries no more than three or four units' current
+        ("mirror", "e1"): Tap("e1_tail", 0.6406),
+        ("mirror", "e2a"): Tap("e2a_tail", 0.4575),
+        ("mirror", "e2b"): Tap("e2b_tail", 0.5179),
         ("mirror", "bias"): Tap("bias", 0.02),
-        ("mirror", "VSS"): Tap("vss_bias", 0.5),
+        ("mirror", "VSS"): Tap("vss_mirror", 0.5),
         ("bias_resistor", "VCC"): Tap("vcc_bias", 0.5),
         ("bias_resistor", "VSS"): Tap("vss_bias", 0.5),
-        ("degeneration", "VSS"): Tap("vss_bias", 0.3),
+        ("degeneration", "VSS"): Tap("vss_right", 0.9),
         ("compensation", "VCC"): Tap("vcc_loads", 0.05),
         ("sense_input", "VSS"): Tap("vss_bias", 0.1),
         ("first_load", "VCC"): Tap("vcc_loads", 0.5),
@@ -254,11 +272,11 @@ CORE_FLOORPLAN = Floorplan(
         ("compensation", "z1a"): Tap("z1a_top"),
         ("compensation", "z1b"): Tap("z1b_top"),
         ("feedback", "VSS"): Tap("vss_feedback", 0.5),
-        ("degeneration", "e2a"): Tap("e2a_tail"),
-        ("degeneration", "e2b"): Tap("e2b_tail"),
-        ("input_pair", "E"): Tap("e1_bus"),
-        ("gain_pair", "EA"): Tap("e2a_bus"),
-        ("gain_pair", "EB"): Tap("e2b_bus"),
+        ("degeneration", "e2a"): Tap("e2a_link"),
+        ("degeneration", "e2b"): Tap("e2b_link"),
+        ("input_pair", "E"): Tap("e1_drop", 0.5),
+        ("gain_pair", "EA"): Tap("e2a_link", 1.0),
+        ("gain_pair", "EB"): Tap("e2b_rise", 1.0),
     },
     edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right", "VCC": "bottom", "VSS": "bottom",
            "loop_inp": "bottom", "loop_inn": "bottom", "loop_gp": "bottom", "loop_gn": "bottom",
