@@ -311,7 +311,48 @@ The whole TIA will add the wiring between the core and the loop and the port rou
 
 ### Extraction with resistance
 
-`signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core reads 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", because its "rc" figures follow those resistances and not the wiring.
+`signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, on the core before its emitter wiring was re-laid, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core read 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", and the resistance of the emitter, tail and VSS wiring is estimated by hand from the drawing (Wiring resistance).
+
+### Wiring resistance
+
+The resistance of e1, e2a, e2b and VSS is estimated from the drawn widths, lengths and cut counts of `build/gds/tia_core.gds`, with the targets of the SG13G2 Process Specification, Rev. 1.2, sections 2.13 and 2.14, at 27 C: 110 mohm/sq for Metal1, 88 mohm/sq for Metal2 to Metal5 and 9 ohm for one cut of Via1 to Via4. The metals rise by 3500 ppm/K, 20 % at 85 C. The specification gives the vias no temperature coefficient and a range of 5 ohm to 20 ohm a cut. `tests/test_wiring_resistance.py` measures each path below in the built GDS and holds it to the hand figure within 25 %.
+
+The degeneration stands turned on the right of the second pair, with its e2a end level with the EA strap and its e2b end 8.4 um lower. EA runs straight into `e2a_link`, 3 um of Metal3. EB ends under EA, so e2b leaves the end of its strap through six Via3 cuts, crosses both straps on Metal4 and falls to `e2b_link`, 3 um of Metal3, past the end of the pair's collector and base tracks. The tails to the mirror branch off the links and carry only the DC. Each emitter of the npn13G2 arrays reaches its strap through four Via2 cuts. The input pair's strap is left at its middle, so that no part of the 0.6 um strap carries more than two emitters' current, and the mirror's sources leave its ring through one tap of 16 cuts a level.
+
+| Net | Path | Drawn | R at 27 C (ohm) |
+|---|---|---|---|
+| e1, e2a, e2b | each emitter to its strap | four Via2 cuts | 2.25 |
+| e1 | strap between neighbouring emitters | Metal3, 0.6 um by 6.7 um | 0.98 |
+| e2a | strap from A2 to A5, the emitter at the link | Metal3, 0.6 um by 20.1 um | 2.95 |
+| e2b | strap from B3 to B4 | Metal3, 0.6 um by 6.7 um | 0.98 |
+| e2a | A5 to the degeneration's head | `e2a_link` 18.7 um, seven Via2 cuts at the pad, and the array's own pad | 11.44 |
+| e2b | B4 to the degeneration's head | six Via3 cuts, 19.3 um of Metal4 1.4 um to 2.4 um wide, 16 Via3 cuts, `e2b_link` 14.2 um, seven Via2 cuts at the pad, and the array's own pad | 14.46 |
+| e2a, e2b | the array's own pad inside `tia_degeneration`, included above | one Via1 cut, Metal1 0.3 um by 0.98 um, and the head bar fed at its middle | 9.60 |
+| e2a, e2b | link to the mirror's drain track | drop 1 um wide with four Via3 cuts at each end, tail and stub 2 um wide, five cuts each of Via3 and Via2 | 14.21, 13.44 |
+| e1 | strap middle to the mirror's drain track | Metal3 1.2 um by 27.0 um, `e1_drop` 1.2 um by 37.1 um with nine Via3 cuts at each end, `e1_tail` and stub 2 um wide, five cuts each of Via3 and Via2 | 11.11 |
+| e1, e2a, e2b | mirror's drain track to a drain | Metal2 0.3 um wide, up to 30.3 um, and one Via1 cut | up to 17.9 |
+| VSS | mirror's ring tap to the core's VSS port | 16 cuts each of Via1 to Via3, `vss_mirror` 6.6 um wide, 36 Via3 cuts, `vss_bias` 2.8 um by 64.1 um, 16 Via3 cuts and 1.9 um of `vss_right` | 4.62 |
+| VSS | reference unit's sources to the ring tap | its source strap and the 1 um Metal1 ring round both sides | 4.5 |
+
+Each side's emitters, in parallel through the strap, and its path to the head are in series with the drawn 60 ohm: 13.0 ohm on e2a and 15.8 ohm on e2b, 28.8 ohm together (29.5 ohm at 85 C). Of it, 9.6 ohm a side is the single Via1 cut and the head inside `tia_degeneration`, which the core's wiring cannot reach. The tail branches are in series with current sources and move no small-signal figure, and their DC drop comes off the mirror's headroom. Before the re-layout, with the degeneration at the far end of 0.3 um tail tracks joined by single cuts, the same sum was 170 ohm.
+
+The runs below repeat the ac bench of `signoff sim signoff/tia.toml ac --schematic` with ngspice on one thread, 2026-12-21, with the paths above added to the schematic of `tia_core` as resistors (the metals with their temperature coefficient). They hold no extracted capacitance.
+
+| Wiring added | ss_rwcs_hwcs transimpedance (dBohm) | Bandwidth (GHz) | Peaking (dB) | tt transimpedance (dBohm) | Bandwidth (GHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| none | 64.66 | 9.10 | 2.98 | 64.15 | 11.41 | 4.18 |
+| e1 emitter cuts and strap | 64.64 | 9.02 | 2.92 | 64.13 | 11.29 | 4.09 |
+| e1 tail path and drain track | 64.65 | 9.07 | 2.96 | 64.15 | 11.37 | 4.15 |
+| e2a and e2b tail branches alone | 64.66 | 9.10 | 2.98 | 64.15 | 11.43 | 4.18 |
+| e2a and e2b, the degeneration's own pads left out | 64.59 | 8.72 | 2.67 | 64.09 | 10.85 | 3.77 |
+| e2a and e2b, whole | 64.46 | 8.07 | 2.13 | 63.98 | 9.80 | 2.99 |
+| mirror's ring and VSS path to the port | 64.62 | 8.93 | 2.86 | 64.13 | 11.21 | 4.04 |
+| all, the degeneration's own pads left out | 64.51 | 8.46 | 2.49 | 64.03 | 10.50 | 3.53 |
+| all of the above | 64.38 | 7.84 | 1.97 | 63.91 | 9.50 | 2.80 |
+
+With the whole estimate the schematic's slowest corner falls from 9.10 GHz to 7.84 GHz, under the 8 GHz row before any extracted capacitance, and the extraction that signoff judges (Results after extraction) takes another 0.95 GHz off that corner. The bandwidth row is therefore met by signoff on an extraction that holds no emitter resistance, and the hand estimate says that the drawn block would miss it. Before the re-layout the same estimate read 5.01 GHz. The single Via1 cut at each end of `tia_degeneration` alone costs 0.62 GHz at ss_rwcs_hwcs, and a multi-cut landing from each head of that array to its pad is the next change. The rest calls for the degeneration to be drawn smaller by the wiring's share, so that the sum stays at 60 ohm, which moves the figures that signoff judges and is left for a change of its own.
+
+The paths above meet the current limits for 11 years at 105 C of the SG13G2 Process Specification, section 2.15 (0.4 mA a cut, 2 mA a um of Metal2 to Metal5). The arrays and the port still exceed them where their own geometry sets the width: `vss_right` from its join to the port and the 2 um port pin carry 4.94 mA against 4.0 mA, the mirror's 0.3 um Metal2 drain tracks 0.90 mA (e1) and 0.72 mA (e2a, e2b) against 0.6 mA, and the mirror's 1 um Metal1 ring 2.47 mA a side against 1.0 mA. VCC was not re-laid, and by the same limits `vcc_right` (2 um, about 5.25 mA) and `vcc_outputs` (1 um, 3 mA) are over as well.
 
 ## Block layout
 
@@ -320,14 +361,15 @@ The block `tia` is one cell, `build/gds/tia.gds`, 146.9 um wide and 630.7 um tal
 | Row, from the top | Cells |
 |---|---|
 | core | `tia_core` |
+| source degeneration, turned by 270 degrees | `tia_correction_p_degeneration`, `tia_correction_n_degeneration`, under the correction pair's source ports |
 | decoupling | `tia_decoupling`, directly under the core's VCC and VSS ports |
 | pair row, mirrored so that its pins face down | `hbt_pair_4` (sense pair), `hbt_pair_2` (loop's second pair), `tia_loop_mirror` |
-| loop channel | 13 tracks on Metal3 of the loop's nets, VCC and VSS |
-| resistor row, mirrored so that its pins face up | `tia_correction_p_degeneration`, `tia_correction_n_degeneration`, `tia_loop_bias_resistor`, `tia_sense_load`, `tia_loop_load`, `tia_sense_filter` |
+| loop channel | 11 tracks on Metal3 of the loop's nets, VCC and VSS |
+| resistor row, mirrored so that its pins face up | `tia_loop_bias_resistor`, `tia_sense_load`, `tia_loop_load`, `tia_sense_filter` |
 | filter | `tia_loop_filter`, turned by 270 degrees |
 | capacitors | `tia_loop_common`, `tia_loop_capacitor` |
 
-Every pin of the two loop rows reaches its track in the channel between them through a stub on Metal4, so the rows share one set of tracks. The loop's gates, sources and filter inputs run on Metal4 down the left margin and under the capacitors' plates, which use Metal5 and the top metals only. The capacitors' top plates are reached from TopMetal2 tracks on their strips, joined to the Metal4 and Metal3 tracks outside the plates. VCC and VSS run down from the core on 2 um Metal4 tracks to the bottom edge and feed the loop rows through 1 um Metal3 tracks. VSS is the one substrate net, and every substrate ring of the block is tied to it.
+Every pin of the two loop rows reaches its track in the channel between them through a stub on Metal4, so the rows share one set of tracks. The loop's gates and filter inputs run on Metal4 down the left margin and under the capacitors' plates, which use Metal5 and the top metals only. The correction pair's source degeneration lies just under the core, because wiring capacitance on loop_sp and loop_sn bypasses the degeneration and lets the pair's channel noise reach INP and INN. With the resistors in the resistor row the two source nets ran 480 um beside the gate tracks and under the decoupling's plate and held about 50 fF each, and the loop's share of the input noise read 0.50 uA rms at ff_rwcs_hbcs in `signoff sim signoff/tia.toml noise`, 2026-12-21. Under the core they hold 12 fF and the share reads 0.41 uA rms there. The capacitors' top plates are reached from TopMetal2 tracks on their strips, joined to the Metal4 and Metal3 tracks outside the plates. VCC and VSS run down from the core on 2 um Metal4 tracks to the bottom edge and feed the loop rows through 1 um Metal3 tracks. VSS is the one substrate net, and every substrate ring of the block is tied to it.
 
 The block's own wiring adds 0.55 fF to ground on OUTP and on OUTN (their tracks run 15 um past the core to the block's right edge) and 0.04 fF on INP and INN. `python3 -m thali.parasitics build/extracted/tia.spice` after `signoff extract signoff/tia.toml tia`, 2026-12-21, reads INP 7.67 fF, INN 7.54 fF, OUTP 9.55 fF and OUTN 11.23 fF, the other nets and pairs as in the core's table.
 
