@@ -1,6 +1,6 @@
 # TIA
 
-The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout places. The core of the block is laid out (see Core layout), and the whole block is not yet, so signoff holds the schematic to the specification's rows (the `ROW/schematic` items).
+The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout places. The block is laid out as one cell `tia` around the laid-out core `tia_core` (Core layout, Block layout), and signoff judges every row of the specification on its extracted netlist (Results after extraction).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -105,7 +105,40 @@ The input pair's tail is lowest at ff_rwcs_hbcs (0.237 V), 85 mV under its value
 
 ## Results after extraction
 
-RESULTS_AFTER_EXTRACTION
+Every row of the specification is judged by signoff on the extracted netlist of `tia`, which Magic extracts with "c" parasitics from `build/gds/tia.gds`. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` under `taskset -c 0,1` at ebaad1d, 2026-12-21, in which the six binding rows passed at all nine corners.
+
+| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64.16 | 10.32 | 1.041 | 7.80 | 138.9 | 1.069 | 5.99 | 39.0 |
+| ss_rwcs_hwcs | 64.66 | 8.14 | 0.958 | 6.94 | 75.8 | 1.040 | 4.18 | 38.4 |
+| ss_rwcs_hbcs | 65.08 | 11.00 | 0.990 | 6.85 | 182.6 | 1.093 | 7.05 | 38.3 |
+| ss_rbcs_hwcs | 62.93 | 8.92 | 1.061 | 8.07 | 98.5 | 1.022 | 4.12 | 39.8 |
+| ss_rbcs_hbcs | 63.42 | 12.19 | 0.965 | 8.02 | 121.3 | 1.063 | 7.16 | 39.6 |
+| ff_rwcs_hwcs | 64.75 | 8.50 | 1.005 | 7.63 | 94.5 | 1.057 | 4.61 | 38.6 |
+| ff_rwcs_hbcs | 65.14 | 11.50 | 1.013 | 7.57 | 183.4 | 1.106 | 7.69 | 38.6 |
+| ff_rbcs_hwcs | 63.02 | 9.31 | 1.102 | 8.89 | 109.0 | 1.033 | 4.53 | 39.7 |
+| ff_rbcs_hbcs | 63.48 | 12.72 | 0.955 | 8.86 | 112.4 | 1.079 | 7.77 | 39.6 |
+
+| Row | Worst after extraction | Corner | Margin | Worst on the schematic |
+|---|---|---|---|---|
+| transimpedance | 62.93 dBohm | ss_rbcs_hwcs | 7.9 dB | 62.93 dBohm |
+| bandwidth | 8.14 GHz | ss_rwcs_hwcs | 1.7 % | 9.10 GHz |
+| input_noise | 1.102 uA rms | ff_rbcs_hwcs | 27 % | 0.869 uA rms |
+| power | 8.89 mW | ff_rbcs_hwcs | 41 % | 8.89 mW |
+| eye_opening | 75.8 mV | ss_rwcs_hwcs | 35.8 mV | 125.7 mV |
+| vce_max | 1.106 V | ff_rwcs_hbcs | 0.39 V | 1.107 V |
+
+The transimpedance and the power do not move with the extraction. The bandwidth at the slowest corner falls from 9.10 GHz to 8.14 GHz, close to the 8.16 GHz that the core's extraction predicted (Bandwidth predicted from the core), and the eye's worst corner moves to ss_rwcs_hwcs with it. The extraction holds no emitter resistance, and the hand estimate of Wiring resistance says that the drawn block loses more bandwidth than this table shows. The input noise rises by a quarter. With the correction gates held the noise bench reads 0.87 uA to 1.04 uA, more than the whole input noise of the schematic (0.64 uA to 0.87 uA), and the loop's share (`loop_noise_ua`) is 0.34 uA to 0.40 uA rms, over the 0.26 uA of the schematic and over the 0.3 uA that the design review set for it (OL2). The peaking stretch row is missed at the five corners with HBT bcs or tt, up to 7.77 dB at ff_rbcs_hbcs, and PSRR meets its stretch row by 8.3 dB or more. The largest Vce is that of an input-pair device at every corner.
+
+| Offset loop | Worst | Corner | Requirement |
+|---|---|---|---|
+| leftover offset at 67 uA (`loop_offset_mv`) | 2.18 mV | ss_rwcs_hwcs | at most 5 mV (OL1) |
+| closed-loop high-pass corner (`highpass_mhz`) | 0.70 MHz | ff_rbcs_hbcs | at most 1 MHz |
+| offset with no photocurrent (`offset_mv`) | -4.56 mV | ff_rbcs_hwcs | |
+| output offset over 40 mismatch samples at tt, mean and 3 sigma | -3.09 mV, -9.16 mV to +2.97 mV | tt | within 10 mV (stretch) |
+| noise check (`loop_ratio`) | 1.107 | ff_rbcs_hbcs | at most 1.414 |
+
+The rows `array_lvs`, `centroid`, `edge_dummies`, `rings` and `inductors` read 0 over every array, over `tia_core` and over `tia`, where the arrays of the core are inspected again as the block places them.
 
 ### Eye run time
 
@@ -113,15 +146,19 @@ One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on t
 
 ### Output load
 
-The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The ac bench was rerun on the extracted block of `signoff sim signoff/tia.toml ac`, 2026-12-21, with each output's load changed from 50 fF, one thread a run.
+The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The ac bench of `signoff sim signoff/tia.toml ac` on the extracted block (ebaad1d), 2026-12-21, was rerun with each output's load changed from 50 fF, one thread a run.
 
 | Load a side | tt bandwidth (GHz) | tt peaking (dB) | ss_rwcs_hwcs bandwidth (GHz) | ss_rwcs_hwcs peaking (dB) | ff_rbcs_hbcs bandwidth (GHz) | ff_rbcs_hbcs peaking (dB) |
 |---|---|---|---|---|---|---|
-| 25 fF | 10.52 | 4.78 | 8.21 | 3.27 | 13.10 | 6.28 |
-| 50 fF | 10.33 | 6.24 | 8.16 | 4.34 | 12.72 | 8.14 |
-| 100 fF | 9.48 | 8.47 | 7.63 | 6.02 | 11.49 | 10.95 |
+| 25 fF | 10.47 | 4.56 | 8.17 | 3.11 | 13.03 | 5.97 |
+| 50 fF | 10.32 | 5.99 | 8.14 | 4.18 | 12.72 | 7.77 |
+| 100 fF | 9.49 | 8.20 | 7.63 | 5.85 | 11.52 | 10.51 |
 
-The transimpedance does not move with the load (64.15 dBohm, 64.66 dBohm and 63.48 dBohm at the three corners). At 100 fF the slowest corner falls under the 8 GHz row, so the next stage must present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
+The transimpedance does not move with the load (64.16 dBohm, 64.66 dBohm and 63.48 dBohm at the three corners). At 100 fF the slowest corner falls under the 8 GHz row, so the next stage must present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
+
+### Run-to-run spread of the eye
+
+The photodiode's trnoise does not repeat from run to run, even with signoff's fixed seed, so the eye moves between runs. Five runs of the extracted eye deck at its worst corner, ss_rwcs_hwcs, with `.option seed` 1 to 5 (the deck and netlist of `signoff sim signoff/tia.toml eye --corner ss_rwcs_hwcs`, 2026-12-21, rerun with ngspice on one thread each), read 70.2 mV, 83.4 mV, 77.0 mV, 66.6 mV and 74.4 mV. Their mean is 74.3 mV and their standard deviation 6.4 mV, so the mean lies 5.3 sigma above the 40 mV limit and the lowest run 4.1 sigma above it. A run took 364 s to 381 s with four runs side by side. Before the extraction the worst corner was ss_rbcs_hwcs, where five such runs on the block before its emitter re-layout read 95.7 mV to 107.4 mV (sigma 4.7 mV). After extraction ss_rwcs_hwcs is lower, because its bandwidth is the least of the nine corners.
 
 ### Noise check
 
@@ -375,24 +412,24 @@ The block's own wiring adds 0.55 fF to ground on OUTP and on OUTN (their tracks 
 
 Every inner net that a bench probes (c1a, c1b, e1, e2a, e2b, bias and the loop's nets) is labelled in the top cell, on its first track or, for a net of the core alone, on the core's port pin, so that a fault run can probe it. `test_probed_nets_are_labelled` reads the benches for `xdut.` probes and holds them to the floorplan's labels. The edge-dummy check reads the rows of a turned array in the array's own frame, so the turned filter and compensation are judged as drawn.
 
-## Transistor-level faults on the schematic
+## Transistor-level faults
 
-The faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`. The runs below are `signoff sim signoff/tia.toml ac --schematic` on a patched copy of this step's netlist, 2026-12-20.
+The faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`, so a patch to the sizing is laid out, extracted and judged like the block itself. The runs below are `signoff sim signoff/tia.toml ac` on patched copies of the block after the emitter re-layout, 2026-12-21, on their extracted netlists.
 
 | Corner | Halved feedback: transimpedance (dBohm) | Halved feedback: bandwidth (GHz) | One emitter a side: transimpedance (dBohm) | One emitter a side: bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 58.16 | 8.38 | 63.85 | 10.99 |
-| ss_rwcs_hwcs | 58.70 | 11.45 | 64.28 | 8.87 |
-| ss_rwcs_hbcs | 59.07 | 7.79 | 64.87 | 11.94 |
-| ss_rbcs_hwcs | 56.95 | 10.37 | 62.48 | 9.35 |
-| ss_rbcs_hbcs | 57.40 | 7.00 | 63.17 | 12.59 |
-| ff_rwcs_hwcs | 58.80 | 12.06 | 64.38 | 9.21 |
-| ff_rwcs_hbcs | 59.13 | 7.54 | 64.93 | 12.46 |
-| ff_rbcs_hwcs | 57.05 | 10.04 | 62.58 | 9.70 |
-| ff_rbcs_hbcs | 57.47 | 6.88 | 63.24 | 13.15 |
+| tt | 58.16 | 13.58 | 63.85 | 10.00 |
+| ss_rwcs_hwcs | 58.70 | 10.77 | 64.28 | 7.96 |
+| ss_rwcs_hbcs | 59.07 | 14.55 | 64.87 | 10.86 |
+| ss_rbcs_hwcs | 56.95 | 11.59 | 62.48 | 8.61 |
+| ss_rbcs_hbcs | 57.41 | 15.74 | 63.18 | 11.88 |
+| ff_rwcs_hwcs | 58.80 | 11.33 | 64.38 | 8.27 |
+| ff_rwcs_hbcs | 59.14 | 15.33 | 64.94 | 11.29 |
+| ff_rbcs_hwcs | 57.05 | 12.18 | 62.58 | 8.92 |
+| ff_rbcs_hbcs | 57.47 | 16.60 | 63.24 | 12.33 |
 
-Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the design's lowest corner is 62.93 dBohm, so the halved copy still reads 56.95 dBohm and the transimpedance row does not catch it. Its bandwidth falls to 6.9 GHz to 7.8 GHz at the four HBT bcs corners. The entry `halved_feedback_bandwidth` catches it there. The entry `halved_feedback` stays under its pending row, as the design review expected for a design above 61 dBohm at every corner.
+Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the design's lowest corner is 62.93 dBohm, so the halved copy still reads 56.95 dBohm and the transimpedance row does not catch it. On the schematic its bandwidth fell to 6.9 GHz to 7.8 GHz at the four HBT bcs corners, and an entry `halved_feedback_bandwidth` caught it by the bandwidth row. After extraction the halved copy's bandwidth rises to 10.77 GHz or more at every corner, so that entry was dropped, and `halved_feedback` stays under its pending row, as the design review expected for a design above 61 dBohm at every corner.
 
-With one emitter a side the input pair's emitter resistance doubles, but its capacitance halves too. The slowest corner moves from 9.10 GHz to 8.87 GHz, so the bandwidth row does not catch it, and `halved_input_emitters` stays under its pending row. The sizing is not moved to catch either fault.
+With one emitter a side the slowest corner falls from 8.14 GHz to 7.96 GHz after extraction, and the bandwidth row catches `halved_input_emitters`. The margin is 0.04 GHz. On the schematic the same patch read 8.87 GHz against 9.10 GHz and was not caught.
 
-The entry `removed_correction` deletes the correction pair from the block, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero reads -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. The CI run of 2026-12-20 caught it by the eye row with -81.4 mV to -50.2 mV. Those nine eye runs, one after another, took 18 to 20 minutes of the two-core CI run, and with the core's layout that run reached 2942 s, over its 45 minutes. The entry is therefore caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
+The entry `removed_correction` deletes the correction pair from the core, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero read -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. Nine eye runs of the patched copy would be most of the two-core CI run, so the entry is caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run of the schematic at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
