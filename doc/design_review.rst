@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 45 minutes there.
      - that timing, given in each closing note
-     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21: 2221 s at the core layout change (e52d455), and 2942 s, over the limit, at ad55e9d with no change to the code, in which pytest took 485 s against 420 s and the faults 1602 s against 1140 s. The removed_correction fault's nine eye runs, one after another, were 18 to 20 minutes of each, so that fault is now caught by an own test of one transient run. The arrays change (aad6536) took 2523 s, and a run of it before the invariants ran one kit LVS over every cell 3134 s
+     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21: 2245 s at 60d8bee, the block signed off after extraction, of which the nine extracted eye runs are most of the spec check's 1474 s. An extracted eye run takes 2.2 times the schematic one, so the eye is judged over two PRBS7 periods, the least that its definition allows, and pytest runs on both cores (281 s against 404 s). A run at ebaad1d with other simulations on the machine's other cores took 2737 s. Earlier: 2221 s at the core layout change (e52d455), and 2942 s at ad55e9d with no change to the code, after which removed_correction was caught by an own test of one transient run
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious

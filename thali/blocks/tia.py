@@ -137,8 +137,8 @@ TIA = Block("tia", PORTS, (
 
 
 # core floorplan, from the bottom: the bias row, the tail tracks, the feedback row, the
-# input and output tracks, the two pairs, the first-stage collector tracks, the loads and
-# the compensation. INP and INN enter on the left and OUTP and OUTN leave on the right; the
+# input and output tracks, the two pairs with the degeneration beside the second, the
+# first-stage collector tracks, the loads and the compensation. INP and INN enter on the left and OUTP and OUTN leave on the right; the
 # loop's nets leave at the bottom. A place is the array's own lower-left corner, which lies on
 # the top edge of a mirrored array and on the right edge of a turned one.
 BIAS_ROW, FEEDBACK_ROW, PAIR_ROW, LOAD_ROW, COMPENSATION_ROW = 3.0, 24.0, 42.0, 69.0, 86.5
@@ -152,9 +152,10 @@ INP_TRACK, INN_TRACK, VCC_OUTPUTS = 37.0, 39.6, 41.2
 C1B, C1A = 64.8, 67.6
 
 # The degeneration stands turned on the second pair's right, with its e2a end level with the
-# EA strap, 14.63 um under the turned array's top edge, and its e2b end 8.4 um lower. EA runs straight out to it on 3 um of Metal3. EB ends
-# under EA, so e2b climbs to Metal4 at the end of its strap, crosses over both straps and falls
-# to its own Metal3 link past the end of the pair's collector and base tracks. The drops to the
+# EA strap, 14.63 um under the turned array's top edge, and its e2b end 8.4 um lower. EA runs
+# straight out to it on 3 um of Metal3. EB ends under EA, so e2b climbs to Metal4 at the end of
+# its strap, crosses over both straps and falls to its own Metal3 link past the end of the
+# pair's collector and base tracks. The drops to the
 # mirror carry only the tail currents and are no wider than their joins need, because each
 # micrometre of width that crosses OUTP and OUTN adds about 0.1 fF to both.
 E2A_STRAP, E2B_STRAP = PAIR_ROW + 11.665, PAIR_ROW + 10.765

@@ -105,7 +105,7 @@ The input pair's tail is lowest at ff_rwcs_hbcs (0.237 V), 85 mV under its value
 
 ## Results after extraction
 
-Every row of the specification is judged by signoff on the extracted netlist of `tia`, which Magic extracts with "c" parasitics from `build/gds/tia.gds`. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` under `taskset -c 0,1` at ebaad1d, 2026-12-21, in which the six binding rows passed at all nine corners.
+Every row of the specification is judged by signoff on the extracted netlist of `tia`, which Magic extracts with "c" parasitics from `build/gds/tia.gds`. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` under `taskset -c 0,1` at ebaad1d, 2026-12-21, in which the six binding rows passed at all nine corners. The run at 60d8bee, with the same circuit and layout, read the same figures but for the eye and Vce, which move from run to run (Run-to-run spread of the eye): 72.1 mV at the eye's worst corner (ss_rwcs_hwcs) and 1.107 V at ff_rwcs_hbcs.
 
 | Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -281,7 +281,7 @@ The fast part of the TIA is laid out as its own cell, `tia_core`, which the bloc
 
 `thali/assemble.py` places each instance's array cell at its place in the floorplan, which lies in `thali/blocks/tia.py` below the sizing. Each net is drawn on named tracks: horizontal tracks on Metal3 or Metal5, vertical ones on Metal4, and each pin reaches a track of its net through a straight stub at right angles with the kit's vias. Ports run out to their edge and are labelled there, and the probed nets are labelled on their first track. The assembler refuses two instances whose outlines overlap, a port or pin that no track reaches, a track, tap or edge of a net that the block does not have, tracks of one net that are not joined, and wires of two nets that touch each other or a pin of another net. It writes `build/gds/tia_core.gds`, and the netlister writes `build/netlist/tia_core.spice` and its KLayout form.
 
-The core is drawn in rows. From the bottom they are the bias resistor, mirror and degeneration, the tail tracks, the correction pair, feedback pair, second load and sense resistors, the input and output tracks, the two pairs side by side with the second pair mirrored, the first-stage collector tracks, the first load and zero, and the compensation turned by 90 degrees. INP and INN enter on the left, OUTP and OUTN leave on the right, and the loop's six nets leave at the bottom. The input pair's bases and the second pair's collectors face the same channel, so the feedback pair sits between them under the input pair, with its input end under the bases. The fast tracks are on Metal5, the farthest metal from the substrate under the capacitors' plates, and the two sides of each pair run 2.6 um to 2.8 um apart, because their mutual capacitance counts twice for a differential signal. VCC and VSS run on tracks of 0.8 um to 2 um. The 2 um ones carry the mirror's 5.25 mA and the whole supply current at the right edge, and the loads' 2 mA and 3 mA run on 1.5 um and 1 um.
+The core is drawn in rows. From the bottom they are the bias resistor and mirror, the tail tracks, the correction pair, feedback pair, second load and sense resistors, the input and output tracks, the two pairs side by side with the second pair mirrored and the degeneration turned on its right (Wiring resistance), the first-stage collector tracks, the first load and zero, and the compensation turned by 90 degrees. INP and INN enter on the left, OUTP and OUTN leave on the right, and the loop's six nets leave at the bottom. The input pair's bases and the second pair's collectors face the same channel, so the feedback pair sits between them under the input pair, with its input end under the bases. The fast tracks are on Metal5, the farthest metal from the substrate under the capacitors' plates, and the two sides of each pair run 2.6 um to 2.8 um apart, because their mutual capacitance counts twice for a differential signal. VCC and VSS run on tracks of 0.8 um to 2 um. The 2 um ones carry the mirror's 5.25 mA and the whole supply current at the right edge, and the loads' 2 mA and 3 mA run on 1.5 um and 1 um.
 
 Each output leaves the second pair through one stub from its collector strap to the output track, which also carries the feedback string's end, the second load, the sense resistor and the port. The fault `open_output_strap` leaves that stub out of the OUTP net, and signoff's LVS of `tia_core` must fail.
 
@@ -304,6 +304,8 @@ From `signoff extract signoff/tia.toml tia_core`, 2026-12-21, read by `python3 -
 | INP to INN | 1.90 | |
 | c1a to c1b | 3.08 | |
 | OUTP to OUTN | 3.61 | |
+
+After the emitter re-layout (Wiring resistance), the same extraction reads INP 7.64 fF, INN 7.50 fF, c1a 9.66 fF, c1b 8.51 fF, OUTP 9.24 fF and OUTN 10.93 fF, and every coupling as above. The wider drops that cross the outputs add about 0.1 fF a micrometre of width to both.
 
 The two sides differ by 0.14 fF on the inputs (INP the larger), 1.10 fF on the first-stage collectors (c1a) and 1.68 fF on the outputs (OUTN). The common-centroid pairs give their A side the longer strap, which is most of the c1a excess.
 
@@ -393,7 +395,7 @@ The paths above meet the current limits for 11 years at 105 C of the SG13G2 Proc
 
 ## Block layout
 
-The block `tia` is one cell, `build/gds/tia.gds`, 146.9 um wide and 630.7 um tall (92675 um2 by signoff's lvs), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
+The block `tia` is one cell, `build/gds/tia.gds`, 146.9 um wide and 642.7 um tall (94438 um2 by signoff's lvs), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
 
 | Row, from the top | Cells |
 |---|---|
