@@ -28,7 +28,7 @@ The elements are small-signal values. A testbench must hold anode and dnw at the
 
 ## Stimulus
 
-The photocurrent is computed from the optical power and the responsivity (`photocurrent()`), so 0 dBm at 0.067 A/W gives 67 uA. `models/prbs7.spice` holds subcircuit `prbs7_photocurrent`, a 20 Gb/s PRBS7 (x^7 + x^6 + 1, all ones as seed) from 0 to 134 uA with 5 ps edges. It holds 67 uA for the first nanosecond, so that the operating point is solved at the mean, and then runs three pattern periods. Over a period its mean is 64/127 of 134 uA, or 67.5 uA (`test_prbs_source_mean`).
+The photocurrent is computed from the optical power and the responsivity (`photocurrent()`), so 0 dBm at 0.067 A/W gives 67 uA. `models/prbs7.spice` holds subcircuit `prbs7_photocurrent`, a 20 Gb/s PRBS7 (x^7 + x^6 + 1, all ones as seed) from 0 to 134 uA with 5 ps edges. It holds 67 uA for the first nanosecond, so that the operating point is solved at the mean, and then runs two pattern periods, the least over which the eye is judged (TIA, Eye run time). Over a period its mean is 64/127 of 134 uA, or 67.5 uA (`test_prbs_source_mean`).
 
 ## Noise
 

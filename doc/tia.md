@@ -201,7 +201,7 @@ The arrays step changed the netlist in three ways that the table does not see: t
 
 The CI run of the core layout change (e52d455), 2026-12-21, reads the worst corner of the transimpedance, bandwidth, input noise and power rows as in the table, to its last digit, with the TIA one level deeper around `tia_core`. Its eye is 125.1 mV at its worst corner (ss_rbcs_hwcs) and its largest Vce 1.118 V (ff_rbcs_hbcs).
 
-The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. The eye is judged over 380 bits (three PRBS7 periods less the part before the delay found) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
+The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. In those runs the eye was judged over 380 bits (three PRBS7 periods less the part before the delay found, two periods since the extraction) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
 
 The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
 
