@@ -11,9 +11,12 @@ all: install layout models
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
-# only GDS and netlists from the sources in this folder; the faults rebuild with this
+# only GDS, netlists and the own extraction from the sources in this folder; the faults rebuild
+# with this, so that each is judged on its own extraction
 layout:
 	$(PYTHON) -m thali.build --out $(BUILD)
+	$(PYTHON) -m thali.extraction --config signoff/tia.toml --build $(BUILD) \
+		--define core_extracted= --define tia_extracted= tia_core tia
 
 # photodiode model and PRBS7 source, committed beside their generator
 models:

@@ -1,0 +1,362 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import numpy
+import pytest
+from spice import ROOT
+
+from thali import extraction, pdk
+from thali.extraction import Device, ExtractionError, Located
+
+CASE = ROOT / "tests" / "cases" / "magic_cell.spice"
+OWN = ROOT / "build" / "own" / "tia_core.spice"
+MAGIC = ROOT / "build" / "extracted" / "tia_core.spice"
+WIDE_LINK = 'Track("e2a_link", "e2a", "Metal3", "h", E2A_STRAP, 3.0)'
+
+
+def box(left, bottom, right, top):
+    return db.Region(db.DBox(left, bottom, right, top).to_itype(pdk.DBU))
+
+
+def resistance(elements, first, second, rise=0.0):
+    """Resistance between two nodes of a network of (node, node, ohms, tc), at a temperature rise."""
+    nodes = sorted({node for element in elements for node in element[:2]}, key=str)
+    index = {node: position for position, node in enumerate(nodes)}
+    laplacian = numpy.zeros((len(nodes), len(nodes)))
+    for a, b, ohms, tc in elements:
+        conductance = 1 / (ohms * (1 + tc * rise))
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            laplacian[index[row], index[column]] += sign * conductance
+    kept = [position for position in range(len(nodes)) if position != index[second]]
+    current = numpy.zeros(len(nodes))
+    current[index[first]] = 1.0
+    voltage = numpy.linalg.solve(laplacian[numpy.ix_(kept, kept)], current[kept])
+    return voltage[kept.index(index[first])]
+
+
+def coefficient(elements, first, second):
+    hot = resistance(elements, first, second, extraction.HOT)
+    return (hot / resistance(elements, first, second) - 1) / extraction.HOT
+
+
+# via cuts
+
+LOWER_LENGTH, LOWER_WIDTH = 10.0, 2.0
+UPPER_LENGTH, UPPER_WIDTH = 8.0, 1.6
+PORTS = (("vertex", 0), ("vertex", 1))
+
+
+def two_metals(cuts):
+    """Metal1 from x 0 and Metal2 on to the far end, joined by a column of Via1 cuts at x LOWER_LENGTH,
+    with a port at each end."""
+    side, space = pdk.RULES["V1.a"], pdk.RULES["V1.b"]
+    column = cuts * side + (cuts - 1) * space
+    vias = db.Region()
+    for cut in range(cuts):
+        bottom = -column / 2 + cut * (side + space)
+        vias += box(LOWER_LENGTH - side / 2, bottom, LOWER_LENGTH + side / 2, bottom + side)
+    geometry = {
+        "Metal1": box(0, -LOWER_WIDTH / 2, LOWER_LENGTH + 0.5, LOWER_WIDTH / 2),
+        "Metal2": box(LOWER_LENGTH - 0.5, -UPPER_WIDTH / 2, LOWER_LENGTH + UPPER_LENGTH, UPPER_WIDTH / 2),
+        "Via1": vias,
+    }
+    ends = [("Metal1", db.DPoint(0, 0)), ("Metal2", db.DPoint(LOWER_LENGTH + UPPER_LENGTH, 0))]
+    vertex = [(metal, point.to_itype(pdk.DBU)) for metal, point in ends]
+    elements, ports, _ = extraction.network(geometry, vertex, [], pdk.DBU)
+    assert set(PORTS) <= ports, f"ports reached: {ports}"
+    return elements
+
+
+def metal_ohms():
+    return (extraction.METALS["Metal1"][0] * LOWER_LENGTH / LOWER_WIDTH
+            + extraction.METALS["Metal2"][0] * UPPER_LENGTH / UPPER_WIDTH)
+
+
+@pytest.mark.parametrize("cuts", [1, 2, 4])
+def test_via_cuts_in_parallel(cuts):
+    assert resistance(two_metals(cuts), *PORTS) == pytest.approx(metal_ohms() + 9.0 / cuts, rel=0.02)
+
+
+def test_metal_alone_keeps_its_coefficient():
+    geometry = {"Metal1": box(0, -LOWER_WIDTH / 2, LOWER_LENGTH, LOWER_WIDTH / 2)}
+    vertex = [("Metal1", db.Point(0, 0)), ("Metal1", db.DPoint(LOWER_LENGTH, 0).to_itype(pdk.DBU))]
+    elements, _, _ = extraction.network(geometry, vertex, [], pdk.DBU)
+    sheet, tc = extraction.METALS["Metal1"]
+    assert resistance(elements, *PORTS) == pytest.approx(sheet * LOWER_LENGTH / LOWER_WIDTH, rel=0.02)
+    assert coefficient(elements, *PORTS) == pytest.approx(tc, rel=1e-3)
+
+
+def test_via_dominated_path_coefficient():
+    elements = two_metals(1)
+    lower = extraction.METALS["Metal1"][0] * LOWER_LENGTH / LOWER_WIDTH
+    upper = extraction.METALS["Metal2"][0] * UPPER_LENGTH / UPPER_WIDTH
+    hand = (lower * extraction.METALS["Metal1"][1] + upper * extraction.METALS["Metal2"][1]) / (lower + upper + 9.0)
+    found = coefficient(elements, *PORTS)
+    assert 0 < found < extraction.METALS["Metal1"][1]
+    assert found == pytest.approx(hand, rel=0.02)
+
+
+# Magic's netlist
+
+def test_read_magic_cell():
+    header, subckt, devices, others = extraction.read_magic(str(CASE))
+    assert header == ["* cell, extracted by Magic"]
+    assert subckt == [".subckt", "cell", "IN", "OUT", "VCC", "VSS"]
+    assert [device.kind for device in devices] == ["npn13g2", "rppd", "cap_cmim", "sg13_lv_nmos"]
+    assert devices[1] == Device("X1", "rppd", ("net_1", "OUT", "VSS"), ["rppd", "l=3.2u", "w=2u", "b=0"])
+    assert others == ["Cw0 IN VSS 1.2e-15", "Cw1 OUT net_1 3.4e-16", "Rfloat0 net_1 0 1e15"]
+
+
+def test_read_magic_missing_file(tmp_path):
+    with pytest.raises(ExtractionError, match="no such file"):
+        extraction.read_magic(str(tmp_path / "absent.spice"))
+
+
+GOOD = [".subckt cell A B VSS", "X0 A B VSS rppd l=1u w=1u b=0", ".ends cell"]
+GARBLED = {
+    "unknown_model": [GOOD[0], "X0 A B VSS rppd_x l=1u w=1u", GOOD[2]],
+    "card_before_subckt": ["Cw0 A B 1e-15"] + GOOD,
+    "card_after_ends": GOOD + ["X1 A B VSS rppd l=1u w=1u b=0"],
+    "no_ends": GOOD[:2],
+    "terminal_count": [GOOD[0], "X0 A B VSS VSS rppd l=1u w=1u b=0", GOOD[2]],
+    "second_subckt": GOOD[:2] + GOOD,
+    "capacitor_with_a_model": GOOD[:2] + ["Cw0 A B 1e-15 cmim"] + GOOD[2:],
+    "no_device": [GOOD[0], "Cw0 A B 1e-15", GOOD[2]],
+    "empty": [],
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_read_magic_garbled(tmp_path, name):
+    path = tmp_path / "garbled.spice"
+    path.write_text("\n".join(["* cell, extracted by Magic"] + GARBLED[name]) + "\n")
+    with pytest.raises(ExtractionError):
+        extraction.read_magic(str(path))
+
+
+def test_read_magic_binary(tmp_path):
+    path = tmp_path / "binary.spice"
+    path.write_bytes(b"\xff\xfe\x00\x01.subckt cell\n")
+    with pytest.raises(ExtractionError):
+        extraction.read_magic(str(path))
+
+
+@pytest.mark.parametrize("name", ["absent.lvsdb", "garbled.lvsdb"])
+def test_kit_devices_unreadable_report(name):
+    with pytest.raises(ExtractionError):
+        extraction.kit_devices(str(ROOT / "tests" / "cases" / name), "hbt_pair_2")
+
+
+@pytest.mark.parametrize("name", ["absent.gds", "garbled.gds"])
+def test_flat_metal_unreadable_layout(name):
+    with pytest.raises(ExtractionError):
+        extraction.flat_metal(str(ROOT / "tests" / "cases" / name), "tia_core")
+
+
+# terminal landings
+
+def test_landing_out_of_reach():
+    metal = box(0, 0, 4, 0.5)
+    reach = extraction.REACH[-1]
+    assert extraction.landing(metal, box(0, 0.5 + reach + 0.05, 1, 3)) == []
+    assert extraction.landing(metal, box(0, 0.5 + reach - 0.05, 1, 3))
+
+
+def write_cell(folder):
+    """One npn13G2 whose C, B and E land on labelled Metal1 bars, 2 um apart."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    cell = layout.create_cell("cell")
+    metal, text = layout.layer(*pdk.LAYERS["Metal1"]), layout.layer(*pdk.LAYERS["Metal1.text"])
+    for row, net in enumerate("CBE"):
+        cell.shapes(metal).insert(db.DBox(0, 2 * row, 4, 2 * row + 0.5))
+        cell.shapes(text).insert(db.DText(net, 0.2, 2 * row + 0.25))
+    gds = folder / "cell.gds"
+    layout.write(str(gds))
+    netlist = folder / "cell.spice"
+    netlist.write_text("* cell, extracted by Magic\n.subckt cell C B E\nX0 C B E net_9 npn13g2 nx=1\n.ends cell\n")
+    return str(gds), str(netlist)
+
+
+def kit_npn(base):
+    nets = {name: (frozenset({name}), name) for name in "CBE"}
+    nets["S"] = (frozenset(), "$9")
+    regions = {"C": box(3, 0, 3.5, 0.5), "B": base, "E": box(3, 4, 3.5, 4.5), "S": box(0, 0, 4, 4.5)}
+    return [Located("npn13g2", nets, regions)]
+
+
+def test_extract_tiny_cell(tmp_path, monkeypatch):
+    gds, netlist = write_cell(tmp_path)
+    monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_npn(box(3, 2, 3.5, 2.5)))
+    text = extraction.extract("cell", gds, netlist, "unused")
+    assert "X0 C__1 B__1 E__1 net_9 npn13g2 nx=1" in text
+    assert sum(line.startswith("Rw") for line in text.splitlines()) == 3
+
+
+def test_extract_terminal_off_its_net(tmp_path, monkeypatch):
+    gds, netlist = write_cell(tmp_path)
+    monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_npn(box(3, 20, 3.5, 20.5)))
+    with pytest.raises(ExtractionError, match="X0 B on B: no Metal1 of B"):
+        extraction.extract("cell", gds, netlist, "unused")
+
+
+# devices of the two sides
+
+# a string of four rppd segments from A to B, its inner nets unnamed; the kit side names them
+# differently and lists some segments turned round
+STRING = [("A", "net_1"), ("net_1", "net_2"), ("net_2", "net_3"), ("net_3", "B")]
+KIT_NET = {"A": "A", "B": "B", "net_1": "$7", "net_2": "$3", "net_3": "$5"}
+
+
+def magic_segment(number, ends):
+    return Device(f"X{number}", "rppd", (*ends, "VSS"), ["rppd", "l=1u", "w=1u", "b=0"])
+
+
+def kit_segment(ends, turned=False):
+    first, second = (ends[1], ends[0]) if turned else ends
+    label = {"A": frozenset({"A"}), "B": frozenset({"B"})}
+    nets = {"rppd_1": (label.get(first, frozenset()), KIT_NET[first]),
+            "rppd_2": (label.get(second, frozenset()), KIT_NET[second]),
+            "rppd_sub": (frozenset({"VSS"}), "VSS")}
+    return Located("rppd", nets, {})
+
+
+def string_sides():
+    magic = [magic_segment(number, ends) for number, ends in enumerate(STRING)]
+    kit = [kit_segment(ends, number % 2 == 1) for number, ends in enumerate(STRING)]
+    return magic, kit
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_match_places_a_string(order):
+    magic, kit = string_sides()
+    if order == "reversed":
+        kit.reverse()
+    placed = extraction.match(magic, kit)
+    for device, found in zip(magic, placed):
+        own = {found.nets[name][1] for name in ("rppd_1", "rppd_2")}
+        assert own == {KIT_NET[net] for net in device.nets[:2]}, device.name
+
+
+def test_match_kit_lacks_a_device():
+    magic, kit = string_sides()
+    del kit[2]
+    with pytest.raises(ExtractionError, match="no device in its place"):
+        extraction.match(magic, kit)
+
+
+def test_match_extra_kit_device():
+    magic, kit = string_sides()
+    kit.append(kit_segment(("A", "B")))
+    with pytest.raises(ExtractionError, match="1 devices"):
+        extraction.match(magic, kit)
+
+
+def test_match_shorted_device():
+    magic, kit = string_sides()
+    magic.append(magic_segment(4, ("A", "A")))
+    placed = extraction.match(magic, kit)
+    assert placed[-1] is None
+    assert all(placed[:-1])
+
+
+# the built core
+
+def own_cards(path):
+    devices, resistors = {}, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            devices[fields[0]] = fields
+        elif fields and fields[0].startswith("Rw"):
+            assert len(fields) == 5 and fields[4].startswith("tc1="), line
+            resistors.append((fields[1], fields[2], float(fields[3]), float(fields[4][4:])))
+    return devices, resistors
+
+
+def net_of(node):
+    return node.split("__")[0]
+
+
+@pytest.fixture(scope="module")
+def core():
+    for path in (MAGIC, OWN):
+        assert path.exists(), f"{path} is missing: run make layout first"
+    _, _, magic, others = extraction.read_magic(str(MAGIC))
+    return magic, others, own_cards(OWN), OWN.read_text().splitlines()
+
+
+def test_own_core_keeps_magic_devices(core):
+    magic, _, (devices, _), _ = core
+    assert len(devices) == len(magic)
+    for device in magic:
+        assert device.name in devices, f"{device.name} is missing"
+        fields = devices[device.name]
+        terminals = len(device.nets)
+        assert [net_of(node) for node in fields[1:terminals + 1]] == list(device.nets), device.name
+        assert fields[terminals + 1:] == device.rest, device.name
+
+
+def test_own_core_keeps_magic_cards(core):
+    _, others, _, lines = core
+    cards = [line for line in others if line[:1] in "CcRr"]
+    assert any(line.startswith("C") for line in cards)
+    missing = set(cards) - set(lines)
+    assert not missing, f"{len(missing)} of Magic's cards are missing, such as {sorted(missing)[0]}"
+
+
+def test_own_core_resistors(core):
+    _, _, (_, resistors), _ = core
+    for net in ("e1", "e2a", "e2b", "VSS"):
+        assert any(net_of(a) == net for a, _, _, _ in resistors), f"no Rw card on {net}"
+    for a, b, ohms, _ in resistors:
+        assert net_of(a) == net_of(b), f"{a} {b}"
+        assert ohms > 0, f"{a} {b} {ohms}"
+
+
+def test_own_core_resistor_coefficients(core):
+    _, _, (_, resistors), _ = core
+    outside = [(a, b, tc) for a, b, _, tc in resistors if not 0 <= tc <= 0.004]
+    assert not outside, f"{len(outside)} Rw cards with tc1 outside 0 to 0.004, such as {outside[0]}"
+
+
+# a narrower wire in a copy
+
+def emitter_to_degeneration(path):
+    """Resistance from each e2a emitter to the degeneration's e2a end."""
+    devices, resistors = own_cards(path)
+    emitters = sorted(fields[3] for fields in devices.values()
+                      if fields[5] == "npn13g2" and net_of(fields[3]) == "e2a")
+    ends = [node for fields in devices.values() if "rppd" in fields for node in fields[1:3] if net_of(node) == "e2a"]
+    assert emitters and len(ends) == 1, f"{path}: emitters {emitters}, degeneration ends {ends}"
+    network = [resistor for resistor in resistors if net_of(resistor[0]) == "e2a"]
+    return [resistance(network, emitter, ends[0]) for emitter in emitters]
+
+
+def test_narrower_link_changes_the_own_netlist(tmp_path):
+    assert OWN.exists(), f"{OWN} is missing: run make layout first"
+    assert shutil.which("signoff"), "the signoff command is not installed"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    for name in ("thali", "signoff"):
+        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, tmp_path / name)
+    source = tmp_path / "thali" / "blocks" / "tia.py"
+    text = source.read_text()
+    assert text.count(WIDE_LINK) == 1, f"{WIDE_LINK} is not in thali/blocks/tia.py"
+    source.write_text(text.replace(WIDE_LINK, WIDE_LINK.replace("3.0)", "1.0)")))
+
+    result = subprocess.run(["make", "layout", f"BUILD={tmp_path / 'build'}", f"PYTHON={sys.executable}"],
+                            cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+
+    copy = tmp_path / "build" / "own" / "tia_core.spice"
+    assert own_cards(copy)[0] == own_cards(OWN)[0]
+    before, after = emitter_to_degeneration(OWN), emitter_to_degeneration(copy)
+    assert len(before) == len(after)
+    for wide, narrow in zip(before, after):
+        assert narrow > wide * 1.02, f"{wide:.3f} ohm with the 3 um link, {narrow:.3f} ohm with 1 um"
