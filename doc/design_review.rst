@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. LY1 to LY3 were found by reading the layout plan beside the built netlist, with schematic runs that had capacitors added where the layout puts wiring, one ``signoff extract`` of ``hbt_pair_2`` and one timed eye deck. Each row gives the failing case, the change made, what covers it and its state.
+The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. LY1 to LY3 were found by reading the layout plan beside the built netlist, with schematic runs that had capacitors added where the layout puts wiring, one ``signoff extract`` of ``hbt_pair_2`` and one timed eye deck. EX1 was found by extracting the emitter wiring of the built core with ``klayout.pex``, and RX1 to RX5 by working the receiver's plan through the extracted TIA's ac data, noise spectra and a linear eye model. Each row gives the failing case, the change made, what covers it and its state.
 
 A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2's case is run as ``test_broken_rppd_order_gives_the_hand_calculated_offset``, on an rppd pair drawn with its sides out of order.
 
@@ -20,19 +20,19 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - A forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
      - ac bench on the TIA schematic at nine corners, and ``test_loop_gain_at_least_eight``
-     - met after extraction. CI signoff, 2026-12-21 (ebaad1d): bandwidth at least 8.14 GHz (ss_rwcs_hwcs) on the extracted block, against 9.10 GHz on the schematic. ``pytest tests/test_tia.py``, 2026-12-20: loop gain 11.3 at ss_rwcs_hwcs by hand (TIA, Hand comparisons). The extraction holds no emitter resistance, and the hand estimate of the drawn wiring takes the schematic's slowest corner to 7.84 GHz (TIA, Wiring resistance)
+     - met on the own extraction. ``signoff sim``, 2026-12-21: bandwidth at least 9.11 GHz (ss_rwcs_hwcs) on the own extraction of ``tia``, which holds the wiring resistance of every net that touches an npn13G2 (see EX1). ``pytest tests/test_tia.py``, 2026-12-21: loop gain 9.7 at ss_rwcs_hwcs by hand (TIA, Hand comparisons). The schematic alone reads 7.27 GHz at ff_rbcs_hbcs, where its loop peaks far above the photodiode's pole, and the layout's wiring capacitance brings that corner to 13.73 GHz (TIA, Results on the schematic)
    * - DR2
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
      - The fault is tried on a patched schematic at nine corners. If it is not caught it stays a listed miss, and the sizing is not moved.
      - halved_input_emitters fault in CI signoff, and ``signoff sim`` of the ac bench on the patched copy at nine corners
-     - caught after extraction. ``signoff sim``, 2026-12-21: with one emitter a side the slowest corner reads 7.96 GHz against 8.14 GHz, under the 8 GHz row by 0.04 GHz, and CI signoff, 2026-12-21 (ebaad1d) catches the fault by the bandwidth row. On the schematic it read 8.87 GHz and was a listed miss (TIA, Transistor-level faults)
+     - open, a miss that the locked pending list does not hold yet, so CI signoff fails on it. The ac decks of ``signoff sim`` rerun on the patched copy's own extraction, 2026-12-21: with one emitter a side the slowest corner reads 8.72 GHz against 9.11 GHz, over the 8 GHz row, and the input noise 1.409 uA against 1.401 uA. With the first sizing on Magic's netlist it read 7.96 GHz and was caught. The sizing was not moved for it (TIA, Transistor-level faults)
    * - DR3
      - A 56 dBohm to 60 dBohm window forced Rf down and cost bandwidth, eye and noise margin.
      - serious
      - No window. Rf is sized for the rows, and halved_feedback is a listed miss if the lowest corner stays above 61 dBohm.
      - halved_feedback fault run in CI signoff
-     - met for the window: transimpedance 62.93 dBohm to 65.14 dBohm after extraction, CI signoff, 2026-12-21 (ebaad1d). halved_feedback is a listed miss (56.95 dBohm at its lowest corner). On the schematic an entry halved_feedback_bandwidth caught the same patch by the bandwidth row (6.88 GHz), but after extraction the halved copy reads 10.77 GHz or more, so that entry was dropped
+     - met. ``signoff sim``, 2026-12-21: transimpedance 58.38 dBohm to 60.44 dBohm on the own extraction, with the feedback sized for the bandwidth and noise rows (TIA, Sizing on the own extraction). The halved copy reads 52.84 dBohm at its lowest corner, so the transimpedance row catches halved_feedback and its pending row is dropped
    * - DR4
      - A wildcard pending row hid a schematic regression, and invariant rows tied to the TIA could not gate before it existed.
      - serious
@@ -134,7 +134,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - A budget per pair of nets as well, 0.3 fF from INP and from INN to OUTP, OUTN, c1a and c1b, read from the extracted core. Input and output routes apart, and the loss estimated from per-pair sensitivities at the slowest and the fastest corner.
      - the fast-net table of ``tia_core`` from ``signoff extract`` read by ``python3 -m thali.parasitics`` (its reader in ``tests/test_parasitics.py``), and the ac bench on the core's extraction at nine corners by ``python3 -m thali.predict`` (TIA, Core layout)
-     - met for the coupling: ``signoff extract``, 2026-12-21, at most 0.04 fF on each of the eight pairs. INP and INN hold 7.63 fF and 7.50 fF against 5 fF, over by the arrays' own straps (6.54 fF on INP before any wire). ``thali.predict``, 2026-12-21: 8.16 GHz at ss_rwcs_hwcs on the extracted core. CI signoff, 2026-12-21 (ebaad1d): 8.14 GHz there on the extracted block, and the six binding rows met at nine corners
+     - met for the coupling: ``signoff extract``, 2026-12-21, at most 0.04 fF on each of the eight pairs. INP and INN hold 7.87 fF and 7.79 fF against 5 fF, over by the arrays' own straps (6.54 fF on INP before any wire), and c1a 10.04 fF against 10 fF since its stubs land with two cuts a via. ``signoff sim``, 2026-12-21: 9.11 GHz at ss_rwcs_hwcs on the own extraction, and the six binding rows met at nine corners
    * - LY2
      - The input pair's base net alone holds 3.1 fF in ``hbt_pair_2``, which leaves 1.9 fF for the port, the feedback's end and the correction drain. With the correction pair and the sense resistors behind the core, INP held 6 fF to 7 fF, and a run with that loading read 8.77 GHz at ss_rwcs_hwcs.
      - serious
@@ -146,6 +146,42 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The next stage presents 50 fF a side with its wiring, the datasheet gives bandwidth and peaking at 25 fF, 50 fF and 100 fF at three corners, and the behavioural model is compared with the extracted netlist at those loads.
      - the model's comparison test and the datasheet's load table, and the load table of the design notes
-     - open for the model and the datasheet, which come with the hand-over views (unbuilt:view rows). ``signoff sim`` of the ac bench on the extracted block with other loads, 2026-12-21: at 25 fF, 50 fF and 100 fF a side the slowest corner reads 8.17 GHz, 8.14 GHz and 7.63 GHz, so the row holds to 50 fF (TIA, Output load)
+     - open for the model and the datasheet, which come with the hand-over views (unbuilt:view rows). The ac decks of ``signoff sim`` on the own extraction with other loads, 2026-12-21: at 25 fF, 50 fF and 100 fF a side the slowest corner reads 9.31 GHz, 9.11 GHz and 8.29 GHz (TIA, Output load)
+   * - EX1
+     - Magic gives the wires of nets that touch an npn13G2 no resistance. With the emitter wiring extracted by ``klayout.pex`` and added, the block that CI signed off read 7.26 GHz at ss_rwcs_hwcs against 8.13 GHz, and the single Via1 cut at each head of the degeneration cost about 0.5 GHz.
+     - serious
+     - Every block is judged on the own extraction, Magic's netlist with a ``klayout.pex`` network on each net that touches an npn13G2, named by the cells' ``extracted`` keys, with a 'tool:' row in the pending list. The degeneration's heads land on rows of cuts, the supplies enter under the core, the fast nets' stubs land with two cuts a via, and the feedback and degeneration are re-sized on the own extraction to keep 10 % over the bandwidth row.
+     - the bandwidth row in CI signoff on the own extraction, ``test_own_extraction_against_hand`` (emitters to the degeneration's head within 25 % of the hand sums), ``tests/test_extraction.py`` (n cuts read 9/n ohm, failing inputs, a narrowed wire in a copy changes the judged netlist)
+     - met. The first layout's own extraction read 6.87 GHz at ss_rwcs_hwcs. ``signoff sim``, 2026-12-21: 9.11 GHz there, 14 % over the row, with the other binding rows met at nine corners; the emitter paths read 4.6 ohm and 7.1 ohm against 4.0 ohm and 6.8 ohm by hand (TIA, Own extraction, Sizing on the own extraction). The resistance stays the project's, under ``own:pex:npn13g2_wiring``
+   * - RX1
+     - Weighted by a CTLE's response, the extracted TIA's noise spectra give 1.40 uA to 1.44 uA at ff_rbcs_hwcs for a 3.4 dB boost and 1.87 uA for 6.2 dB, against 1.5 uA.
+     - serious
+     - A mild CTLE of about 2 dB to 4 dB, bounded by the noise row that keeps 1.5 uA for the whole chain, and a stretch window of 2 dB to 5 dB.
+     - rx_input_noise at nine corners and ctle_boost
+     - open: the CTLE is not built (unbuilt:cell:ctle). The TIA's own noise is now 1.401 uA at ff_rbcs_hwcs on its own extraction, so the margin for the chain is smaller than the review's spectra gave
+   * - RX2
+     - The TIA alone spreads its zero crossings by 19.4 ps at ss_rwcs_hwcs, so an eye width row of 0.6 UI left nothing for the limiting amplifier, and boosts of 6.3 dB or more spread them by 35 ps to 47 ps at ff_rbcs_hbcs.
+     - serious
+     - rx_eye_width at least 0.5 UI, and the boost kept under 5 dB.
+     - rx_eye_width at its three corners
+     - open: the receiver is not built (unbuilt:cell:receiver)
+   * - RX3
+     - With a quarter of the stimulus the eye at the TIA's output closes in about half of the runs at ss_rwcs_hwcs, at any boost, because of the photodiode's noise.
+     - serious
+     - The low-light row runs with the photodiode's noise off.
+     - rx_low_light_eye at ss_rwcs_hwcs and ss_rbcs_hwcs
+     - open: the receiver is not built (unbuilt:cell:receiver)
+   * - RX4
+     - Seven receiver transients of 160 s to 240 s each would take the two-core CI run to 46 to 53 minutes.
+     - serious
+     - The transient rows run at the corners that bound them, the two-core budget is 60 minutes, and one extracted receiver eye run is timed before any corner is cut.
+     - the two-core CI time in each closing note
+     - open: the receiver is not built. The TIA's eye run on its own extraction takes 274 s to 303 s at ss_rwcs_hwcs (TIA, Run-to-run spread of the eye)
+   * - RX5
+     - The current density check solved only nets that touch an npn13G2, so VCC, which carries about 5.9 mA, was never seen.
+     - serious
+     - The own extraction gives VCC, VSS and every net with more than 50 uA of DC a network for the check, and a test narrows a VCC strap past its limit.
+     - the current_density row at nine corners and that test
+     - open: the check is not built (``tia:spec:current_density`` in the pending list). The own extraction gives networks to the nets that touch an npn13G2 so far, which holds VSS but not VCC
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

@@ -38,8 +38,8 @@ def test_side_resistance_against_hand(built, tmp_path, array):
 
 
 def test_feedback_side_by_hand():
-    # four segments of 3.2 um by 2 um at 260 ohm/sq, and 35 ohm um at each of the eight heads
-    assert side_resistance(tia.feedback, "tt") == pytest.approx(4 * (260 * 3.2 / 2 + 2 * 35 / 2), rel=0.01)
+    # four segments of 1.7 um by 2 um at 260 ohm/sq, and 35 ohm um at each of the eight heads
+    assert side_resistance(tia.feedback, "tt") == pytest.approx(4 * (260 * 1.7 / 2 + 2 * 35 / 2), rel=0.01)
 
 
 @pytest.mark.parametrize("array", [tia.compensation, library.find("cmim_pair_2x4")], ids=lambda array: array.name)

@@ -357,9 +357,10 @@ alter iphoto dc=0
 """
 
 
-# A current out of INP or into it stands in for a mismatch offset of either sign. The loop
-# must take back at least three quarters of the offset that each leaves with the loop open,
-# with the INN side sinking more for a current out of INP and the INP side for one into it.
+# A current out of INP or into it stands in for a mismatch offset of either sign. With the loop
+# open it must move the output by at least half of its product with the feedback resistor, and
+# the loop must take back at least three quarters of that offset, with the INN side sinking
+# more for a current out of INP and the INP side for one into it.
 @pytest.mark.parametrize("current", [10e-6, -10e-6], ids=["out_of_inp", "into_inp"])
 def test_offset_of_each_sign_is_corrected(tmp_path, current):
     runs = ["alter iinject dc=0", "op", echo_lines("neutral", "v(OUTP) - v(OUTN)"),
@@ -373,7 +374,7 @@ def test_offset_of_each_sign_is_corrected(tmp_path, current):
     shift = figure(output, "closed_gates") - figure(output, "neutral_gates")
     print(f"{current * 1e6:+.0f} uA: open loop {opened * 1e3:.2f} mV, closed loop {closed * 1e3:.2f} mV "
           f"against {neutral * 1e3:.2f} mV with none, gate difference moved {shift * 1e3:.1f} mV")
-    assert opened * current > 0 and abs(opened) > 12e-3
+    assert opened * current > 0 and abs(opened) > abs(current) * side_resistance(tia.feedback, "tt") / 2
     assert abs(closed - neutral) < abs(opened) / 4
     assert shift * current > 0
 

@@ -1,4 +1,5 @@
 import klayout.db as db
+import numpy as np
 import pytest
 from spice import ROOT
 
@@ -16,8 +17,8 @@ CUT_LAYERS = ("Via1", "Via2", "Via3")
 # head bar from its feed point, 0.24 ohm, is in the hand figures alone
 EMITTER_CUTS = 2.25
 E1_TO_MIRROR = 11.1
-E2A_TO_DEGENERATION = 11.4
-E2B_TO_DEGENERATION = 14.5
+E2A_TO_DEGENERATION = 2.4
+E2B_TO_DEGENERATION = 5.5
 E2A_TO_MIRROR = 14.2
 E2B_TO_MIRROR = 13.4
 VSS_TO_PORT = 4.6
@@ -131,10 +132,17 @@ def middle(group):
 
 
 def head(core, port):
-    """From the degeneration's pad through its own Via1 and Metal1 stub to the head, whose bar
-    is reached where its segment's middle is, 0.98 um from the pad."""
-    pad = core.pin("degeneration", port).area.center()
-    return core.stack(pad, ["Via1"], 0.2) + core.leg("Metal1", pad, point(pad.x + 0.98, pad.y))
+    """From the degeneration's Metal2 pin, fed at its middle by the link, through the row of
+    Via1 cuts along it to the head. The current leaves the pin evenly along its length, so
+    each half beyond the link's landing counts a third of its resistance, and the two halves
+    are in parallel."""
+    pin = core.pin("degeneration", port).area
+    middle = pin.center()
+    cuts = core.cuts("Via1", middle, pin.width() / 2, pin.height() / 2)
+    assert cuts, f"no Via1 cut under the degeneration's {port} pin"
+    landing = TRACKS[f"{port}_link"].width / 2
+    spread = core.leg("Metal2", point(middle.x, middle.y + landing), point(middle.x, pin.top)) / 3 / 2
+    return VIA_OHMS / cuts + spread
 
 
 def mirror_branch(core, net, join):
@@ -213,3 +221,48 @@ def test_vss_from_the_mirror_ring_to_the_port(core):
                 + core.stack(first, ["Via3"], bias.width / 2) + core.leg(bias.metal, first, second)
                 + core.stack(second, ["Via3"], right.width / 2) + core.leg(right.metal, second, point(right.at, port.y)))
     assert computed == pytest.approx(VSS_TO_PORT, rel=TOLERANCE)
+
+
+# each side's emitters in parallel through their strap, then the path to the degeneration's
+# head above, at 27 C; the design notes give the same sums
+E2A_SUM = 4.0
+E2B_SUM = 6.8
+OWN = ROOT / "build" / "own" / "tia_core.spice"
+
+
+def effective(cards, net, first, second):
+    """Resistance of a net's network between two sets of its nodes, each set joined."""
+    elements = [(a, b, float(ohms)) for a, b, ohms in cards if a.split("__")[0] == net]
+    merged = {node: first[0] for node in first} | {node: second[0] for node in second}
+    nodes = sorted({merged.get(node, node) for a, b, _ in elements for node in (a, b)})
+    index = {node: place for place, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in elements:
+        i, j = index[merged.get(a, a)], index[merged.get(b, b)]
+        if i != j:
+            laplacian[i, i] += 1 / ohms
+            laplacian[j, j] += 1 / ohms
+            laplacian[i, j] -= 1 / ohms
+            laplacian[j, i] -= 1 / ohms
+    source, sink = index[first[0]], index[second[0]]
+    keep = [place for place in range(len(nodes)) if place != sink]
+    current = np.zeros(len(nodes))
+    current[source] = 1.0
+    voltages = np.linalg.solve(laplacian[np.ix_(keep, keep)], current[keep])
+    return voltages[keep.index(source)]
+
+
+@pytest.mark.parametrize("net,hand", [("e2a", E2A_SUM), ("e2b", E2B_SUM)])
+def test_own_extraction_against_hand(net, hand):
+    assert OWN.exists(), f"{OWN} is missing: run make layout first"
+    cards, emitters, heads = [], [], []
+    for line in OWN.read_text().splitlines():
+        fields = line.split()
+        if line.startswith("Rw"):
+            cards.append((fields[1], fields[2], fields[3]))
+        elif "npn13g2" in fields and fields[3].split("__")[0] == net:
+            emitters.append(fields[3])
+        elif "rppd" in fields and "w=8u" in fields:
+            heads += [node for node in fields[1:3] if node.split("__")[0] == net]
+    assert len(emitters) == 2 and len(heads) == 1, f"{net}: emitters {emitters}, degeneration {heads}"
+    assert effective(cards, net, emitters, heads) == pytest.approx(hand, rel=TOLERANCE)

@@ -15,8 +15,9 @@ CUT_LAYERS = tuple(cut for cut, *_ in CUTS.values())
 # halves a string, say) keeps every pin near that corner in place.
 Place = namedtuple("Place", "instance x y orientation", defaults=("R0",))
 
-# a straight wire of one net: axis "h" runs along x at y = at, "v" along y at x = at
-Track = namedtuple("Track", "name net metal axis at width", defaults=(0.3,))
+# a straight wire of one net: axis "h" runs along x at y = at, "v" along y at x = at; a landing
+# wider than the track gives its stubs more than one cut at each via
+Track = namedtuple("Track", "name net metal axis at width landing", defaults=(0.3, 0.0))
 
 # where a pin leaves for a track: the track's name and the point along the pin, from 0 at its
 # left or lower end to 1 at the other
@@ -168,7 +169,7 @@ def _landing(pin, track, along):
     """Stub start on the pin, its end on the track's centre line, and the landing on the pin. The
     landing lies at the point along the pin's longer side, and across it at the side that faces
     the track, so that a wide pin (a capacitor's plate) is left at its edge."""
-    area, size = pin.area, max(track.width, LANDING)
+    area, size = pin.area, max(track.width, LANDING, track.landing)
     wide = area.width() >= area.height()
     if wide:
         x = snap(area.left + along * area.width())
@@ -264,7 +265,7 @@ def assemble(layout, block, plan, plans=None, cells=None):
             metal = STUB_METAL[track.metal]
             stack(drawn(pin.net), pin.metal, metal, landing)
             wire(drawn(pin.net), metal, start, end, track.width)
-            stack(drawn(pin.net), metal, track.metal, _square(end, track.width), alone=False)
+            stack(drawn(pin.net), metal, track.metal, _square(end, max(track.width, track.landing)), alone=False)
         reach[track.name].append(end.x if track.axis == "h" else end.y)
 
     # joins where two tracks of one net cross

@@ -42,13 +42,13 @@ def rppd_pair(name, segments, unit, side_a, side_b):
                  series=True)
 
 
-def rppd_string(name, segments, unit, ends):
+def rppd_string(name, segments, unit, ends, wide_stubs=False):
     """One rppd string of equal segments in series, with a dummy segment at each end."""
     if segments < 1:
         raise ValueError(f"rppd_string.segments: {name} needs at least one segment, got {segments}")
     nets = {"A": {"A": ends[0], "B": ends[1], "S": "VSS"}, "D": {"A": "VSS", "B": None, "S": "VSS"}}
     return Array(name, unit, Pattern(("D" + "A" * segments + "D",)), nets,
-                 (Ring("substrate", "VSS", width=1.0, clearance=1.0),), series=True)
+                 (Ring("substrate", "VSS", width=1.0, clearance=1.0),), series=True, wide_stubs=wide_stubs)
 
 
 def cmim_array(name, rows, columns, unit, sides):

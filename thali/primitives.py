@@ -110,6 +110,8 @@ class Array:
     nets: dict
     rings: tuple = ()
     series: bool = False
+    # stubs as wide as their pins, with a row of cuts across each, for a low-ohmic resistor
+    wide_stubs: bool = False
 
     def __post_init__(self):
         if not self.name.isidentifier():
@@ -125,6 +127,8 @@ class Array:
                 _fail("Array", "nets", f"label {label} has an empty net name")
             if label != self.pattern.dummy and None in wiring.values():
                 _fail("Array", "nets", f"label {label} leaves a terminal open; only dummies may")
+        if self.wide_stubs and self.device.model != "rppd":
+            _fail("Array", "wide_stubs", f"only rppd heads take wide stubs, not {self.device.model}")
         if self.series and self.device.model != "rppd":
             _fail("Array", "series", f"only rppd segments can be joined in series, not {self.device.model}")
         rings = tuple(self.rings)

@@ -21,23 +21,23 @@ XQ6 Q6_C VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 .ends hbt_split_pair_2
 
 .subckt tia_degeneration e2a e2b VSS
-XR1 VSS R1_B VSS rppd w=8u l=0.65u b=0
-XR2 e2a A_1 VSS rppd w=8u l=0.65u b=0
-XR3 A_1 e2b VSS rppd w=8u l=0.65u b=0
-XR4 VSS R4_B VSS rppd w=8u l=0.65u b=0
+XR1 VSS R1_B VSS rppd w=8u l=0.9u b=0
+XR2 e2a A_1 VSS rppd w=8u l=0.9u b=0
+XR3 A_1 e2b VSS rppd w=8u l=0.9u b=0
+XR4 VSS R4_B VSS rppd w=8u l=0.9u b=0
 .ends tia_degeneration
 
 .subckt tia_feedback OUTP INP OUTN INN VSS
-XR1 VSS R1_B VSS rppd w=2u l=3.2u b=0
-XR2 OUTP A_1 VSS rppd w=2u l=3.2u b=0
-XR3 OUTN B_1 VSS rppd w=2u l=3.2u b=0
-XR4 B_1 B_2 VSS rppd w=2u l=3.2u b=0
-XR5 A_1 A_2 VSS rppd w=2u l=3.2u b=0
-XR6 A_2 A_3 VSS rppd w=2u l=3.2u b=0
-XR7 B_2 B_3 VSS rppd w=2u l=3.2u b=0
-XR8 B_3 INN VSS rppd w=2u l=3.2u b=0
-XR9 A_3 INP VSS rppd w=2u l=3.2u b=0
-XR10 VSS R10_B VSS rppd w=2u l=3.2u b=0
+XR1 VSS R1_B VSS rppd w=2u l=1.7u b=0
+XR2 OUTP A_1 VSS rppd w=2u l=1.7u b=0
+XR3 OUTN B_1 VSS rppd w=2u l=1.7u b=0
+XR4 B_1 B_2 VSS rppd w=2u l=1.7u b=0
+XR5 A_1 A_2 VSS rppd w=2u l=1.7u b=0
+XR6 A_2 A_3 VSS rppd w=2u l=1.7u b=0
+XR7 B_2 B_3 VSS rppd w=2u l=1.7u b=0
+XR8 B_3 INN VSS rppd w=2u l=1.7u b=0
+XR9 A_3 INP VSS rppd w=2u l=1.7u b=0
+XR10 VSS R10_B VSS rppd w=2u l=1.7u b=0
 .ends tia_feedback
 
 .subckt tia_first_load VCC c1a c1b VSS

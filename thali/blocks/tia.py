@@ -7,15 +7,16 @@ PORTS = ("INP", "INN", "OUTP", "OUTN", "VCC", "VSS")
 # input pair, 1 mA a side from the tail, 0.5 mA per emitter
 input_pair = library.find("hbt_pair_2")
 
-# second pair, 1.5 mA a side from a tail each, with 60 ohm between the emitters; its
-# collectors are the outputs
+# second pair, 1.5 mA a side from a tail each, with 76 ohm between the emitters, about 88 ohm
+# with the emitter wiring; its collectors are the outputs. The degeneration narrows the loop
+# gain's spread over the HBT corners, and with it the peaking at the cold ones.
 gain_pair = library.find("hbt_split_pair_2")
-degeneration = library.rppd_string("tia_degeneration", 2, Device("rppd", {"w": 8e-6, "l": 0.65e-6, "b": 0}),
-                                   ends=("e2a", "e2b"))
+degeneration = library.rppd_string("tia_degeneration", 2, Device("rppd", {"w": 8e-6, "l": 0.9e-6, "b": 0}),
+                                   ends=("e2a", "e2b"), wide_stubs=True)
 
-# feedback, 1.8 kohm a side, crosswise from the outputs to the inputs
+# feedback, 1.02 kohm a side, crosswise from the outputs to the inputs
 FEEDBACK_SEGMENTS = 4
-feedback = library.rppd_pair("tia_feedback", FEEDBACK_SEGMENTS, Device("rppd", {"w": 2e-6, "l": 3.2e-6, "b": 0}),
+feedback = library.rppd_pair("tia_feedback", FEEDBACK_SEGMENTS, Device("rppd", {"w": 2e-6, "l": 1.7e-6, "b": 0}),
                              side_a=("OUTP", "INP"), side_b=("OUTN", "INN"))
 
 # collector loads, 270 ohm and 167 ohm a side
@@ -147,7 +148,8 @@ VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
 
 # the fast tracks are Metal5, the farthest from the substrate below the capacitors' plates, and
 # the two sides of each pair run 2.6 um and more apart, because the capacitance between them
-# counts twice for a differential signal
+# counts twice for a differential signal. Their stubs land with two cuts or more a via: a
+# single cut is 9 ohm, and a wider track adds more capacitance than the cuts save.
 INP_TRACK, INN_TRACK, VCC_OUTPUTS = 37.0, 39.6, 41.2
 C1B, C1A = 64.8, 67.6
 
@@ -188,12 +190,12 @@ CORE_FLOORPLAN = Floorplan(
         Place("compensation", Z1A_TOP + 24.32, COMPENSATION_ROW, "R90"),
     ),
     tracks=(
-        Track("inp", "INP", "Metal5", "h", INP_TRACK),
-        Track("inn", "INN", "Metal5", "h", INN_TRACK),
-        Track("outp", "OUTP", "Metal5", "h", INP_TRACK),
-        Track("outn", "OUTN", "Metal5", "h", INN_TRACK),
-        Track("c1a", "c1a", "Metal5", "h", C1A),
-        Track("c1b", "c1b", "Metal5", "h", C1B),
+        Track("inp", "INP", "Metal5", "h", INP_TRACK, landing=0.8),
+        Track("inn", "INN", "Metal5", "h", INN_TRACK, landing=0.8),
+        Track("outp", "OUTP", "Metal5", "h", INP_TRACK, landing=0.8),
+        Track("outn", "OUTN", "Metal5", "h", INN_TRACK, landing=0.8),
+        Track("c1a", "c1a", "Metal5", "h", C1A, landing=0.8),
+        Track("c1b", "c1b", "Metal5", "h", C1B, landing=0.8),
         Track("e1_drop", "e1", "Metal4", "v", E1_DROP, 1.2),
         Track("e1_tail", "e1", "Metal3", "h", E1_TAIL, 2.0),
         Track("e2a_link", "e2a", "Metal3", "h", E2A_STRAP, 3.0),
@@ -314,6 +316,11 @@ CHANNEL = RESISTOR_TOP + 0.8
 DEGENERATION_TOP = CORE_Y - 1.5
 DEGENERATION_VSS = DECOUPLING_Y + 142.2 + 1.2
 
+# The supplies enter at the right edge just under the core, which draws nearly all of the
+# block's current, on one wide strap each; from the bottom edge the 2 um tracks down the block
+# put about 23 ohm in series with the mirror's 4.9 mA.
+SUPPLY_PORTS = CORE_Y - 8.0
+
 # the plates' strips on TopMetal2, in the block
 DECOUPLING_STRIP = DECOUPLING_Y + 31.32 + 1.0
 LOOP_CAPACITOR_STRIP = LOOP_CAPACITOR_Y + 31.32 + 1.0
@@ -339,6 +346,8 @@ TIA_FLOORPLAN = Floorplan(
         Place("loop_capacitor", LOOP_X, LOOP_CAPACITOR_Y),
     ),
     tracks=(
+        Track("vcc_port", "VCC", "Metal3", "h", SUPPLY_PORTS, 5.0),
+        Track("vss_port", "VSS", "Metal5", "h", SUPPLY_PORTS, 5.0),
         Track("inp", "INP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
         Track("inn", "INN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
         Track("outp", "OUTP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
@@ -375,6 +384,7 @@ TIA_FLOORPLAN = Floorplan(
         Track("common_gn", "loop_gn", "TopMetal2", "h", COMMON_GN_STRIP, 2.0),
     ),
     joins=(
+        ("vcc_port", "vcc"), ("vss_port", "vss"),
         ("vcc_strip", "vcc_left"), ("vcc_under", "vcc_left"), ("vcc_under", "vcc"), ("loop_vcc", "vcc"),
         ("loop_vss", "vss"), ("loop_vss_low", "vss"), ("degeneration_vss", "vss"),
         ("loop_inp_channel", "loop_inp"), ("loop_inn_channel", "loop_inn"), ("loop_inp_channel", "loop_inp_strip"),
@@ -420,8 +430,8 @@ TIA_FLOORPLAN = Floorplan(
         ("loop_common", "VSS"): Tap("vss", 0.5),
         ("loop_filter", "VSS"): Tap("vss", 0.5),
     },
-    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right", "VCC": "bottom", "VSS": "bottom"},
-    labels=("c1a", "c1b", "e1", "e2a", "e2b", "bias", "loop_gp", "loop_gn", "loop_sp", "loop_sn",
+    edges={"INP": "left", "INN": "left", "OUTP": "right", "OUTN": "right", "VCC": "right", "VSS": "right"},
+    labels=("c1a", "c1b", "e1", "e2a", "e2b", "bias", "loop_inp", "loop_inn", "loop_gp", "loop_gn", "loop_sp", "loop_sn",
             "loop_c1a", "loop_c1b", "loop_e1", "loop_c2a", "loop_c2b", "loop_e2"),
 )
 

@@ -65,17 +65,20 @@ class Grid:
                     self.stubs.append((index, row, pin._replace(area=area), net))
 
         # tracks packed in each channel; a spine net's tracks run out to the left side
+        half = metals.width / 2
         channels = {}
         for _, row, pin, net in self.stubs:
-            channels.setdefault((row, pin.side, net), []).append(snap(pin.area.center().x))
+            across = snap(pin.area.width() / 2) if array.wide_stubs else half
+            centre = snap(pin.area.center().x)
+            channels.setdefault((row, pin.side, net), []).append((centre - across, centre + across))
         nets = list(dict.fromkeys(net for (_, _, net) in channels))
         spines = [net for net in nets if sum(1 for key in channels if key[2] == net) > 1]
-        half = metals.width / 2
         self.spine_x = {net: -metals.margin - half - index * metals.pitch for index, net in enumerate(spines)}
         self.extent = {}
         shortest = RULES["Mn.d"] / metals.width
-        for key, xs in channels.items():
-            left, right = self.spine_x.get(key[2], min(xs)) - half, max(xs) + half
+        for key, spans in channels.items():
+            left = self.spine_x[key[2]] - half if key[2] in self.spine_x else min(low for low, _ in spans)
+            right = max(high for _, high in spans)
             grow = max(0.0, shortest - (right - left)) / 2
             self.extent[key] = (snap(left - grow), snap(right + grow))
         self.slot, self.count = {}, {}
@@ -112,11 +115,12 @@ class Grid:
         for index, row, pin, net in self.stubs:
             area = pin.area.moved(db.DVector(0, rows[index]))
             x, y = snap(area.center().x), self.track_y(row, pin.side, net)
+            across = snap(area.width() / 2) if self.array.wide_stubs else half
             if pin.side == "above":
-                box(cell, metals.stub, x - half, area.bottom, x + half, y + half)
+                box(cell, metals.stub, x - across, area.bottom, x + across, y + half)
             else:
-                box(cell, metals.stub, x - half, y - half, x + half, area.top)
-            via(cell, metals.stub, metals.track, db.DBox(x - half, y - half, x + half, y + half))
+                box(cell, metals.stub, x - across, y - half, x + across, area.top)
+            via(cell, metals.stub, metals.track, db.DBox(x - across, y - half, x + across, y + half))
 
         # tracks, then spines
         ports = {}

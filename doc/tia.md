@@ -1,6 +1,6 @@
 # TIA
 
-The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout places. The block is laid out as one cell `tia` around the laid-out core `tia_core` (Core layout, Block layout), and signoff judges every row of the specification on its extracted netlist (Results after extraction).
+The TIA is a differential shunt-feedback transimpedance amplifier of two cascaded npn13G2 tailed pairs, with an rppd feedback resistor taken crosswise from each output back to the opposite input. Its bias is made inside from VCC, and a slow offset loop removes the mean photocurrent from the output. Every device belongs to an array dataclass, and `thali/blocks/tia.py` holds the sizing next to the arrays that use it. `make layout` writes the netlist `build/netlist/tia.spice` from the same objects that the layout places. The block is laid out as one cell `tia` around the laid-out core `tia_core` (Core layout, Block layout), and signoff judges every row of the specification on the project's own extraction, Magic's netlist with the wiring resistance of every net that touches an npn13G2 (Own extraction, Results after extraction).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,27 +12,29 @@ The TIA is a differential shunt-feedback transimpedance amplifier of two cascade
 
 ## Topology
 
-The photodiode's 5.8 GHz transit-time pole must be lifted to an overall 8 GHz, so the closed loop has to peak where that pole rolls off. One gain stage has a loop gain of only 2 to 4 at 1.5 V and cannot do this. Two cascaded pairs give a loop gain of 11.3 at ss_rwcs_hwcs, 15.3 at tt and 19.5 at ff_rbcs_hbcs, the three corners where it is computed by hand (see Hand comparisons).
+The photodiode's 5.8 GHz transit-time pole must be lifted to an overall 8 GHz, so the closed loop has to peak where that pole rolls off. One gain stage has a loop gain of only 2 to 4 at 1.5 V and cannot do this. Two cascaded pairs give a loop gain of 9.7 at ss_rwcs_hwcs, 12.9 at tt and 16.4 at ff_rbcs_hbcs, the three corners where it is computed by hand (see Hand comparisons).
 
 | Stage | Array | Bias | Load | Collectors |
 |---|---|---|---|---|
 | input pair | `hbt_pair_2`, two Nx=1 emitters a side | 2 mA tail, 0.5 mA per emitter | 270 ohm a side (`tia_first_load`) | c1a, c1b |
-| second pair | `hbt_split_pair_2`, two emitters a side | 1.5 mA tail on each emitter node, 60 ohm between them (`tia_degeneration`) | 167 ohm a side (`tia_second_load`) | OUTN, OUTP |
-| feedback | `tia_feedback`, four segments a side | none | 1.8 kohm from OUTP to INP and from OUTN to INN | |
+| second pair | `hbt_split_pair_2`, two emitters a side | 1.5 mA tail on each emitter node, 76 ohm between them (`tia_degeneration`), 88 ohm with the emitter wiring | 167 ohm a side (`tia_second_load`) | OUTN, OUTP |
+| feedback | `tia_feedback`, four segments a side | none | 1.02 kohm from OUTP to INP and from OUTN to INN | |
 
 Photocurrent leaves INP, so INP falls, c1a rises, c1b falls and OUTP rises. OUTP is the collector of the second-pair device driven from c1b, and its feedback resistor returns to INP, which closes an inverting loop around the two stages.
 
 The loop's dominant pole is set at the first-stage collectors. A series 240 ohm (`tia_zero`) and 50 fF (`tia_compensation`) from each collector to VCC form that pole and the zero that damps it. Both are passive and follow only the resistor and capacitor corners. The 50 fF output loads sit inside the loop, where with the 167 ohm collector loads alone they make a pole at 19 GHz.
 
-The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing of this design step without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB in its `signoff sim` runs, with 9.84 GHz at the slowest corner. The 60 ohm between the second pair's emitters narrows the loop gain to 11.3 to 19.5 and the peaking to 3.0 dB to 5.3 dB in this step's runs, for about 0.6 GHz less at the slowest corner. The resistor carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
+The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB on the schematic. The resistor between the second pair's emitters narrows that spread. It carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
 
-At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors and the outputs sit at 1.25 V and the inputs at 1.11 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit 0.14 V under the outputs and the input pair's tail keeps 0.237 V or more at every corner (see Headroom).
+The feedback resistor and the degeneration were sized last on the own extraction (Sizing on the own extraction). With the wiring resistance in the netlist, the 1.8 kohm feedback and 60 ohm degeneration of the first layout read 7.71 GHz at ss_rwcs_hwcs and 9.28 dB of peaking at ff_rbcs_hbcs after the wiring was mended. A feedback of 1.02 kohm lifts the closed loop's natural frequency at every corner, and 76 ohm of degeneration (88 ohm with its wiring) holds the peaking at the cold corners to 6.9 dB. The transimpedance falls by 4.6 dB to 58.4 dBohm at its lowest corner, where the specification asks for 55 dBohm.
+
+At tt, with the mean photocurrent and the offset loop closed, the first-stage collectors and the outputs sit near 1.23 V and the inputs at 1.15 V. Both feedback resistors carry about 75 uA then, the photocurrent on one side and the loop's correction on the other, so the inputs sit about 0.08 V under the outputs and the input pair's tail keeps 0.273 V or more at every corner (see Headroom).
 
 The bias is 3.8 kohm of rppd (`tia_bias_resistor`) into one diode-connected sg13_lv_nmos unit, mirrored 8 times into the first tail and 6 times into each second-stage tail (`tia_mirror`). The current therefore moves with the resistor and MOS corners, from about 220 uA to 285 uA in the reference unit. A cap_cmim array of 9.0 pF decouples VCC to VSS.
 
 ## Offset loop
 
-Only INP receives photocurrent, so without correction the 67 uA mean would leave OUTP about 110 mV above OUTN (A 20 Gb/s CMOS Single-Chip 850 nm Optical Receiver, Section III, removes it the same way). The loop senses OUTP and OUTN, amplifies their difference, filters it and sinks a correction current from INN, or from INP for an offset of the other sign.
+Only INP receives photocurrent, so without correction the 67 uA mean would leave OUTP about 63 mV above OUTN (A 20 Gb/s CMOS Single-Chip 850 nm Optical Receiver, Section III, removes it the same way). The loop senses OUTP and OUTN, amplifies their difference, filters it and sinks a correction current from INN, or from INP for an offset of the other sign.
 
 | Stage | Arrays | Bias | Nets |
 |---|---|---|---|
@@ -59,11 +61,11 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 |---|---|---|---|---|
 | `hbt_pair_2` (input pair) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD` | 2 emitters a side |
 | `hbt_split_pair_2` (second pair) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD`, emitters EA and EB apart | 2 emitters a side |
-| `tia_feedback` | rppd | w 2 um, l 3.2 um | `DABBAABBAD` | 1799 ohm a side |
+| `tia_feedback` | rppd | w 2 um, l 1.7 um | `DABBAABBAD` | 1021 ohm a side |
 | `tia_first_load` | rppd | w 4 um, l 1.81 um | `DABBAD` | 270 ohm a side |
 | `tia_second_load` | rppd | w 4 um, l 1.02 um | `DABBAD` | 167 ohm a side |
 | `tia_zero` | rppd | w 4 um, l 1.6 um | `DABBAD` | 243 ohm a side |
-| `tia_degeneration` | rppd | w 8 um, l 0.65 um | `DAAD` | 60 ohm |
+| `tia_degeneration` | rppd | w 8 um, l 0.9 um | `DAAD`, wide stubs | 76 ohm |
 | `tia_bias_resistor` | rppd | w 1 um, l 3.4 um | `DAAAAD` | 3795 ohm |
 | `tia_compensation` | cap_cmim | 4 um x 4 um | `DABBAD` inside a row of dummies above and below | 49 fF a side |
 | `tia_decoupling` | cap_cmim | 10 um x 10 um | 6 x 10 units inside a border of dummies | 9.0 pF |
@@ -87,78 +89,142 @@ Every array is drawn and signed off on its own (drc, lvs, pex and the invariant 
 
 ## Headroom
 
-From `signoff sim signoff/tia.toml op --schematic`, 2026-12-20, at the mean photocurrent of 67 uA with the offset loop closed. Voltages are in volts. The largest Vce is the largest of the four sides of the two main pairs. The mirror drains are the tail nodes and their gates the mirror gate. The correction gate at INN is the highest sg13_lv_nmos terminal, at 1.28 V or less, under the 1.32 V that the 1.2 V devices allow. The loop tails are the drains of `tia_loop_mirror`.
+From `signoff sim signoff/tia.toml op`, 2026-12-21, on the own extraction of `tia`, at the mean photocurrent of 67 uA with the offset loop closed. Voltages are in volts, taken at each net's label. The largest Vce is the largest of the four sides of the two main pairs. The mirror drains are the tail nodes and their gates the mirror gate. The correction gate at INN is the highest sg13_lv_nmos terminal, at 1.253 V or less, under the 1.32 V that the 1.2 V devices allow. The loop tails are the drains of `tia_loop_mirror`.
 
 | Corner | VBE input pair | VBE second pair | input tail | second tails | largest Vce | mirror gate | INP | correction gate at INN | loop tails |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.840 | 0.861 | 0.272 | 0.395 | 0.983 | 0.549 | 1.113 | 1.184 | 0.533, 0.211 |
-| ss_rwcs_hwcs | 0.797 | 0.821 | 0.315 | 0.442 | 0.948 | 0.581 | 1.112 | 1.250 | 0.611, 0.281 |
-| ss_rwcs_hbcs | 0.849 | 0.866 | 0.270 | 0.403 | 0.998 | 0.582 | 1.119 | 1.282 | 0.522, 0.226 |
-| ss_rbcs_hwcs | 0.805 | 0.829 | 0.329 | 0.437 | 0.938 | 0.607 | 1.134 | 1.160 | 0.609, 0.291 |
-| ss_rbcs_hbcs | 0.854 | 0.872 | 0.285 | 0.398 | 0.985 | 0.604 | 1.139 | 1.192 | 0.520, 0.233 |
-| ff_rwcs_hwcs | 0.801 | 0.827 | 0.280 | 0.414 | 0.960 | 0.496 | 1.082 | 1.163 | 0.582, 0.210 |
-| ff_rwcs_hbcs | 0.852 | 0.870 | 0.237 | 0.375 | 1.008 | 0.496 | 1.089 | 1.198 | 0.493, 0.157 |
-| ff_rbcs_hwcs | 0.809 | 0.836 | 0.295 | 0.409 | 0.949 | 0.522 | 1.104 | 1.071 | 0.580, 0.224 |
-| ff_rbcs_hbcs | 0.858 | 0.876 | 0.251 | 0.371 | 0.995 | 0.517 | 1.109 | 1.106 | 0.491, 0.167 |
+| tt | 0.847 | 0.865 | 0.304 | 0.385 | 0.948 | 0.588 | 1.150 | 1.151 | 0.516, 0.219 |
+| ss_rwcs_hwcs | 0.804 | 0.824 | 0.353 | 0.433 | 0.905 | 0.621 | 1.157 | 1.211 | 0.596, 0.288 |
+| ss_rwcs_hbcs | 0.855 | 0.870 | 0.306 | 0.391 | 0.955 | 0.616 | 1.161 | 1.253 | 0.507, 0.233 |
+| ss_rbcs_hwcs | 0.812 | 0.834 | 0.356 | 0.429 | 0.908 | 0.652 | 1.168 | 1.123 | 0.592, 0.299 |
+| ss_rbcs_hbcs | 0.861 | 0.877 | 0.309 | 0.387 | 0.956 | 0.642 | 1.170 | 1.163 | 0.502, 0.241 |
+| ff_rwcs_hwcs | 0.808 | 0.831 | 0.320 | 0.405 | 0.917 | 0.540 | 1.128 | 1.122 | 0.566, 0.219 |
+| ff_rwcs_hbcs | 0.858 | 0.874 | 0.273 | 0.364 | 0.966 | 0.533 | 1.132 | 1.167 | 0.477, 0.166 |
+| ff_rbcs_hwcs | 0.816 | 0.840 | 0.323 | 0.404 | 0.921 | 0.572 | 1.140 | 1.031 | 0.563, 0.233 |
+| ff_rbcs_hbcs | 0.864 | 0.881 | 0.276 | 0.362 | 0.968 | 0.560 | 1.141 | 1.075 | 0.472, 0.178 |
 
-The input pair's tail is lowest at ff_rwcs_hbcs (0.237 V), 85 mV under its value without the loop, because the correction current now flows in the INN feedback resistor as well. The second gain pair of the loop has its tail at 0.157 V there. The eye bench judges the largest Vce of every current-carrying npn13G2 over the transient run (see Results).
+The input pair's tail is lowest at ff_rwcs_hbcs (0.273 V), because the correction current flows in the INN feedback resistor as well as the photocurrent in the INP one. The mirror gate stands 39 mV to 50 mV higher than on the schematic, which is the drop of the mirror's 4.9 mA in the core's VSS wiring (Wiring resistance). The second gain pair of the loop has its tail at 0.166 V at ff_rwcs_hbcs. The eye bench judges the largest Vce of every current-carrying npn13G2 over the transient run (see Results after extraction).
+
+## Own extraction
+
+Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" and "rc" alike, and every fast net of the TIA, its emitters and VSS are such nets. signoff therefore judges `tia_core` and `tia` on the project's own extraction, which the cells' `extracted` keys in `signoff/tia.toml` name and which `make layout` writes after the GDS, so that every fault copy is judged on its own. `python3 -m thali.extraction` takes Magic's netlist from `signoff extract` (with the `extracted` keys emptied) and adds a resistance network to each net that touches an npn13G2 and carries a label in the cell, drawn from the same GDS by KLayout's `klayout.pex`.
+
+1. The kit's KLayout LVS deck, run flat on the cell, gives every device with the region of each terminal.
+2. Magic's devices are matched to the deck's by refining classes of devices and nets outwards from the labelled nets, both netlists as one graph, until the classes settle. A class that the two sides fill unequally fails the run.
+3. The metal of each net, from Metal1 to TopMetal2 with its vias and the cell's own labels, is extracted by square counting into a network. A port is placed where each wired terminal lands on its metal: Metal1 for the npn13G2, rppd and sg13_lv_nmos terminals, Metal5 and TopMetal1 for the plates of a cap_cmim. A terminal with no metal of its net within 2 um fails the run.
+4. Nodes of three elements or fewer are removed by the star-mesh transform where their elements share a temperature coefficient, and each resistor is written with its coefficient (`tc1`, nominal at 27 C).
+
+| Layer | Value at 27 C | Temperature coefficient |
+|---|---|---|
+| Metal1 | 110 mohm/sq | 3400 ppm/K |
+| Metal2 to Metal5 | 88 mohm/sq | 3500 ppm/K |
+| TopMetal1 | 18 mohm/sq | 3700 ppm/K |
+| TopMetal2 | 11 mohm/sq | 3800 ppm/K |
+| Via1 to Via4 | 9 ohm a cut | none given |
+| TopVia1 | 2.2 ohm a cut | none given |
+| TopVia2 | 1.1 ohm a cut | none given |
+
+The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), a device whose wired terminals all sit on one net, and Magic's capacitors stay on the node of the net's label, so the wiring capacitance is lumped there. The own extraction of `tia` holds 2367 resistors on 18 nets and that of `tia_core` 1581, and it takes about 15 s in `make layout` with Magic's.
+
+`tests/test_extraction.py` holds the module to its parts: n cuts of one via read 9/n ohm beside the hand value of the metal, a missing or garbled Magic netlist, GDS or lvsdb fails, a terminal out of reach fails, the matching places a series string in either order and refuses a device that one side lacks, and a copy whose `e2a_link` is narrowed from 3 um to 1 um gives a different netlist with the same devices. `test_own_extraction_against_hand` holds the path from the second pair's emitters to the degeneration's head to the hand sums of Wiring resistance within 25 %.
+
+## Sizing on the own extraction
+
+The first layout, judged on the own extraction, missed the bandwidth row at four corners, and the wiring was mended before the sizing was touched. The figures below are `signoff sim signoff/tia.toml ac` on each step's own extraction, 2026-12-21, and, in the first row, the CI run at ebaad1d on Magic's netlist.
+
+| Step | tt | ss_rwcs_hwcs | ss_rwcs_hbcs | ss_rbcs_hwcs | ss_rbcs_hbcs | ff_rwcs_hwcs | ff_rwcs_hbcs | ff_rbcs_hwcs | ff_rbcs_hbcs |
+|---|---|---|---|---|---|---|---|---|---|
+| first layout, Magic's netlist | 10.32 | 8.14 | 11.00 | 8.92 | 12.19 | 8.50 | 11.50 | 9.31 | 12.72 |
+| first layout, own extraction | 8.56 | 6.87 | 9.24 | 7.49 | 10.11 | 6.97 | 9.31 | 7.58 | 10.14 |
+| wide stubs at the degeneration, supply ports under the core | 9.60 | 7.71 | 10.24 | 8.48 | 11.31 | 7.91 | 10.47 | 8.67 | 11.53 |
+| two cuts a via on the fast nets' stubs | 9.49 | 7.57 | 10.12 | 8.30 | 11.16 | 7.81 | 10.42 | 8.54 | 11.46 |
+| feedback 1.02 kohm, degeneration 76 ohm | 11.38 | 9.11 | 12.12 | 9.88 | 13.21 | 9.48 | 12.64 | 10.25 | 13.73 |
+| the same, Magic's netlist | 12.27 | 9.75 | 13.10 | 10.56 | 14.28 | 10.23 | 13.77 | 11.06 | 15.00 |
+
+Bandwidth is in GHz. The TIA-alone peaking at the five corners where it exceeds the stretch row moved as follows.
+
+| Step | tt | ss_rwcs_hbcs | ss_rbcs_hbcs | ff_rwcs_hbcs | ff_rbcs_hbcs |
+|---|---|---|---|---|---|
+| first layout, Magic's netlist | 5.99 | 7.05 | 7.16 | 7.69 | 7.77 |
+| first layout, own extraction | 5.23 | 6.16 | 6.30 | 6.26 | 6.35 |
+| wide stubs at the degeneration, supply ports under the core | 7.34 | 8.42 | 8.89 | 8.85 | 9.28 |
+| two cuts a via on the fast nets' stubs | 6.2 | 7.2 | 7.4 | 7.6 | 7.8 |
+| feedback 1.02 kohm, degeneration 76 ohm | 5.67 | 6.15 | 6.46 | 6.59 | 6.87 |
+
+Peaking is in dB. The 29 ohm of the degeneration's pads damped the first layout's loop, and it took 0.8 GHz off the slowest corner. Mending the wiring gave the bandwidth back and the peaking rose, so the sizing had to lift the slowest corner without lifting the cold ones. The mended layout reached 7.71 GHz at ss_rwcs_hwcs with 9.28 dB at ff_rbcs_hbcs, and nothing in the wiring was left that could give the 14 % still lacking.
+
+Each candidate below was built, extracted and run at nine corners in the same way. The rows marked with the cuts have the fast nets' stubs of two cuts a via, the others one. The feedback resistor is the lever that moves bandwidth most: at the slowest corner the loop's natural frequency is too low for the photodiode's pole, and the natural frequency goes with one over the root of the feedback resistance. More bias current (the bias resistor's segments shortened from 3.4 um to 2.6 um, 34 % more current) gave only 7.97 GHz at the slowest corner, with more peaking. More degeneration trades bandwidth at the slowest corner for peaking at the cold ones.
+
+| Feedback (kohm) | Degeneration drawn (ohm) | Bandwidth, least (GHz) | Peaking, most (dB) | Transimpedance, least (dBohm) | Input noise, most (uA rms) |
+|---|---|---|---|---|---|
+| 1.18 | 60 | 9.26 | 10.0 | 59.9 | not run |
+| 1.18 | 66 | 9.08 | 9.2 | 59.9 | 1.505 |
+| 1.07 | 76 | 9.15 | 8.3 | 59.1 | 1.497 |
+| 1.02 | 76 | 9.33 | 8.3 | 58.7 | 1.524 |
+| 1.80, with the cuts | 60 | 7.57 | 7.8 | 63.1 | not run |
+| 1.07, with the cuts | 76 | 8.94 | 6.9 | 58.8 | 1.376 |
+| 1.02, with the cuts | 76 | 9.11 | 6.9 | 58.4 | 1.401 |
+| 0.97, with the cuts | 76 | 9.29 | 6.9 | 58.0 | 1.424 |
+| 1.07, with the cuts | 66 | 9.24 | 7.7 | 58.9 | 1.425 |
+
+The noise row binds the feedback from below. The resistance of the fast nets' stubs raised the peaking and with it the noise integrated to 10 GHz, so the extra cuts on those stubs (Wiring resistance) bought about 0.12 uA, which the lower feedback spends again. The eye row gains from the bandwidth in spite of the lower transimpedance: at ss_rwcs_hwcs the first layout's own extraction read 35.3 mV (`signoff sim signoff/tia.toml eye --corner ss_rwcs_hwcs`), and candidates of 1.07 kohm to 1.28 kohm without the cuts read 69 mV to 80 mV in two runs each. The chosen sizing keeps 14 % over the bandwidth row at its slowest corner (9.11 GHz) and 7 % under the noise limit. The transimpedance has 3.4 dB to give above its row.
 
 ## Results after extraction
 
-Every row of the specification is judged by signoff on the extracted netlist of `tia`, which Magic extracts with "c" parasitics from `build/gds/tia.gds`. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` under `taskset -c 0,1` at ebaad1d, 2026-12-21, in which the six binding rows passed at all nine corners. The run at 60d8bee, with the same circuit and layout, read the same figures but for the eye and Vce, which move from run to run (Run-to-run spread of the eye): 72.1 mV at the eye's worst corner (ss_rwcs_hwcs) and 1.107 V at ff_rwcs_hbcs.
+Every row of the specification is judged by signoff on the own extraction of `tia` (Own extraction), Magic's "c" netlist of `build/gds/tia.gds` with the resistance networks of the nets that touch an npn13G2. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `signoff sim signoff/tia.toml ac`, `noise`, `op` and `eye` on that netlist, 2026-12-21, in which the six binding rows are met at all nine corners. The eye and Vce move from run to run (Run-to-run spread of the eye).
 
 | Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64.16 | 10.32 | 1.041 | 7.80 | 138.9 | 1.069 | 5.99 | 39.0 |
-| ss_rwcs_hwcs | 64.66 | 8.14 | 0.958 | 6.94 | 75.8 | 1.040 | 4.18 | 38.4 |
-| ss_rwcs_hbcs | 65.08 | 11.00 | 0.990 | 6.85 | 182.6 | 1.093 | 7.05 | 38.3 |
-| ss_rbcs_hwcs | 62.93 | 8.92 | 1.061 | 8.07 | 98.5 | 1.022 | 4.12 | 39.8 |
-| ss_rbcs_hbcs | 63.42 | 12.19 | 0.965 | 8.02 | 121.3 | 1.063 | 7.16 | 39.6 |
-| ff_rwcs_hwcs | 64.75 | 8.50 | 1.005 | 7.63 | 94.5 | 1.057 | 4.61 | 38.6 |
-| ff_rwcs_hbcs | 65.14 | 11.50 | 1.013 | 7.57 | 183.4 | 1.106 | 7.69 | 38.6 |
-| ff_rbcs_hwcs | 63.02 | 9.31 | 1.102 | 8.89 | 109.0 | 1.033 | 4.53 | 39.7 |
-| ff_rbcs_hbcs | 63.48 | 12.72 | 0.955 | 8.86 | 112.4 | 1.079 | 7.77 | 39.6 |
+| tt | 59.53 | 11.38 | 1.208 | 7.37 | 91.4 | 1.007 | 5.67 | 43.3 |
+| ss_rwcs_hwcs | 59.95 | 9.11 | 1.272 | 6.58 | 69.8 | 0.969 | 4.23 | 43.0 |
+| ss_rwcs_hbcs | 60.38 | 12.12 | 1.060 | 6.54 | 90.4 | 1.020 | 6.15 | 46.3 |
+| ss_rbcs_hwcs | 58.38 | 9.88 | 1.378 | 7.56 | 76.3 | 0.962 | 4.42 | 41.8 |
+| ss_rbcs_hbcs | 58.89 | 13.21 | 1.042 | 7.57 | 75.1 | 1.009 | 6.46 | 43.9 |
+| ff_rwcs_hwcs | 60.04 | 9.48 | 1.308 | 7.20 | 85.1 | 0.990 | 4.58 | 41.9 |
+| ff_rwcs_hbcs | 60.44 | 12.64 | 1.045 | 7.20 | 85.7 | 1.032 | 6.59 | 44.8 |
+| ff_rbcs_hwcs | 58.47 | 10.25 | 1.401 | 8.25 | 83.0 | 0.981 | 4.75 | 41.2 |
+| ff_rbcs_hbcs | 58.95 | 13.73 | 1.022 | 8.31 | 78.2 | 1.026 | 6.87 | 43.3 |
 
-| Row | Worst after extraction | Corner | Margin | Worst on the schematic |
+| Row | Worst on the own extraction | Corner | Margin | Worst on the schematic |
 |---|---|---|---|---|
-| transimpedance | 62.93 dBohm | ss_rbcs_hwcs | 7.9 dB | 62.93 dBohm |
-| bandwidth | 8.14 GHz | ss_rwcs_hwcs | 1.7 % | 9.10 GHz |
-| input_noise | 1.102 uA rms | ff_rbcs_hwcs | 27 % | 0.869 uA rms |
-| power | 8.89 mW | ff_rbcs_hwcs | 41 % | 8.89 mW |
-| eye_opening | 75.8 mV | ss_rwcs_hwcs | 35.8 mV | 125.7 mV |
-| vce_max | 1.106 V | ff_rwcs_hbcs | 0.39 V | 1.107 V |
+| transimpedance | 58.38 dBohm | ss_rbcs_hwcs | 3.4 dB | 57.97 dBohm |
+| bandwidth | 9.11 GHz | ss_rwcs_hwcs | 14 % | 7.27 GHz, under the row (Results on the schematic) |
+| input_noise | 1.401 uA rms | ff_rbcs_hwcs | 7 % | 1.019 uA rms |
+| power | 8.31 mW | ff_rbcs_hbcs | 45 % | 8.97 mW |
+| eye_opening | 69.8 mV | ss_rwcs_hwcs | 29.8 mV | 63.1 mV |
+| vce_max | 1.032 V | ff_rwcs_hbcs | 0.47 V | 1.050 V |
 
-The transimpedance and the power do not move with the extraction. The bandwidth at the slowest corner falls from 9.10 GHz to 8.14 GHz, close to the 8.16 GHz that the core's extraction predicted (Bandwidth predicted from the core), and the eye's worst corner moves to ss_rwcs_hwcs with it. The extraction holds no emitter resistance, and the hand estimate of Wiring resistance says that the drawn block loses more bandwidth than this table shows. The input noise rises by a quarter. With the correction gates held the noise bench reads 0.87 uA to 1.04 uA, more than the whole input noise of the schematic (0.64 uA to 0.87 uA), and the loop's share (`loop_noise_ua`) is 0.34 uA to 0.40 uA rms, over the 0.26 uA of the schematic and over the 0.3 uA that the design review set for it (OL2). The peaking stretch row is missed at the five corners with HBT bcs or tt, up to 7.77 dB at ff_rbcs_hbcs, and PSRR meets its stretch row by 8.3 dB or more. The largest Vce is that of an input-pair device at every corner.
+The bandwidth is least at the two HBT wcs corners at 85 C with resistor wcs, and the noise most at resistor bcs with HBT wcs, where the feedback resistor is smallest and the input pair slowest. The loop's share of the input noise (`loop_noise_ua`) is 0.33 uA to 0.37 uA rms, over the 0.3 uA that the design review set for it (OL2); with the correction gates held the noise bench reads 0.96 uA to 1.35 uA. The peaking stretch row is missed at the five corners with HBT bcs or tt, up to 6.87 dB at ff_rbcs_hbcs, and PSRR meets its stretch row by 11 dB or more. The largest Vce is that of an input-pair device at every corner.
 
 | Offset loop | Worst | Corner | Requirement |
 |---|---|---|---|
-| leftover offset at 67 uA (`loop_offset_mv`) | 2.18 mV | ss_rwcs_hwcs | at most 5 mV (OL1) |
-| closed-loop high-pass corner (`highpass_mhz`) | 0.70 MHz | ff_rbcs_hbcs | at most 1 MHz |
-| offset with no photocurrent (`offset_mv`) | -4.56 mV | ff_rbcs_hwcs | |
-| output offset over 40 mismatch samples at tt, mean and 3 sigma | -3.09 mV, -9.16 mV to +2.97 mV | tt | within 10 mV (stretch) |
-| noise check (`loop_ratio`) | 1.107 | ff_rbcs_hbcs | at most 1.414 |
+| leftover offset at 67 uA (`loop_offset_mv`) | 1.76 mV | ss_rwcs_hwcs | at most 5 mV (OL1) |
+| closed-loop high-pass corner (`highpass_mhz`) | 0.46 MHz | ff_rbcs_hbcs | at most 1 MHz |
+| offset with no photocurrent (`offset_mv`) | -5.36 mV | ff_rbcs_hwcs | |
+| output offset over 40 mismatch samples at tt, 3 sigma about the mean | -9.42 mV to +2.13 mV, sigma 1.93 mV | tt | within 10 mV (stretch) |
+| noise check (`loop_ratio`) | 1.068 | ff_rbcs_hbcs | at most 1.414 |
 
 The rows `array_lvs`, `centroid`, `edge_dummies`, `rings` and `inductors` read 0 over every array, over `tia_core` and over `tia`, where the arrays of the core are inspected again as the block places them.
 
 ### Eye run time
 
-One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
+One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). On the own extraction, with about 2400 wiring resistors more, five eye runs at ss_rwcs_hwcs took 274 s to 303 s with six runs side by side (Run-to-run spread of the eye). The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
 
 ### Output load
 
-The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The ac bench of `signoff sim signoff/tia.toml ac` on the extracted block (ebaad1d), 2026-12-21, was rerun with each output's load changed from 50 fF, one thread a run.
+The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The decks of `signoff sim signoff/tia.toml ac` on the own extraction, 2026-12-21, were rerun with each output's load changed from 50 fF, one thread a run.
 
 | Load a side | tt bandwidth (GHz) | tt peaking (dB) | ss_rwcs_hwcs bandwidth (GHz) | ss_rwcs_hwcs peaking (dB) | ff_rbcs_hbcs bandwidth (GHz) | ff_rbcs_hbcs peaking (dB) |
 |---|---|---|---|---|---|---|
-| 25 fF | 10.47 | 4.56 | 8.17 | 3.11 | 13.03 | 5.97 |
-| 50 fF | 10.32 | 5.99 | 8.14 | 4.18 | 12.72 | 7.77 |
-| 100 fF | 9.49 | 8.20 | 7.63 | 5.85 | 11.52 | 10.51 |
+| 25 fF | 11.69 | 4.63 | 9.31 | 3.37 | 14.15 | 5.77 |
+| 50 fF | 11.38 | 5.67 | 9.11 | 4.23 | 13.73 | 6.87 |
+| 100 fF | 10.22 | 6.72 | 8.29 | 5.17 | 12.21 | 7.92 |
 
-The transimpedance does not move with the load (64.16 dBohm, 64.66 dBohm and 63.48 dBohm at the three corners). At 100 fF the slowest corner falls under the 8 GHz row, so the next stage must present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
+The transimpedance does not move with the load (59.53 dBohm, 59.95 dBohm and 58.95 dBohm at the three corners). At 100 fF the slowest corner keeps 8.29 GHz, over the 8 GHz row but under the 8.8 GHz that this design keeps for the next stage's wiring, so the next stage must still present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
 
 ### Run-to-run spread of the eye
 
-The photodiode's trnoise does not repeat from run to run, even with signoff's fixed seed, so the eye moves between runs. Five runs of the extracted eye deck at its worst corner, ss_rwcs_hwcs, with `.option seed` 1 to 5 (the deck and netlist of `signoff sim signoff/tia.toml eye --corner ss_rwcs_hwcs`, 2026-12-21, rerun with ngspice on one thread each), read 70.2 mV, 83.4 mV, 77.0 mV, 66.6 mV and 74.4 mV. Their mean is 74.3 mV and their standard deviation 6.4 mV, so the mean lies 5.3 sigma above the 40 mV limit and the lowest run 4.1 sigma above it. A run took 364 s to 381 s with four runs side by side. Before the extraction the worst corner was ss_rbcs_hwcs, where five such runs on the block before its emitter re-layout read 95.7 mV to 107.4 mV (sigma 4.7 mV). After extraction ss_rwcs_hwcs is lower, because its bandwidth is the least of the nine corners.
+The photodiode's trnoise does not repeat from run to run, even with signoff's fixed seed, so the eye moves between runs. Five runs of the eye deck at its worst corner, ss_rwcs_hwcs, with `.option seed` 1 to 5 (the deck and own extraction of `signoff sim signoff/tia.toml eye`, 2026-12-21, rerun with ngspice on one thread each), read 76.7 mV, 75.3 mV, 79.9 mV, 73.4 mV and 72.6 mV. Their mean is 75.6 mV and their standard deviation 2.9 mV. With the 69.8 mV of the nine-corner run the six have a mean of 74.6 mV and a standard deviation of 3.5 mV, so the lowest run lies 8.5 sigma above the 40 mV limit, where the photodiode model's noise note asks for five. On Magic's netlist of the first sizing the same five runs read 66.6 mV to 83.4 mV (sigma 6.4 mV).
 
 ### Noise check
 
@@ -170,42 +236,27 @@ The noise bench writes the output noise density of both of its runs, with the of
 | loop_ratio_ghz | frequency of that ratio |
 | closed_band_uv, held_band_uv | output noise of each run integrated over the same band |
 
-On the schematic, in `signoff sim signoff/tia.toml noise --schematic`, 2026-12-21, loop_ratio lies between 1.057 (ss_rbcs_hwcs) and 1.077 (ff_rwcs_hbcs and ff_rbcs_hbcs), 31 % under the limit. With ngspice 45 the 24-segment filter of the case `tests/cases/noise_24_segments.spice` (l 39.82 um, the same 494.4 kohm a side) reads as the 8-segment one at all nine corners, within 4e-6 uA on the input noise and to four digits on loop_ratio, so the instability is not reproduced, and `test_check_fails_on_the_24_segment_case` is a strict expected failure. The recorded 3.2 mV, spread evenly over 8 GHz to 10 GHz of the tt spectrum, reads a ratio of 5.04 (`test_spurious_noise_above_8_ghz_fails`).
+On the schematic, in `signoff sim signoff/tia.toml noise --schematic`, 2026-12-21, loop_ratio lies between 1.037 (ss_rbcs_hwcs) and 1.052 (ff_rwcs_hbcs), and on the own extraction between 1.048 (ss_rwcs_hwcs) and 1.068 (ff_rbcs_hbcs), 24 % under the limit. With ngspice 45 the 24-segment filter of the case `tests/cases/noise_24_segments.spice` (l 39.82 um, the same 494.4 kohm a side, regenerated from the present netlist) reads as the 8-segment one within 0.1 % on the input noise (`test_24_segment_case_reads_as_the_present_netlist`), so the instability is not reproduced, and `test_check_fails_on_the_24_segment_case` is a strict expected failure. The recorded 3.2 mV, spread evenly over 8 GHz to 10 GHz of the tt spectrum, reads a ratio of 5.04 (`test_spurious_noise_above_8_ghz_fails`).
 
 ## Results on the schematic
 
-From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --schematic` and `eye --schematic`, 2026-12-20, on the netlist of this step. The limits are the specification's: transimpedance at least 55 dBohm, bandwidth at least 8 GHz, input noise at most 1.5 uA rms, power at most 15 mW, eye at least 40 mV about zero and Vce at most 1.5 V. Peaking (2 dB to 5 dB) and PSRR (at least 30 dB) are stretch rows.
+From `signoff sim signoff/tia.toml ac --schematic`, `noise --schematic`, `op --schematic` and `eye --schematic`, 2026-12-21, on the netlist of the present sizing, which holds no wiring. The limits are the specification's: transimpedance at least 55 dBohm, bandwidth at least 8 GHz, input noise at most 1.5 uA rms, power at most 15 mW, eye at least 40 mV about zero and Vce at most 1.5 V. Peaking (2 dB to 5 dB) and PSRR (at least 30 dB) are stretch rows.
 
 | Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 64.15 | 11.41 | 0.738 | 7.80 | 155.7 | 1.071 | 4.18 | 45.2 |
-| ss_rwcs_hwcs | 64.66 | 9.10 | 0.819 | 6.94 | 142.7 | 1.042 | 2.98 | 44.4 |
-| ss_rwcs_hbcs | 65.08 | 12.19 | 0.651 | 6.85 | 161.9 | 1.090 | 4.66 | 45.7 |
-| ss_rbcs_hwcs | 62.93 | 9.73 | 0.863 | 8.07 | 130.3 | 1.018 | 3.01 | 45.4 |
-| ss_rbcs_hbcs | 63.42 | 13.04 | 0.655 | 8.02 | 149.7 | 1.065 | 4.90 | 46.7 |
-| ff_rwcs_hwcs | 64.75 | 9.52 | 0.833 | 7.63 | 155.4 | 1.061 | 3.27 | 43.7 |
-| ff_rwcs_hbcs | 65.14 | 12.79 | 0.643 | 7.57 | 166.2 | 1.107 | 5.02 | 45.1 |
-| ff_rbcs_hwcs | 63.02 | 10.17 | 0.869 | 8.89 | 125.7 | 1.041 | 3.31 | 44.8 |
-| ff_rbcs_hbcs | 63.48 | 13.69 | 0.648 | 8.86 | 147.4 | 1.091 | 5.27 | 46.1 |
+| tt | 59.17 | 9.93 | 0.833 | 7.88 | 88.6 | 0.977 | 4.22 | 49.6 |
+| ss_rwcs_hwcs | 59.61 | 10.24 | 0.983 | 7.00 | 91.5 | 0.959 | 3.21 | 49.0 |
+| ss_rwcs_hbcs | 60.07 | 8.82 | 0.730 | 6.91 | 100.2 | 1.050 | 4.41 | 50.2 |
+| ss_rbcs_hwcs | 57.97 | 10.12 | 1.019 | 8.14 | 75.7 | 0.932 | 3.41 | 49.9 |
+| ss_rbcs_hbcs | 58.51 | 7.43 | 0.762 | 8.08 | 67.7 | 0.981 | 4.75 | 51.1 |
+| ff_rwcs_hwcs | 59.71 | 10.69 | 0.977 | 7.72 | 88.8 | 0.950 | 3.50 | 48.2 |
+| ff_rwcs_hbcs | 60.13 | 8.40 | 0.721 | 7.65 | 89.3 | 1.036 | 4.72 | 49.5 |
+| ff_rbcs_hwcs | 58.07 | 10.38 | 1.011 | 8.97 | 76.1 | 0.942 | 3.70 | 49.2 |
+| ff_rbcs_hbcs | 58.58 | 7.27 | 0.754 | 8.95 | 63.1 | 0.987 | 5.06 | 50.5 |
 
-| Row | Worst | Corner | Margin |
-|---|---|---|---|
-| transimpedance | 62.93 dBohm | ss_rbcs_hwcs | 7.9 dB |
-| bandwidth | 9.10 GHz | ss_rwcs_hwcs | 14 % |
-| input_noise | 0.869 uA rms | ff_rbcs_hwcs | 42 % |
-| power | 8.89 mW | ff_rbcs_hwcs | 41 % |
-| eye_opening | 125.7 mV | ff_rbcs_hwcs | 86 mV |
-| vce_max | 1.107 V | ff_rwcs_hbcs | 0.39 V |
+The sizing is centred on the own extraction, and the schematic alone misses the bandwidth row at the two cold corners with resistor bcs (7.43 GHz and 7.27 GHz). There the loop's natural frequency lies near 19 GHz (Hand comparisons), so far above the photodiode's 5.8 GHz pole that the response falls 3 dB near 7 GHz before the TIA's peak lifts it again. The wiring capacitance of the layout, about 10 fF on each fast net, lowers that natural frequency, and the extracted block reads 13.21 GHz and 13.73 GHz at those corners. The specification judges the laid-out block, and the schematic's rows are no longer gated.
 
-The arrays step changed the netlist in three ways that the table does not see: the loop filter's two folded segments a side became eight straight ones of the same resistance, the cap_cmim dummies are shorted to their array's bottom plate, and the decoupling is 6 x 10 units. The same four `signoff sim` runs on that netlist, 2026-12-21, read the transimpedance, bandwidth, input noise and power above within one unit of the table's last digit at every corner, and high-pass corners within 0.01 MHz of those below. Their eye was 131.6 mV at its worst corner (ss_rbcs_hwcs) and 176.99 mV at its best, and the largest Vce 1.108 V (ff_rbcs_hbcs).
-
-The CI run of the core layout change (e52d455), 2026-12-21, reads the worst corner of the transimpedance, bandwidth, input noise and power rows as in the table, to its last digit, with the TIA one level deeper around `tia_core`. Its eye is 125.1 mV at its worst corner (ss_rbcs_hwcs) and its largest Vce 1.118 V (ff_rbcs_hbcs).
-
-The eye and Vce figures move from run to run with the photodiode's trnoise. Three CI runs of `signoff run signoff/tia.toml` on this netlist, 2026-12-20, read eyes of 119.3 mV, 119.0 mV and 115.5 mV at their worst corner (ss_rbcs_hwcs each time) and a largest Vce of 1.107 V to 1.111 V, and their other figures equal those above. In those runs the eye was judged over 380 bits (three PRBS7 periods less the part before the delay found, two periods since the extraction) at 32 phases a bit, about a threshold at zero, with OUTP as the output that rises with photocurrent. The largest Vce is that of an input-pair device at eight corners and of the loop's second pair at ff_rbcs_hbcs.
-
-The peaking stretch row is missed at ff_rwcs_hbcs (5.02 dB) and ff_rbcs_hbcs (5.27 dB). At those corners the overall response with the photodiode stays flat, because the TIA's peak fills the transit-time pole. More degeneration or more compensation meets the row at the cost of bandwidth at the slowest corner, where the 14 % margin is kept for the parasitics of the layout.
-
-Bandwidth is lowest at the HBT wcs corners at 85 C and transimpedance lowest at resistor bcs, as the crossed corners intend.
+Bandwidth on the own extraction is lowest at the HBT wcs corners at 85 C and transimpedance lowest at resistor bcs, as the crossed corners intend.
 
 ### Offset loop
 
@@ -213,60 +264,49 @@ From the same runs. The leftover offset is OUTP - OUTN at 67 uA (`loop_offset_mv
 
 | Corner | Leftover at 67 uA (mV) | Offset with none (mV) | High-pass corner (MHz) | Input noise, loop in (uA rms) | Loop out (uA rms) | Loop's share (uA rms) |
 |---|---|---|---|---|---|---|
-| tt | 0.95 | -3.20 | 0.45 | 0.738 | 0.697 | 0.240 |
-| ss_rwcs_hwcs | 2.18 | -4.30 | 0.21 | 0.819 | 0.779 | 0.251 |
-| ss_rwcs_hbcs | 1.30 | -2.67 | 0.35 | 0.651 | 0.612 | 0.222 |
-| ss_rbcs_hwcs | 1.25 | -4.53 | 0.37 | 0.863 | 0.824 | 0.259 |
-| ss_rbcs_hbcs | 0.75 | -2.75 | 0.63 | 0.655 | 0.616 | 0.225 |
-| ff_rwcs_hwcs | 1.38 | -4.36 | 0.27 | 0.833 | 0.795 | 0.250 |
-| ff_rwcs_hbcs | 0.80 | -2.75 | 0.44 | 0.643 | 0.602 | 0.225 |
-| ff_rbcs_hwcs | 0.64 | -4.56 | 0.45 | 0.869 | 0.829 | 0.260 |
-| ff_rbcs_hbcs | 0.38 | -2.81 | 0.77 | 0.648 | 0.607 | 0.226 |
+| tt | 0.91 | -3.01 | 0.28 | 0.833 | 0.803 | 0.220 |
+| ss_rwcs_hwcs | 2.05 | -3.98 | 0.14 | 0.983 | 0.954 | 0.237 |
+| ss_rwcs_hbcs | 1.25 | -2.52 | 0.22 | 0.730 | 0.702 | 0.201 |
+| ss_rbcs_hwcs | 1.18 | -4.17 | 0.23 | 1.019 | 0.989 | 0.247 |
+| ss_rbcs_hbcs | 0.72 | -2.60 | 0.39 | 0.762 | 0.732 | 0.209 |
+| ff_rwcs_hwcs | 1.30 | -4.05 | 0.17 | 0.977 | 0.947 | 0.240 |
+| ff_rwcs_hbcs | 0.77 | -2.60 | 0.28 | 0.721 | 0.692 | 0.202 |
+| ff_rbcs_hwcs | 0.59 | -4.21 | 0.28 | 1.011 | 0.980 | 0.249 |
+| ff_rbcs_hbcs | 0.36 | -2.66 | 0.48 | 0.754 | 0.724 | 0.210 |
 
-The leftover offset is at most 2.18 mV against the 5 mV that the design review asks for (OL1), the high-pass corner at most 0.77 MHz against 1 MHz, and the loop's share of the input noise at most 0.260 uA rms against 0.3 uA (OL2), at ff_rbcs_hwcs, which is also the worst corner for the input noise row.
+The leftover offset is at most 2.05 mV against the 5 mV that the design review asks for (OL1), the high-pass corner at most 0.48 MHz against 1 MHz, and the loop's share of the input noise at most 0.249 uA rms against 0.3 uA (OL2). The lower feedback resistor lowers the loop's gain T0 with the transimpedance, so the high-pass corner fell from 0.77 MHz to 0.48 MHz and the leftover offset stayed where it was.
 
-The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-21, the samples lie between -6.49 mV and +0.67 mV with a sigma of 1.65 mV, and the row reads -8.38 mV (3 sigma about the mean) against its 10 mV. The leftover offset at 67 uA has a sigma of 1.55 mV over the same samples. The run of 2026-12-20, before the loop filter's segments were straightened, read -8.28 mV with a sigma of 1.73 mV, because the mismatch draws fall on a different set of devices. The CI run of the core layout, 2026-12-21, reads -7.92 mV, because the correction pair and the sense resistors now come ahead of the rest of the loop in the netlist, and the same seeds fall on other devices. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
-
-### Run-to-run spread of the eye
-
-`trnoise` does not repeat from run to run, so the eye figure moves between runs. The two lowest corners were run five times each with `signoff sim signoff/tia.toml eye --schematic --corner CORNER`, 2026-12-20.
-
-| Corner | Five runs (mV) | Sigma of five | Other runs of the same netlist (mV) |
-|---|---|---|---|
-| ss_rbcs_hwcs | 127.2, 129.8, 126.2, 121.5, 124.2 | 3.1 mV | 130.3 (nine-corner run above), 119.3, 119.0 and 115.5 (CI runs) |
-| ff_rbcs_hwcs | 131.1, 136.6, 135.3, 131.5, 130.4 | 2.8 mV | 125.7 (nine-corner run above), 133.7 (CI run) |
-
-ss_rbcs_hwcs is the worst corner by its mean. Over its nine runs the mean is 123.7 mV and the sigma 5.2 mV, and the lowest, 115.5 mV, clears 40 mV by 75.5 mV, 14.6 times that sigma, against the five times that the photodiode model's noise note asks for. The three CI runs all lie under the five `signoff sim` runs, although their decks are the same, so the sigma is taken over all nine.
+The output_offset stretch row takes `offset_mv` over 40 mismatch samples at tt. In `signoff sim signoff/tia.toml op --schematic`, 2026-12-21, it reads -7.59 mV to +2.44 mV (3 sigma about the mean, sigma 1.67 mV) against its 10 mV. Most of the spread is the first gain pair's VBE mismatch, which the loop cannot tell from a real offset. An earlier sizing with `hbt_pair_2` as the first gain pair had a sigma of 2.7 mV.
 
 ## Hand comparisons
 
-`pytest tests/test_tia.py` runs the TIA schematic with the kit's models at three corners and compares each figure with a hand value. The figures below are from its run on 2026-12-20.
+`pytest tests/test_tia.py` runs the TIA schematic with the kit's models at three corners and compares each figure with a hand value. The figures below are from its run on 2026-12-21, with the present sizing.
 
 | Corner | Loop gain A | Rf A/(1+A) | Transimpedance | Power by hand | Power | Two-pole bandwidth | Bandwidth |
 |---|---|---|---|---|---|---|---|
-| tt | 15.3 | 1688 ohm | 1613 ohm | 8.29 mW | 7.80 mW | 11.47 GHz | 11.41 GHz |
-| ss_rwcs_hwcs | 11.3 | 1806 ohm | 1710 ohm | 7.35 mW | 6.94 mW | 9.12 GHz | 9.10 GHz |
-| ff_rbcs_hbcs | 19.5 | 1554 ohm | 1493 ohm | 9.42 mW | 8.86 mW | 13.84 GHz | 13.69 GHz |
+| tt | 12.9 | 948 ohm | 909 ohm | 8.29 mW | 7.88 mW | 9.93 GHz | 9.93 GHz |
+| ss_rwcs_hwcs | 9.7 | 1006 ohm | 956 ohm | 7.35 mW | 7.00 mW | 10.35 GHz | 10.24 GHz |
+| ff_rbcs_hbcs | 16.4 | 880 ohm | 849 ohm | 9.42 mW | 8.95 mW | 7.24 GHz | 7.27 GHz |
 
-- The loop gain is the product of the two stages' gains. Each side's transconductance is 1/(nF VT/Ic + RE) from the collector currents of the operating point, with the kit's nF of 1.018 and its emitter resistance at the corner. The second pair's side adds half the degeneration resistor, and its load is the collector load in parallel with Rf. The resistances are computed from the segments. The simulated transimpedance lies 4 % to 6 % under Rf A/(1+A), from the photodiode's own shunt path and the second pair's input resistance. The test allows 8 %.
-- The power by hand is 1.5 V times the sum of 21 reference currents of `tia_mirror`, 5 of `tia_loop_mirror`, the correction currents and the 67 uA mean photocurrent, which VCC delivers through the feedback resistors. Each reference current is (1.5 V minus its mirror gate) over its bias resistor, and each correction current is its source voltage over its degeneration. The mirrors' outputs sit under their gates and carry less than the references, so the simulation lies 5.6 % to 6.0 % under. The test allows 8 %.
-- The two-pole bandwidth is the -3 dB point of the transit-time pole times a second-order loop whose damping and natural frequency are fitted to the TIA-alone peak (damping 0.28 to 0.38, natural frequency 9.3 GHz to 14.7 GHz). It agrees within 2 %. The test allows 5 %.
+- The loop gain is the product of the two stages' gains. Each side's transconductance is 1/(nF VT/Ic + RE) from the collector currents of the operating point, with the kit's nF of 1.018 and its emitter resistance at the corner. The second pair's side adds half the degeneration resistor, and its load is the collector load in parallel with Rf. The resistances are computed from the segments. The simulated transimpedance lies 3.5 % to 5 % under Rf A/(1+A), from the photodiode's own shunt path and the second pair's input resistance. The test allows 8 %.
+- The power by hand is 1.5 V times the sum of 21 reference currents of `tia_mirror`, 5 of `tia_loop_mirror`, the correction currents and the 67 uA mean photocurrent, which VCC delivers through the feedback resistors. Each reference current is (1.5 V minus its mirror gate) over its bias resistor, and each correction current is its source voltage over its degeneration. The mirrors' outputs sit under their gates and carry less than the references, so the simulation lies 4.8 % to 5.0 % under. The test allows 8 %.
+- The two-pole bandwidth is the -3 dB point of the transit-time pole times a second-order loop whose damping and natural frequency are fitted to the TIA-alone peak (damping 0.29 to 0.37, natural frequency 12.0 GHz to 19.1 GHz). It agrees within 1.1 %, and it shows the schematic's dip at ff_rbcs_hbcs, where the -3 dB point falls near 7.3 GHz ahead of the peak. The test allows 5 %.
 
 | Corner | First gain pair | Second gain pair | Correction (mS) | T0 | Simulated 1 + T0 | Imbalance (uA) | Leftover by hand | Leftover | Filter corner | High-pass by hand | High-pass |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.4 | 16.0 | 0.0584 | 30.8 | 30.93 | 46.4 | 1.05 mV | 0.95 mV | 17.3 kHz | 0.550 MHz | 0.448 MHz |
-| ss_rwcs_hwcs | 16.1 | 11.7 | 0.0530 | 17.0 | 17.42 | 40.6 | 2.52 mV | 2.18 mV | 14.3 kHz | 0.257 MHz | 0.212 MHz |
-| ff_rbcs_hbcs | 23.6 | 19.3 | 0.0648 | 44.1 | 43.99 | 54.5 | 0.42 mV | 0.38 mV | 21.4 kHz | 0.964 MHz | 0.771 MHz |
+| tt | 20.4 | 16.2 | 0.0586 | 17.6 | 18.14 | 46.7 | 1.00 mV | 0.91 mV | 17.5 kHz | 0.324 MHz | 0.279 MHz |
+| ss_rwcs_hwcs | 16.1 | 12.0 | 0.0531 | 9.8 | 10.51 | 40.8 | 2.32 mV | 2.05 mV | 14.5 kHz | 0.156 MHz | 0.136 MHz |
+| ff_rbcs_hbcs | 23.6 | 19.4 | 0.0649 | 25.2 | 25.63 | 54.7 | 0.40 mV | 0.36 mV | 21.6 kHz | 0.565 MHz | 0.482 MHz |
 
-- T0 is the product of the two gain pairs' differential gains, the correction pair's conductance and the transimpedance. Each pair's gain is twice its load over 1/gmA + 1/gmB, with the sides' transconductances as above. The first pair's gain includes its input resistance against the sense input's rppd and the second pair's input resistance across its loads. The correction conductance is the mean of the two sides' gm/(1 + (gm + gmb + gds) RS), from the devices' operating point. The simulated 1 + T0 is the ratio of the response at 100 MHz to the response at 1 kHz, and lies 2.5 % to 3.1 % under the hand value. The test allows 10 %.
-- The imbalance is the correction current into INN less that into INP with both gates held at their common mode, from a second operating point of the same deck. The leftover by hand is (67 uA less the imbalance) times the transimpedance over 1 + T0. It lies 9 % to 15 % over the simulated leftover. The test allows 30 %.
-- The filter corner is 1/(2 pi 2 (R_load + R_filter) C), with C the capacitor across the gates plus half of each gate's capacitor to VSS. The high-pass corner by hand is the filter corner times 1 + T0, and the simulation lies 18 % to 20 % under it. The hand value takes the filter as the loop's only pole. The sense filter at 6 MHz and the gates' common-mode path add phase near the loop's crossover, which lowers the -3 dB point: without `tia_loop_common` the simulated response peaked by 1.6 dB at 2.5 MHz, and with it and no sense filter it lay 12 % to 15 % under the hand value. The test allows 30 %.
+- T0 is the product of the two gain pairs' differential gains, the correction pair's conductance and the transimpedance. Each pair's gain is twice its load over 1/gmA + 1/gmB, with the sides' transconductances as above. The first pair's gain includes its input resistance against the sense input's rppd and the second pair's input resistance across its loads. The correction conductance is the mean of the two sides' gm/(1 + (gm + gmb + gds) RS), from the devices' operating point. The simulated 1 + T0 is the ratio of the response at 100 MHz to the response at 1 kHz, and lies 2.2 % to 2.6 % under the hand value. The test allows 10 %.
+- The imbalance is the correction current into INN less that into INP with both gates held at their common mode, from a second operating point of the same deck. The leftover by hand is (67 uA less the imbalance) times the transimpedance over 1 + T0. It lies 10 % to 13 % over the simulated leftover. The test allows 30 %.
+- The filter corner is 1/(2 pi 2 (R_load + R_filter) C), with C the capacitor across the gates plus half of each gate's capacitor to VSS. The high-pass corner by hand is the filter corner times 1 + T0, and the simulation lies 13 % to 15 % under it. The hand value takes the filter as the loop's only pole. The sense filter at 6 MHz and the gates' common-mode path add phase near the loop's crossover, which lowers the -3 dB point: without `tia_loop_common` the simulated response peaked by 1.6 dB at 2.5 MHz, and with it and no sense filter it lay 12 % to 15 % under the hand value. The test allows 30 %.
 
 Three more tests cover the loop's sense and range:
 
 - Above the loop's corner, photocurrent out of INP raises OUTP over OUTN at 100 MHz at all three corners.
-- With no photocurrent at tt, a current of 10 uA out of INP and one of 10 uA into INP stand in for mismatch offsets of either sign. With the correction gates held at ground they leave +16.7 mV and -16.7 mV. With the loop closed the output moves from its -3.20 mV to -2.11 mV and -6.03 mV, a reduction by 15 and by 6, and the gate difference moves by +174 mV and -156 mV, so each side takes the correction of its own sign. The test requires a reduction by at least 4.
-- The eye of a transient run at tt with the photodiode's noise off is +180.7 mV with OUTP as the rising output, and -217.6 mV with the outputs swapped, and the output correlates positively with the pattern at the delay found.
+- With no photocurrent at tt, a current of 10 uA out of INP and one of 10 uA into INP stand in for mismatch offsets of either sign. With the correction gates held at ground they leave +9.39 mV and -9.39 mV. With the loop closed the output moves from its -3.01 mV to -2.04 mV and -4.97 mV, a reduction by 9.7 and by 4.8, and the gate difference moves by +166 mV and -149 mV, so each side takes the correction of its own sign. The test requires a reduction by at least 4, and an open-loop offset of at least half the current times the feedback resistor.
+- The eye of a transient run at tt with the photodiode's noise off is +100.1 mV with OUTP as the rising output, and -123.6 mV with the outputs swapped, and the output correlates positively with the pattern at the delay found.
 
 ## Core layout
 
@@ -350,13 +390,13 @@ The whole TIA will add the wiring between the core and the loop and the port rou
 
 ### Extraction with resistance
 
-`signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, on the core before its emitter wiring was re-laid, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core read 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", and the resistance of the emitter, tail and VSS wiring is estimated by hand from the drawing (Wiring resistance).
+`signoff extract signoff/tia.toml tia_core -D core_parasitics=rc`, 2026-12-21, on the core before its emitter wiring was re-laid, took 11.9 s against 3.5 s for "c" and added 1187 resistors. Run in the ac bench at tt, the "rc" core read 5.95 GHz, 1.47 dB of peaking and 64.45 dBohm, against 10.36 GHz, 6.15 dB and 64.15 dBohm with "c". Magic gave resistance to VSS, e1, e2a, e2b, bias, VCC and a few pieces of the fast nets. Some of it cannot come from the drawn wiring: pieces of VSS, which the core joins in Metal1 to Metal4, are joined through resistors of up to 9.9e14 ohm, and two nodes of e2a through 458 ohm. The block keeps "c", and the resistance of the nets that touch an npn13G2 comes from the own extraction (Own extraction).
 
 ### Wiring resistance
 
-The resistance of e1, e2a, e2b and VSS is estimated from the drawn widths, lengths and cut counts of `build/gds/tia_core.gds`, with the targets of the SG13G2 Process Specification, Rev. 1.2, sections 2.13 and 2.14, at 27 C: 110 mohm/sq for Metal1, 88 mohm/sq for Metal2 to Metal5 and 9 ohm for one cut of Via1 to Via4. The metals rise by 3500 ppm/K, 20 % at 85 C. The specification gives the vias no temperature coefficient and a range of 5 ohm to 20 ohm a cut. `tests/test_wiring_resistance.py` measures each path below in the built GDS and holds it to the hand figure within 25 %.
+The paths below are estimated by hand from the drawn widths, lengths and cut counts of `build/gds/tia_core.gds`, with the values of Own extraction at 27 C. `tests/test_wiring_resistance.py` measures each in the built GDS and holds it to the hand figure within 25 %.
 
-The degeneration stands turned on the right of the second pair, with its e2a end level with the EA strap and its e2b end 8.4 um lower. EA runs straight into `e2a_link`, 3 um of Metal3. EB ends under EA, so e2b leaves the end of its strap through six Via3 cuts, crosses both straps on Metal4 and falls to `e2b_link`, 3 um of Metal3, past the end of the pair's collector and base tracks. The tails to the mirror branch off the links and carry only the DC. Each emitter of the npn13G2 arrays reaches its strap through four Via2 cuts. The input pair's strap is left at its middle, so that no part of the 0.6 um strap carries more than two emitters' current, and the mirror's sources leave its ring through one tap of 16 cuts a level.
+The degeneration stands turned on the right of the second pair, with its e2a end level with the EA strap and its e2b end 8.4 um lower. EA runs straight into `e2a_link`, 3 um of Metal3. EB ends under EA, so e2b leaves the end of its strap through six Via3 cuts, crosses both straps on Metal4 and falls to `e2b_link`, 3 um of Metal3, past the end of the pair's collector and base tracks. The tails to the mirror branch off the links and carry only the DC. Each emitter of the npn13G2 arrays reaches its strap through four Via2 cuts. The degeneration's heads are 8 um wide, and each is reached by a Metal1 stub as wide as the head and a row of 19 Via1 cuts to its Metal2 pin (`wide_stubs` of the array). The single cut that each head had before cost 9.6 ohm a side with its stub. The input pair's strap is left at its middle, so that no part of the 0.6 um strap carries more than two emitters' current, and the mirror's sources leave its ring through one tap of 16 cuts a level.
 
 | Net | Path | Drawn | R at 27 C (ohm) |
 |---|---|---|---|
@@ -364,34 +404,37 @@ The degeneration stands turned on the right of the second pair, with its e2a end
 | e1 | strap between neighbouring emitters | Metal3, 0.6 um by 6.7 um | 0.98 |
 | e2a | strap from A2 to A5, the emitter at the link | Metal3, 0.6 um by 20.1 um | 2.95 |
 | e2b | strap from B3 to B4 | Metal3, 0.6 um by 6.7 um | 0.98 |
-| e2a | A5 to the degeneration's head | `e2a_link` 18.7 um, seven Via2 cuts at the pad, and the array's own pad | 11.44 |
-| e2b | B4 to the degeneration's head | six Via3 cuts, 19.3 um of Metal4 1.4 um to 2.4 um wide, 16 Via3 cuts, `e2b_link` 14.2 um, seven Via2 cuts at the pad, and the array's own pad | 14.46 |
-| e2a, e2b | the array's own pad inside `tia_degeneration`, included above | one Via1 cut, Metal1 0.3 um by 0.98 um, and the head bar fed at its middle | 9.60 |
+| e2a | A5 to the degeneration's head | `e2a_link` 18.7 um, seven Via2 cuts at the pin, and the array's own pin | 2.4 |
+| e2b | B4 to the degeneration's head | six Via3 cuts, 19.3 um of Metal4 1.4 um to 2.4 um wide, 16 Via3 cuts, `e2b_link` 14.2 um, seven Via2 cuts at the pin, and the array's own pin | 5.5 |
+| e2a, e2b | the array's own pin inside `tia_degeneration`, included above | 19 Via1 cuts along a 0.3 um Metal2 pin of 8 um, fed at its middle | 0.6 |
 | e2a, e2b | link to the mirror's drain track | drop 1 um wide with four Via3 cuts at each end, tail and stub 2 um wide, five cuts each of Via3 and Via2 | 14.21, 13.44 |
 | e1 | strap middle to the mirror's drain track | Metal3 1.2 um by 27.0 um, `e1_drop` 1.2 um by 37.1 um with nine Via3 cuts at each end, `e1_tail` and stub 2 um wide, five cuts each of Via3 and Via2 | 11.11 |
 | e1, e2a, e2b | mirror's drain track to a drain | Metal2 0.3 um wide, up to 30.3 um, and one Via1 cut | up to 17.9 |
 | VSS | mirror's ring tap to the core's VSS port | 16 cuts each of Via1 to Via3, `vss_mirror` 6.6 um wide, 36 Via3 cuts, `vss_bias` 2.8 um by 64.1 um, 16 Via3 cuts and 1.9 um of `vss_right` | 4.62 |
 | VSS | reference unit's sources to the ring tap | its source strap and the 1 um Metal1 ring round both sides | 4.5 |
 
-Each side's emitters, in parallel through the strap, and its path to the head are in series with the drawn 60 ohm: 13.0 ohm on e2a and 15.8 ohm on e2b, 28.8 ohm together (29.5 ohm at 85 C). Of it, 9.6 ohm a side is the single Via1 cut and the head inside `tia_degeneration`, which the core's wiring cannot reach. The tail branches are in series with current sources and move no small-signal figure, and their DC drop comes off the mirror's headroom. Before the re-layout, with the degeneration at the far end of 0.3 um tail tracks joined by single cuts, the same sum was 170 ohm.
+Each side's emitters, in parallel through the strap, and its path to the head are in series with the drawn degeneration: 4.0 ohm on e2a and 6.8 ohm on e2b by hand, 10.8 ohm together. The own extraction of the same GDS reads 4.6 ohm and 7.1 ohm (`test_own_extraction_against_hand`). Before the wide stubs the sum was 29 ohm by the extraction, and before the emitter re-layout 170 ohm by hand. The tail branches are in series with current sources and move no small-signal figure, and their DC drop comes off the mirror's headroom.
 
-The runs below repeat the ac bench of `signoff sim signoff/tia.toml ac --schematic` with ngspice on one thread, 2026-12-21, with the paths above added to the schematic of `tia_core` as resistors (the metals with their temperature coefficient). They hold no extracted capacitance.
+The fast nets run on 0.3 um Metal5 tracks, and the stubs from their pins first had one cut at each via. By the own extraction of the first layout, a second-pair collector reached the OUTP port through 55 ohm, an input-pair base the INP port through 42 ohm and a first-stage collector the c1a track's label through 21 ohm. That resistance raised the TIA-alone peaking by up to 2 dB and the input noise with it. The stubs of the six fast tracks now land with two cuts or more a via (`landing` of 0.8 um), which brings those paths to 39 ohm, 26 ohm and 13 ohm. Tracks 0.8 um wide took more bandwidth by their capacitance than they gave back: 7.57 GHz against 7.71 GHz at ss_rwcs_hwcs in a trial of the first sizing.
 
-| Wiring added | ss_rwcs_hwcs transimpedance (dBohm) | Bandwidth (GHz) | Peaking (dB) | tt transimpedance (dBohm) | Bandwidth (GHz) | Peaking (dB) |
+The block's VCC and VSS first left at the bottom edge, 520 um under the core, on 2 um Metal4 tracks. By the own extraction that track put about 23 ohm in series with the mirror's 4.9 mA, which lowered every tail current by the drop (the block drew 6.28 mW against 7.80 mW at tt), and PSRR fell from 39 dB to 21 dB at tt. Both ports now leave at the right edge just under the core, on 5 um straps of Metal3 (VCC) and Metal5 (VSS), 33 um long.
+
+With each net's network removed in turn from the own extraction of `tia` (ngspice on one thread, the decks of `signoff sim signoff/tia.toml ac`, 2026-12-21), the bandwidth and TIA-alone peaking read:
+
+| Network removed | ss_rwcs_hwcs bandwidth (GHz) | peaking (dB) | tt bandwidth (GHz) | peaking (dB) | ff_rbcs_hbcs bandwidth (GHz) | peaking (dB) |
 |---|---|---|---|---|---|---|
-| none | 64.66 | 9.10 | 2.98 | 64.15 | 11.41 | 4.18 |
-| e1 emitter cuts and strap | 64.64 | 9.02 | 2.92 | 64.13 | 11.29 | 4.09 |
-| e1 tail path and drain track | 64.65 | 9.07 | 2.96 | 64.15 | 11.37 | 4.15 |
-| e2a and e2b tail branches alone | 64.66 | 9.10 | 2.98 | 64.15 | 11.43 | 4.18 |
-| e2a and e2b, the degeneration's own pads left out | 64.59 | 8.72 | 2.67 | 64.09 | 10.85 | 3.77 |
-| e2a and e2b, whole | 64.46 | 8.07 | 2.13 | 63.98 | 9.80 | 2.99 |
-| mirror's ring and VSS path to the port | 64.62 | 8.93 | 2.86 | 64.13 | 11.21 | 4.04 |
-| all, the degeneration's own pads left out | 64.51 | 8.46 | 2.49 | 64.03 | 10.50 | 3.53 |
-| all of the above | 64.38 | 7.84 | 1.97 | 63.91 | 9.50 | 2.80 |
+| none | 9.11 | 4.23 | 11.38 | 5.67 | 13.73 | 6.87 |
+| INP and INN | 9.18 | 4.19 | 11.47 | 5.58 | 13.84 | 6.75 |
+| OUTP and OUTN | 9.04 | 3.71 | 11.34 | 5.10 | 13.79 | 6.34 |
+| c1a and c1b | 9.00 | 3.84 | 11.20 | 5.13 | 13.44 | 6.17 |
+| e1 | 9.25 | 4.38 | 11.60 | 5.89 | 14.08 | 7.19 |
+| e2a and e2b | 9.46 | 4.68 | 11.84 | 6.24 | 14.35 | 7.58 |
+| VSS | 9.29 | 4.41 | 11.59 | 5.87 | 14.01 | 7.12 |
+| every network (Magic's netlist) | 9.75 | 4.06 | 12.27 | 5.51 | 15.00 | 6.81 |
 
-With the whole estimate the schematic's slowest corner falls from 9.10 GHz to 7.84 GHz, under the 8 GHz row before any extracted capacitance, and the extraction that signoff judges (Results after extraction) takes another 0.95 GHz off that corner. The bandwidth row is therefore met by signoff on an extraction that holds no emitter resistance, and the hand estimate says that the drawn block would miss it. Before the re-layout the same estimate read 5.01 GHz. The single Via1 cut at each end of `tia_degeneration` alone costs 0.62 GHz at ss_rwcs_hwcs, and a multi-cut landing from each head of that array to its pad is the next change. The rest calls for the degeneration to be drawn smaller by the wiring's share, so that the sum stays at 60 ohm, which moves the figures that signoff judges and is left for a change of its own.
+The emitter and VSS networks cost bandwidth, as the degeneration and the tails' resistance do. The networks of the fast nets raise the peaking and, at the slowest corner, lend a little bandwidth by it.
 
-The paths above meet the current limits for 11 years at 105 C of the SG13G2 Process Specification, section 2.15 (0.4 mA a cut, 2 mA a um of Metal2 to Metal5). The arrays and the port still exceed them where their own geometry sets the width: `vss_right` from its join to the port and the 2 um port pin carry 4.94 mA against 4.0 mA, the mirror's 0.3 um Metal2 drain tracks 0.90 mA (e1) and 0.72 mA (e2a, e2b) against 0.6 mA, and the mirror's 1 um Metal1 ring 2.47 mA a side against 1.0 mA. VCC was not re-laid, and by the same limits `vcc_right` (2 um, about 5.25 mA) and `vcc_outputs` (1 um, 3 mA) are over as well.
+The paths of the mirror and the port meet the current limits for 11 years at 105 C of the SG13G2 Process Specification, section 2.15 (0.4 mA a cut, 2 mA a um of Metal2 to Metal5), by hand. The arrays and the core's own supply pins exceed them where their own geometry sets the width: the core's 2 um VSS pin and the end of `vss_right` carry about 4.9 mA against 4.0 mA, the mirror's 0.3 um Metal2 drain tracks 0.90 mA (e1) and 0.72 mA (e2a, e2b) against 0.6 mA, and the mirror's 1 um Metal1 ring 2.47 mA a side against 1.0 mA. By the same limits `vcc_right` (2 um, about 5.25 mA) and `vcc_outputs` (1 um, 3 mA) are over as well. These stand in the pending row `tia:spec:current_density` until the check of the own extraction is built.
 
 ## Block layout
 
@@ -416,22 +459,22 @@ Every inner net that a bench probes (c1a, c1b, e1, e2a, e2b, bias and the loop's
 
 ## Transistor-level faults
 
-The faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`, so a patch to the sizing is laid out, extracted and judged like the block itself. The runs below are `signoff sim signoff/tia.toml ac` on patched copies of the block after the emitter re-layout, 2026-12-21, on their extracted netlists.
+The faults are patches in `tests/faults/` that signoff applies to a copy and rebuilds with `make layout`, so a patch to the sizing is laid out, extracted by Magic and by the own extraction, and judged like the block itself. The runs below are the decks of `signoff sim signoff/tia.toml ac` rerun on the own extraction of each patched copy, 2026-12-21, one thread a run.
 
 | Corner | Halved feedback: transimpedance (dBohm) | Halved feedback: bandwidth (GHz) | One emitter a side: transimpedance (dBohm) | One emitter a side: bandwidth (GHz) |
 |---|---|---|---|---|
-| tt | 58.16 | 13.58 | 63.85 | 10.00 |
-| ss_rwcs_hwcs | 58.70 | 10.77 | 64.28 | 7.96 |
-| ss_rwcs_hbcs | 59.07 | 14.55 | 64.87 | 10.86 |
-| ss_rbcs_hwcs | 56.95 | 11.59 | 62.48 | 8.61 |
-| ss_rbcs_hbcs | 57.41 | 15.74 | 63.18 | 11.88 |
-| ff_rwcs_hwcs | 58.80 | 11.33 | 64.38 | 8.27 |
-| ff_rwcs_hbcs | 59.14 | 15.33 | 64.94 | 11.29 |
-| ff_rbcs_hwcs | 57.05 | 12.18 | 62.58 | 8.92 |
-| ff_rbcs_hbcs | 57.47 | 16.60 | 63.24 | 12.33 |
+| tt | 53.93 | 13.27 | 59.21 | 10.76 |
+| ss_rwcs_hwcs | 54.34 | 10.94 | 59.57 | 8.72 |
+| ss_rwcs_hbcs | 54.75 | 13.57 | 60.16 | 11.69 |
+| ss_rbcs_hwcs | 52.84 | 11.55 | 57.93 | 9.31 |
+| ss_rbcs_hbcs | 53.32 | 7.97 | 58.63 | 12.53 |
+| ff_rwcs_hwcs | 54.44 | 11.49 | 59.65 | 9.02 |
+| ff_rwcs_hbcs | 54.81 | 9.68 | 60.22 | 12.13 |
+| ff_rbcs_hwcs | 52.94 | 12.10 | 58.01 | 9.59 |
+| ff_rbcs_hbcs | 53.39 | 7.63 | 58.69 | 12.94 |
 
-Halving the feedback segments costs 5.9 dB to 6.0 dB at every corner, but the design's lowest corner is 62.93 dBohm, so the halved copy still reads 56.95 dBohm and the transimpedance row does not catch it. On the schematic its bandwidth fell to 6.9 GHz to 7.8 GHz at the four HBT bcs corners, and an entry `halved_feedback_bandwidth` caught it by the bandwidth row. After extraction the halved copy's bandwidth rises to 10.77 GHz or more at every corner, so that entry was dropped, and `halved_feedback` stays under its pending row, as the design review expected for a design above 61 dBohm at every corner.
+Halving the feedback segments costs 5.5 dB to 5.6 dB at every corner, and the halved copy reads 52.84 dBohm at its lowest corner (ss_rbcs_hwcs), so the transimpedance row catches `halved_feedback`. With the 1.8 kohm feedback of the first sizing the halved copy kept 56.95 dBohm, and the entry stood in the pending list. The halved copy's bandwidth falls under 8 GHz at the two cold corners with resistor bcs, where the halved feedback's loop peaks too far above the photodiode's pole.
 
-With one emitter a side the slowest corner falls from 8.14 GHz to 7.96 GHz after extraction, and the bandwidth row catches `halved_input_emitters`. The margin is 0.04 GHz. On the schematic the same patch read 8.87 GHz against 9.10 GHz and was not caught.
+With one emitter a side the slowest corner falls from 9.11 GHz to 8.72 GHz, 4 %, and the bandwidth row does not catch `halved_input_emitters`. The input capacitance halves with the emitters and Ic Re doubles, and the two nearly cancel, as the design review expected (DR2). The input noise of the copy reads 1.409 uA at ff_rbcs_hwcs against 1.401 uA, so no other binding row catches it either. The sizing is not moved for the fault, and the entry is a miss that the locked pending list does not yet hold, so `signoff run` fails on it until it does. With the first sizing the same copy read 7.96 GHz on Magic's netlist and was caught with 0.04 GHz to spare.
 
 The entry `removed_correction` deletes the correction pair from the core, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero read -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. Nine eye runs of the patched copy would be most of the two-core CI run, so the entry is caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run of the schematic at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
