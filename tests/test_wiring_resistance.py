@@ -64,7 +64,7 @@ class Core:
     def tap(self, instance, port):
         """Where the stub from a pin meets its track, and the centre of its landing on the pin."""
         tap = PLAN.taps[(instance, port)]
-        start, end, _ = _landing(self.pin(instance, port), TRACKS[tap.track], tap.along)
+        start, end, _ = _landing(self.pin(instance, port), TRACKS[tap.track], tap.along, tap.landing)
         return start, end
 
     def width(self, metal, x, y, axis):

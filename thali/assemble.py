@@ -20,8 +20,9 @@ Place = namedtuple("Place", "instance x y orientation", defaults=("R0",))
 Track = namedtuple("Track", "name net metal axis at width landing", defaults=(0.3, 0.0))
 
 # where a pin leaves for a track: the track's name and the point along the pin, from 0 at its
-# left or lower end to 1 at the other
-Tap = namedtuple("Tap", "track along", defaults=(0.5,))
+# left or lower end to 1 at the other; a landing given here replaces the track's at this pin,
+# where a neighbouring pin leaves no room for it
+Tap = namedtuple("Tap", "track along landing", defaults=(0.5, None))
 
 ORIENTATIONS = {"R0": db.DTrans.R0, "R90": db.DTrans.R90, "R180": db.DTrans.R180, "R270": db.DTrans.R270,
                 "MX": db.DTrans.M0, "MY": db.DTrans.M90}
@@ -165,11 +166,12 @@ def _pins(block, placed, cells):
     return found
 
 
-def _landing(pin, track, along):
+def _landing(pin, track, along, size=None):
     """Stub start on the pin, its end on the track's centre line, and the landing on the pin. The
     landing lies at the point along the pin's longer side, and across it at the side that faces
     the track, so that a wide pin (a capacitor's plate) is left at its edge."""
-    area, size = pin.area, max(track.width, LANDING, track.landing)
+    area = pin.area
+    size = max(track.width, LANDING, track.landing if size is None else size)
     wide = area.width() >= area.height()
     if wide:
         x = snap(area.left + along * area.width())
@@ -258,7 +260,7 @@ def assemble(layout, block, plan, plans=None, cells=None):
             ends = (pin.area.left, pin.area.right) if track.axis == "h" else (pin.area.bottom, pin.area.top)
             reach[track.name] += list(ends)
             continue
-        start, end, landing = _landing(pin, track, tap.along)
+        start, end, landing = _landing(pin, track, tap.along, tap.landing)
         if start == end:
             stack(drawn(pin.net), pin.metal, track.metal, landing)
         else:

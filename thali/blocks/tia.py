@@ -252,6 +252,9 @@ CORE_FLOORPLAN = Floorplan(
         ("gain_pair", "VCC"): Tap("vcc_outputs", 0.6),
         ("gain_pair", "VSS"): Tap("vss_gain", 0.05),
         ("correction", "DA"): Tap("inp", 0.88),
+        # the sense resistors' output pins lie 0.8 um apart, too close for two wide landings
+        ("sense_input", "OUTP"): Tap("outp", 0.5, landing=0.0),
+        ("sense_input", "OUTN"): Tap("outn", 0.5, landing=0.0),
         ("correction", "VSS"): Tap("vss_feedback", 0.5),
         # each drain track is reached at x 56, 47.5 and 50 with half its units on either side,
         # so that the 0.3 um track carries no more than three or four units' current

@@ -9,7 +9,7 @@ make        # installs the package and builds every GDS, netlist, model and view
 make test   # runs pytest, then signoff run signoff/tia.toml
 ```
 
-`make layout` rebuilds only `build/gds` and `build/netlist` from the sources in the current folder. The planted faults use it.
+`make layout` rebuilds only `build/gds`, `build/netlist` and the own extraction (`build/extracted`, `build/own`) from the sources in the current folder. The planted faults use it, so that each is judged on its own extraction.
 
 ## Tools
 
@@ -29,6 +29,7 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/assemble.py` | block assembler: places a block's arrays and inner blocks by a floorplan and draws each net on named tracks |
 | `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
 | `thali/blocks/tia.py` | TIA topology, sizing and the floorplans of the core and of the block, from which `make layout` writes `build/gds/tia_core.gds`, `build/gds/tia.gds` and their netlists |
+| `thali/extraction.py` | the own extraction: Magic's netlist from `signoff extract` with a `klayout.pex` resistance network on every net that touches an npn13G2, which signoff judges in its place (`python3 -m thali.extraction`) |
 | `thali/parasitics.py`, `thali/predict.py` | the core's fast-net capacitance against its budget, and the ac bench rerun with it (`python3 -m thali.parasitics`, `python3 -m thali.predict`) |
 | `thali/invariants/` | KLayout LVS per array and block, and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |

@@ -206,6 +206,8 @@ The bandwidth is least at the two HBT wcs corners at 85 C with resistor wcs, and
 
 The rows `array_lvs`, `centroid`, `edge_dummies`, `rings` and `inductors` read 0 over every array, over `tia_core` and over `tia`, where the arrays of the core are inspected again as the block places them.
 
+At 25 Gb/s the eye is a figure, not a row. A copy with `BIT_RATE` of `thali/photodiode.py` set to 25e9 and its PRBS7 source written again read 66.4 mV at tt and 18.7 mV at ss_rwcs_hwcs in `signoff sim signoff/tia.toml eye --corner tt` and `--corner ss_rwcs_hwcs`, 2026-12-21, one run each. The run of the extraction review on Magic's netlist of the first sizing read 62.5 mV and 3.5 mV there.
+
 ### Eye run time
 
 One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). On the own extraction, with about 2400 wiring resistors more, five eye runs at ss_rwcs_hwcs took 274 s to 303 s with six runs side by side (Run-to-run spread of the eye). The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
