@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import numpy
 import pytest
-from spice import ROOT
+from spice import ROOT, figure, ngspice
 
 from thali import extraction, pdk
 from thali.extraction import Device, ExtractionError, Located
@@ -360,3 +360,28 @@ def test_narrower_link_changes_the_own_netlist(tmp_path):
     assert len(before) == len(after)
     for wide, narrow in zip(before, after):
         assert narrow > wide * 1.02, f"{wide:.3f} ohm with the 3 um link, {narrow:.3f} ohm with 1 um"
+
+
+# the wiring resistors carry tc1 about ngspice's default nominal temperature of 27 C, so at the
+# hot corners' 85 C a 100 ohm resistor of Metal2's coefficient must read 100 (1 + 0.0035 x 58)
+def test_resistor_coefficient_in_ngspice(tmp_path):
+    tc = extraction.METALS["Metal2"][1]
+    deck = "\n".join(["* wiring resistor at 85 C", ".temp 85", "iforce 0 node dc 1m",
+                      f"rwire node 0 100 tc1={tc}", ".control", "op", "echo \"volts = $&v(node)\"", ".endc",
+                      ".end"]) + "\n"
+    assert figure(ngspice(tmp_path, deck), "volts") == pytest.approx(0.1 * (1 + tc * 58), rel=1e-4)
+
+
+# a layout that Magic's match refuses gets no own netlist, and one left by an earlier build goes
+def test_refused_match_leaves_no_netlist(tmp_path, monkeypatch):
+    stale = tmp_path / "own" / "tia_core.spice"
+    stale.parent.mkdir()
+    stale.write_text("* an earlier build's netlist\n")
+    refused = subprocess.CompletedProcess([], 1, stdout="FAIL  tia_core: the layout does not match the schematic\n",
+                                          stderr="")
+    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: refused)
+    monkeypatch.setattr(sys, "argv", ["extraction", "--build", str(tmp_path), "tia_core"])
+    with pytest.raises(SystemExit) as exit:
+        extraction.main()
+    assert "does not match" in str(exit.value.code)
+    assert not stale.exists()

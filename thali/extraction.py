@@ -280,8 +280,8 @@ def match(magic, kit):
     for device in kit:
         nets = []
         for name, _ in TERMINALS[device.kind]:
-            labels, own = device.nets[name]
-            found = sorted(labels & known)
+            held, own = device.nets[name]
+            found = sorted(held & known)
             nets.append(("kit", own))
             if len(found) == 1:
                 names[("kit", own)] = found[0]
@@ -334,16 +334,6 @@ def _tech():
     return tech, ids
 
 
-def _graph(network):
-    """Nodes as (kind, port index or own key) and elements as (node, node, ohms), in the
-    extractor's order."""
-    def key(node):
-        if node.type() == pex.RNode.Internal:
-            return ("inner", node.layer(), str(node.location()))
-        return ("vertex" if node.type() == pex.RNode.VertexPort else "polygon", node.port_index())
-    return [(key(element.a()), key(element.b()), element.resistance()) for element in network.each_element()]
-
-
 def reduce(elements, keep):
     """Removes every node outside keep that joins three elements or fewer, by the star-mesh
     transform, until none is left. Elements are (node, node, conductance at 27 C, hot); both
@@ -358,6 +348,7 @@ def reduce(elements, keep):
     for first, second in edges:
         around[first].add(second)
         around[second].add(first)
+
     def removable(node):
         # a star of three with unequal temperature coefficients gives a delta whose own
         # coefficients can fall outside the metals' range, so such a node stays
@@ -586,29 +577,37 @@ def main():
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args()
 
-    command = ["signoff", "extract", arguments.config, *arguments.cells]
-    for definition in arguments.define:
-        command += ["-D", definition]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        sys.exit(f"{' '.join(command)}: {error}")
-    if result.returncode != 0:
-        sys.exit(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
-
+    failed = []
     for cell in arguments.cells:
+        # a netlist left by an earlier build would pass for this one's
+        path = os.path.join(arguments.build, "own", cell + ".spice")
+        if os.path.exists(path):
+            os.remove(path)
+
+        command = ["signoff", "extract", arguments.config, cell]
+        for definition in arguments.define:
+            command += ["-D", definition]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True)
+        except OSError as error:
+            sys.exit(f"{' '.join(command)}: {error}")
+        if result.returncode != 0:
+            failed.append(f"{cell}: {' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
+            continue
+
         gds = os.path.join(arguments.build, "gds", cell + ".gds")
         cdl = os.path.join(arguments.build, "netlist", cell + ".cdl")
-        folder = os.path.join(arguments.build, "own", cell)
         try:
-            report = run_kit_lvs(gds, cdl, cell, folder)
+            report = run_kit_lvs(gds, cdl, cell, os.path.join(arguments.build, "own", cell))
             text = extract(cell, gds, os.path.join(arguments.build, "extracted", cell + ".spice"), report)
         except ExtractionError as error:
-            sys.exit(f"own extraction of {cell}: {error}")
-        path = os.path.join(arguments.build, "own", cell + ".spice")
+            failed.append(f"{cell}: {error}")
+            continue
         with open(path, "w") as handle:
             handle.write(text)
         print(f"wrote {path}")
+    if failed:
+        sys.exit("no own extraction of\n" + "\n".join(failed))
 
 
 if __name__ == "__main__":

@@ -171,28 +171,28 @@ The noise row binds the feedback from below. The resistance of the fast nets' st
 
 ## Results after extraction
 
-Every row of the specification is judged by signoff on the own extraction of `tia` (Own extraction), Magic's "c" netlist of `build/gds/tia.gds` with the resistance networks of the nets that touch an npn13G2. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `signoff sim signoff/tia.toml ac`, `noise`, `op` and `eye` on that netlist, 2026-12-21, in which the six binding rows are met at all nine corners. The eye and Vce move from run to run (Run-to-run spread of the eye).
+Every row of the specification is judged by signoff on the own extraction of `tia` (Own extraction), Magic's "c" netlist of `build/gds/tia.gds` with the resistance networks of the nets that touch an npn13G2. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` on all cores at 0e7954e, 2026-12-21, in which the six binding rows are met at all nine corners. `signoff sim signoff/tia.toml ac`, `noise`, `op` and `eye` on the netlist of the commit before, whose sense resistors' outputs still landed with two cuts, read the same to 0.01 GHz, 0.001 uA and 0.01 mW, and an eye of 69.8 mV at ss_rwcs_hwcs. The eye and Vce move from run to run (Run-to-run spread of the eye).
 
 | Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 59.53 | 11.38 | 1.208 | 7.37 | 91.4 | 1.007 | 5.67 | 43.3 |
-| ss_rwcs_hwcs | 59.95 | 9.11 | 1.272 | 6.58 | 69.8 | 0.969 | 4.23 | 43.0 |
-| ss_rwcs_hbcs | 60.38 | 12.12 | 1.060 | 6.54 | 90.4 | 1.020 | 6.15 | 46.3 |
-| ss_rbcs_hwcs | 58.38 | 9.88 | 1.378 | 7.56 | 76.3 | 0.962 | 4.42 | 41.8 |
-| ss_rbcs_hbcs | 58.89 | 13.21 | 1.042 | 7.57 | 75.1 | 1.009 | 6.46 | 43.9 |
-| ff_rwcs_hwcs | 60.04 | 9.48 | 1.308 | 7.20 | 85.1 | 0.990 | 4.58 | 41.9 |
-| ff_rwcs_hbcs | 60.44 | 12.64 | 1.045 | 7.20 | 85.7 | 1.032 | 6.59 | 44.8 |
-| ff_rbcs_hwcs | 58.47 | 10.25 | 1.401 | 8.25 | 83.0 | 0.981 | 4.75 | 41.2 |
-| ff_rbcs_hbcs | 58.95 | 13.73 | 1.022 | 8.31 | 78.2 | 1.026 | 6.87 | 43.3 |
+| tt | 59.53 | 11.38 | 1.208 | 7.37 | 94.8 | 1.007 | 5.66 | 43.3 |
+| ss_rwcs_hwcs | 59.95 | 9.11 | 1.272 | 6.58 | 71.3 | 0.969 | 4.23 | 43.0 |
+| ss_rwcs_hbcs | 60.38 | 12.13 | 1.060 | 6.54 | 91.7 | 1.020 | 6.15 | 46.3 |
+| ss_rbcs_hwcs | 58.38 | 9.88 | 1.378 | 7.56 | 77.8 | 0.963 | 4.41 | 41.8 |
+| ss_rbcs_hbcs | 58.89 | 13.21 | 1.042 | 7.57 | 73.1 | 1.011 | 6.45 | 43.9 |
+| ff_rwcs_hwcs | 60.04 | 9.48 | 1.308 | 7.20 | 83.4 | 0.982 | 4.58 | 41.9 |
+| ff_rwcs_hbcs | 60.44 | 12.64 | 1.044 | 7.20 | 94.0 | 1.031 | 6.59 | 44.8 |
+| ff_rbcs_hwcs | 58.47 | 10.26 | 1.400 | 8.25 | 84.0 | 0.981 | 4.75 | 41.2 |
+| ff_rbcs_hbcs | 58.95 | 13.73 | 1.022 | 8.31 | 72.0 | 1.024 | 6.87 | 43.3 |
 
 | Row | Worst on the own extraction | Corner | Margin | Worst on the schematic |
 |---|---|---|---|---|
 | transimpedance | 58.38 dBohm | ss_rbcs_hwcs | 3.4 dB | 57.97 dBohm |
 | bandwidth | 9.11 GHz | ss_rwcs_hwcs | 14 % | 7.27 GHz, under the row (Results on the schematic) |
-| input_noise | 1.401 uA rms | ff_rbcs_hwcs | 7 % | 1.019 uA rms |
+| input_noise | 1.400 uA rms | ff_rbcs_hwcs | 7 % | 1.019 uA rms |
 | power | 8.31 mW | ff_rbcs_hbcs | 45 % | 8.97 mW |
-| eye_opening | 69.8 mV | ss_rwcs_hwcs | 29.8 mV | 63.1 mV |
-| vce_max | 1.032 V | ff_rwcs_hbcs | 0.47 V | 1.050 V |
+| eye_opening | 71.3 mV | ss_rwcs_hwcs | 31.3 mV | 63.1 mV |
+| vce_max | 1.031 V | ff_rwcs_hbcs | 0.47 V | 1.050 V |
 
 The bandwidth is least at the two HBT wcs corners at 85 C with resistor wcs, and the noise most at resistor bcs with HBT wcs, where the feedback resistor is smallest and the input pair slowest. The loop's share of the input noise (`loop_noise_ua`) is 0.33 uA to 0.37 uA rms, over the 0.3 uA that the design review set for it (OL2); with the correction gates held the noise bench reads 0.96 uA to 1.35 uA. The peaking stretch row is missed at the five corners with HBT bcs or tt, up to 6.87 dB at ff_rbcs_hbcs, and PSRR meets its stretch row by 11 dB or more. The largest Vce is that of an input-pair device at every corner.
 
