@@ -210,7 +210,7 @@ At 25 Gb/s the eye is a figure, not a row. A copy with `BIT_RATE` of `thali/phot
 
 ### Eye run time
 
-One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). On the own extraction, with about 2400 wiring resistors more, five eye runs at ss_rwcs_hwcs took 274 s to 303 s with six runs side by side (Run-to-run spread of the eye). The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
+One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on the schematic, 2.3 times as long, with three PRBS7 periods. Both ran side by side in `signoff sim signoff/tia.toml eye --corner ss_rbcs_hwcs` with and without `--schematic`, one thread each, 2026-12-21. At that ratio the eye row's nine corners alone would take about 25 minutes of the two-core CI run. The eye is therefore judged over two PRBS7 periods, 254 bits, the least that its definition allows, and the transient ends at 13.85 ns in place of 20.05 ns. The same pair of runs then took 242 s and 111 s (2.2 times). On the own extraction, with about 2400 wiring resistors more, an eye run took 269 s to 303 s with five to eight runs side by side (Run-to-run spread of the eye), and the two-core CI run took 1935 s, 1466 s of it in the spec check. The removed_correction fault stays with its own test of one schematic run at tt (Transistor-level faults).
 
 ### Output load
 
@@ -226,7 +226,14 @@ The transimpedance does not move with the load (59.53 dBohm, 59.95 dBohm and 58.
 
 ### Run-to-run spread of the eye
 
-The photodiode's trnoise does not repeat from run to run, even with signoff's fixed seed, so the eye moves between runs. Five runs of the eye deck at its worst corner, ss_rwcs_hwcs, with `.option seed` 1 to 5 (the deck and own extraction of `signoff sim signoff/tia.toml eye`, 2026-12-21, rerun with ngspice on one thread each), read 76.7 mV, 75.3 mV, 79.9 mV, 73.4 mV and 72.6 mV. Their mean is 75.6 mV and their standard deviation 2.9 mV. With the 69.8 mV of the nine-corner run the six have a mean of 74.6 mV and a standard deviation of 3.5 mV, so the lowest run lies 8.5 sigma above the 40 mV limit, where the photodiode model's noise note asks for five. On Magic's netlist of the first sizing the same five runs read 66.6 mV to 83.4 mV (sigma 6.4 mV).
+The photodiode's trnoise does not repeat from run to run, even with signoff's fixed seed, so the eye moves between runs. The eye decks of the own extraction were rerun with `.option seed` 1 to 5 and ngspice on one thread each, 2026-12-21, at the two corners that read lowest in one run or another: ss_rwcs_hwcs (the deck of `signoff sim signoff/tia.toml eye`) and ss_rbcs_hbcs (the deck of `.ci/run` at c019393).
+
+| Corner | Five runs (mV) | Other runs (mV) | Mean of all (mV) | Sigma of all (mV) | Mean over 40 mV, in sigma | Lowest over 40 mV, in sigma |
+|---|---|---|---|---|---|---|
+| ss_rwcs_hwcs | 76.7, 75.3, 79.9, 73.4, 72.6 | 69.8 (`signoff sim`), 71.3, 78.7, 76.3 (CI runs) | 74.9 | 3.4 | 10.3 | 8.8 |
+| ss_rbcs_hbcs | 81.1, 75.8, 77.0, 78.4, 67.1 | 73.1, 64.6, 81.3 (CI runs) | 74.8 | 6.2 | 5.6 | 4.0 |
+
+ss_rbcs_hbcs spreads the most, and its mean clears the 40 mV limit by 5.6 sigma, where the photodiode model's noise note asks for five; its lowest run, 64.6 mV in the two-core CI run, lies 4.0 sigma above it. A run took 269 s to 303 s with five to eight runs side by side. On Magic's netlist of the first sizing five runs at ss_rwcs_hwcs read 66.6 mV to 83.4 mV (sigma 6.4 mV).
 
 ### Noise check
 
