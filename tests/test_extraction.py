@@ -4,8 +4,8 @@ import subprocess
 import sys
 
 import klayout.db as db
-import numpy
 import pytest
+from own import cards, net_of, resistance
 from spice import ROOT, figure, ngspice
 
 from thali import extraction, pdk
@@ -19,22 +19,6 @@ WIDE_LINK = 'Track("e2a_link", "e2a", "Metal3", "h", E2A_STRAP, 3.0)'
 
 def box(left, bottom, right, top):
     return db.Region(db.DBox(left, bottom, right, top).to_itype(pdk.DBU))
-
-
-def resistance(elements, first, second, rise=0.0):
-    """Resistance between two nodes of a network of (node, node, ohms, tc), at a temperature rise."""
-    nodes = sorted({node for element in elements for node in element[:2]}, key=str)
-    index = {node: position for position, node in enumerate(nodes)}
-    laplacian = numpy.zeros((len(nodes), len(nodes)))
-    for a, b, ohms, tc in elements:
-        conductance = 1 / (ohms * (1 + tc * rise))
-        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            laplacian[index[row], index[column]] += sign * conductance
-    kept = [position for position in range(len(nodes)) if position != index[second]]
-    current = numpy.zeros(len(nodes))
-    current[index[first]] = 1.0
-    voltage = numpy.linalg.solve(laplacian[numpy.ix_(kept, kept)], current[kept])
-    return voltage[kept.index(index[first])]
 
 
 def coefficient(elements, first, second):
@@ -265,28 +249,12 @@ def test_match_shorted_device():
 
 # the built core
 
-def own_cards(path):
-    devices, resistors = {}, []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("X"):
-            devices[fields[0]] = fields
-        elif fields and fields[0].startswith("Rw"):
-            assert len(fields) == 5 and fields[4].startswith("tc1="), line
-            resistors.append((fields[1], fields[2], float(fields[3]), float(fields[4][4:])))
-    return devices, resistors
-
-
-def net_of(node):
-    return node.split("__")[0]
-
-
 @pytest.fixture(scope="module")
 def core():
     for path in (MAGIC, OWN):
         assert path.exists(), f"{path} is missing: run make layout first"
     _, _, magic, others = extraction.read_magic(str(MAGIC))
-    return magic, others, own_cards(OWN), OWN.read_text().splitlines()
+    return magic, others, cards(OWN), OWN.read_text().splitlines()
 
 
 def test_own_core_keeps_magic_devices(core):
@@ -327,7 +295,7 @@ def test_own_core_resistor_coefficients(core):
 
 def emitter_to_degeneration(path):
     """Resistance from each e2a emitter to the degeneration's e2a end."""
-    devices, resistors = own_cards(path)
+    devices, resistors = cards(path)
     emitters = sorted(fields[3] for fields in devices.values()
                       if fields[5] == "npn13g2" and net_of(fields[3]) == "e2a")
     ends = [node for fields in devices.values() if "rppd" in fields for node in fields[1:3] if net_of(node) == "e2a"]
@@ -355,7 +323,7 @@ def test_narrower_link_changes_the_own_netlist(tmp_path):
     assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
 
     copy = tmp_path / "build" / "own" / "tia_core.spice"
-    assert own_cards(copy)[0] == own_cards(OWN)[0]
+    assert cards(copy)[0] == cards(OWN)[0]
     before, after = emitter_to_degeneration(OWN), emitter_to_degeneration(copy)
     assert len(before) == len(after)
     for wide, narrow in zip(before, after):

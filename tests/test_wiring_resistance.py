@@ -1,6 +1,6 @@
 import klayout.db as db
-import numpy as np
 import pytest
+from own import cards, net_of, resistance
 from spice import ROOT
 
 from thali import pdk
@@ -13,8 +13,7 @@ SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Me
 VIA_OHMS = 9.0
 CUT_LAYERS = ("Via1", "Via2", "Via3")
 
-# hand figures of the core's wiring resistance, in ohm at 27 C; the spread of the degeneration's
-# head bar from its feed point, 0.24 ohm, is in the hand figures alone
+# hand figures of the core's wiring resistance, in ohm at 27 C
 EMITTER_CUTS = 2.25
 E1_TO_MIRROR = 11.1
 E2A_TO_DEGENERATION = 2.4
@@ -230,39 +229,13 @@ E2B_SUM = 6.8
 OWN = ROOT / "build" / "own" / "tia_core.spice"
 
 
-def effective(cards, net, first, second):
-    """Resistance of a net's network between two sets of its nodes, each set joined."""
-    elements = [(a, b, float(ohms)) for a, b, ohms in cards if a.split("__")[0] == net]
-    merged = {node: first[0] for node in first} | {node: second[0] for node in second}
-    nodes = sorted({merged.get(node, node) for a, b, _ in elements for node in (a, b)})
-    index = {node: place for place, node in enumerate(nodes)}
-    laplacian = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohms in elements:
-        i, j = index[merged.get(a, a)], index[merged.get(b, b)]
-        if i != j:
-            laplacian[i, i] += 1 / ohms
-            laplacian[j, j] += 1 / ohms
-            laplacian[i, j] -= 1 / ohms
-            laplacian[j, i] -= 1 / ohms
-    source, sink = index[first[0]], index[second[0]]
-    keep = [place for place in range(len(nodes)) if place != sink]
-    current = np.zeros(len(nodes))
-    current[source] = 1.0
-    voltages = np.linalg.solve(laplacian[np.ix_(keep, keep)], current[keep])
-    return voltages[keep.index(source)]
-
-
 @pytest.mark.parametrize("net,hand", [("e2a", E2A_SUM), ("e2b", E2B_SUM)])
 def test_own_extraction_against_hand(net, hand):
     assert OWN.exists(), f"{OWN} is missing: run make layout first"
-    cards, emitters, heads = [], [], []
-    for line in OWN.read_text().splitlines():
-        fields = line.split()
-        if line.startswith("Rw"):
-            cards.append((fields[1], fields[2], fields[3]))
-        elif "npn13g2" in fields and fields[3].split("__")[0] == net:
-            emitters.append(fields[3])
-        elif "rppd" in fields and "w=8u" in fields:
-            heads += [node for node in fields[1:3] if node.split("__")[0] == net]
+    devices, resistors = cards(OWN)
+    emitters = [fields[3] for fields in devices.values() if "npn13g2" in fields and net_of(fields[3]) == net]
+    heads = [node for fields in devices.values() if "rppd" in fields and "w=8u" in fields
+             for node in fields[1:3] if net_of(node) == net]
     assert len(emitters) == 2 and len(heads) == 1, f"{net}: emitters {emitters}, degeneration {heads}"
-    assert effective(cards, net, emitters, heads) == pytest.approx(hand, rel=TOLERANCE)
+    network = [resistor for resistor in resistors if net_of(resistor[0]) == net]
+    assert resistance(network, emitters, heads) == pytest.approx(hand, rel=TOLERANCE)
