@@ -12,12 +12,10 @@ install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 # only GDS, netlists and the own extraction from the sources in this folder; the faults rebuild
-# with this, so that each is judged on its own extraction. A layout that does not match its
-# schematic (a fault that opens a strap, say) gets no own extraction, and the build goes on, so
-# that signoff's lvs fails on it and its pex finds no netlist to judge.
+# with this, so that each is judged on its own extraction
 layout:
 	$(PYTHON) -m thali.build --out $(BUILD)
-	-$(PYTHON) -m thali.extraction --config signoff/tia.toml --build $(BUILD) \
+	$(PYTHON) -m thali.extraction --config signoff/tia.toml --build $(BUILD) \
 		--define core_extracted= --define tia_extracted= tia_core tia
 
 # photodiode model and PRBS7 source, committed beside their generator

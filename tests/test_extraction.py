@@ -340,16 +340,29 @@ def test_resistor_coefficient_in_ngspice(tmp_path):
     assert figure(ngspice(tmp_path, deck), "volts") == pytest.approx(0.1 * (1 + tc * 58), rel=1e-4)
 
 
-# a layout that Magic's match refuses gets no own netlist, and one left by an earlier build goes
-def test_refused_match_leaves_no_netlist(tmp_path, monkeypatch):
+# a layout that Magic's match refuses gets no own netlist, and one left by an earlier build goes,
+# while the build goes on; any other failure of signoff extract fails it
+def refused_run(tmp_path, monkeypatch, returncode, stdout):
     stale = tmp_path / "own" / "tia_core.spice"
     stale.parent.mkdir()
     stale.write_text("* an earlier build's netlist\n")
-    refused = subprocess.CompletedProcess([], 1, stdout="FAIL  tia_core: the layout does not match the schematic\n",
-                                          stderr="")
-    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: refused)
+    result = subprocess.CompletedProcess([], returncode, stdout=stdout, stderr="")
+    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: result)
     monkeypatch.setattr(sys, "argv", ["extraction", "--build", str(tmp_path), "tia_core"])
+    return stale
+
+
+def test_refused_match_leaves_no_netlist(tmp_path, monkeypatch, capsys):
+    stale = refused_run(tmp_path, monkeypatch, 1, f"FAIL  tia_core: {extraction.REFUSED}: 43 nets in the layout\n")
+    extraction.main()
+    assert not stale.exists()
+    assert extraction.REFUSED in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("returncode,stdout", [(1, "FAIL  tia_core: no such cell\n"), (2, "SIGNOFF ERROR\n")])
+def test_other_extract_failure_fails(tmp_path, monkeypatch, returncode, stdout):
+    stale = refused_run(tmp_path, monkeypatch, returncode, stdout)
     with pytest.raises(SystemExit) as exit:
         extraction.main()
-    assert "does not match" in str(exit.value.code)
+    assert exit.value.code and "exited with" in str(exit.value.code)
     assert not stale.exists()

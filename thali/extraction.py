@@ -51,6 +51,9 @@ REACH = (0.0, 0.2, 0.5, 1.0, 2.0)
 
 KIT_LVS_HANG_GUARD = 600
 
+# what signoff extract prints for a layout that does not match its schematic
+REFUSED = "the layout does not match the schematic"
+
 Device = namedtuple("Device", "name kind nets rest")
 Located = namedtuple("Located", "kind nets regions")
 
@@ -591,6 +594,12 @@ def main():
             result = subprocess.run(command, capture_output=True, text=True)
         except OSError as error:
             sys.exit(f"{' '.join(command)}: {error}")
+        if result.returncode == 1 and REFUSED in result.stdout:
+            # a fault that opens a strap or drops a device; signoff's lvs fails on the cell, and
+            # its pex finds no own netlist to judge
+            print(f"no own extraction of {cell}, whose layout does not match its schematic:\n{result.stdout}",
+                  file=sys.stderr)
+            continue
         if result.returncode != 0:
             failed.append(f"{cell}: {' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
             continue

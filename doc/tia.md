@@ -124,7 +124,7 @@ Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" a
 | TopVia1 | 2.2 ohm a cut | none given |
 | TopVia2 | 1.1 ohm a cut | none given |
 
-The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), a device whose wired terminals all sit on one net, and Magic's capacitors stay on the node of the net's label, so the wiring capacitance is lumped there. The own extraction of `tia` holds 2367 resistors on 18 nets and that of `tia_core` 1581, and it takes about 15 s in `make layout` with Magic's.
+The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), a device whose wired terminals all sit on one net, and Magic's capacitors stay on the node of the net's label, so the wiring capacitance is lumped there. A layout that `signoff extract` refuses to match with its schematic, as under a fault that opens a strap or drops a device, gets no own netlist, and the build goes on, so that signoff's lvs fails on it and its pex finds nothing to judge; any other failure of either step fails `make layout`. The own extraction of `tia` holds 2367 resistors on 18 nets and that of `tia_core` 1581, and it takes about 15 s in `make layout` with Magic's.
 
 `tests/test_extraction.py` holds the module to its parts: n cuts of one via read 9/n ohm beside the hand value of the metal, a missing or garbled Magic netlist, GDS or lvsdb fails, a terminal out of reach fails, the matching places a series string in either order and refuses a device that one side lacks, and a copy whose `e2a_link` is narrowed from 3 um to 1 um gives a different netlist with the same devices. `test_own_extraction_against_hand` holds the path from the second pair's emitters to the degeneration's head to the hand sums of Wiring resistance within 25 %.
 
