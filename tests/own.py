@@ -26,7 +26,7 @@ def resistance(elements, first, second, rise=0.0):
     nodes = sorted({joined.get(node, node) for element in elements for node in element[:2]}, key=str)
     index = {node: position for position, node in enumerate(nodes)}
     laplacian = numpy.zeros((len(nodes), len(nodes)))
-    for a, b, ohms, tc in elements:
+    for a, b, ohms, tc, *_ in elements:
         a, b = index[joined.get(a, a)], index[joined.get(b, b)]
         conductance = 1 / (ohms * (1 + tc * rise))
         for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):

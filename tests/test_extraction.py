@@ -175,9 +175,11 @@ def kit_npn(base):
 def test_extract_tiny_cell(tmp_path, monkeypatch):
     gds, netlist = write_cell(tmp_path)
     monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_npn(box(3, 2, 3.5, 2.5)))
-    text = extraction.extract("cell", gds, netlist, "unused")
+    text, parts = extraction.extract("cell", gds, netlist, "unused")
     assert "X0 C__1 B__1 E__1 net_9 npn13g2 nx=1" in text
     assert sum(line.startswith("Rw") for line in text.splitlines()) == 3
+    assert [(card, net, part.layer, part.width) for card, net, part in parts] == [
+        ("Rw0", "B", "Metal1", 0.5), ("Rw1", "C", "Metal1", 0.5), ("Rw2", "E", "Metal1", 0.5)]
 
 
 def test_extract_terminal_off_its_net(tmp_path, monkeypatch):
@@ -185,6 +187,145 @@ def test_extract_terminal_off_its_net(tmp_path, monkeypatch):
     monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_npn(box(3, 20, 3.5, 20.5)))
     with pytest.raises(ExtractionError, match="X0 B on B: no Metal1 of B"):
         extraction.extract("cell", gds, netlist, "unused")
+
+
+# a string of two rppd segments from A to B, whose join is a Metal1 bar with no label
+
+def write_string(folder, gap=0.0):
+    """Bars A, the join and B, 2 um apart; the join is cut in two pieces gap um apart where gap
+    is given."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    cell = layout.create_cell("cell")
+    metal, text = layout.layer(*pdk.LAYERS["Metal1"]), layout.layer(*pdk.LAYERS["Metal1.text"])
+    cell.shapes(metal).insert(db.DBox(0, 0, 4, 0.5))
+    cell.shapes(text).insert(db.DText("A", 0.2, 0.25))
+    if gap:
+        cell.shapes(metal).insert(db.DBox(0, 2, 2 - gap / 2, 2.5))
+        cell.shapes(metal).insert(db.DBox(2 + gap / 2, 2, 4, 2.5))
+    else:
+        cell.shapes(metal).insert(db.DBox(0, 2, 4, 2.5))
+    cell.shapes(metal).insert(db.DBox(0, 4, 4, 4.5))
+    cell.shapes(text).insert(db.DText("B", 0.2, 4.25))
+    gds = folder / "cell.gds"
+    layout.write(str(gds))
+    netlist = folder / "cell.spice"
+    netlist.write_text("* cell, extracted by Magic\n.subckt cell A B\nX0 A net_5 VSS rppd l=1u w=1u b=0\n"
+                       "X1 net_5 B VSS rppd l=1u w=1u b=0\n.ends cell\n")
+    return str(gds), str(netlist)
+
+
+def kit_string():
+    # the second segment is turned round on the kit's side
+    first = Located("rppd", {"rppd_1": (frozenset({"A"}), "A"), "rppd_2": (frozenset(), "$5"),
+                             "rppd_sub": (frozenset(), "$9")},
+                    {"rppd_1": box(0.5, 0, 1, 0.5), "rppd_2": box(0.5, 2, 1, 2.5), "rppd_sub": box(0, 0, 4, 4.5)})
+    second = Located("rppd", {"rppd_1": (frozenset({"B"}), "B"), "rppd_2": (frozenset(), "$5"),
+                              "rppd_sub": (frozenset(), "$9")},
+                     {"rppd_1": box(3, 4, 3.5, 4.5), "rppd_2": box(3, 2, 3.5, 2.5), "rppd_sub": box(0, 0, 4, 4.5)})
+    return [first, second]
+
+
+def test_extract_unlabelled_join(tmp_path, monkeypatch):
+    gds, netlist = write_string(tmp_path)
+    monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_string())
+    text, parts = extraction.extract("cell", gds, netlist, "unused")
+    devices, resistors = cards_of(text)
+    assert devices["X0"][1:3] == ["A__1", "net_5"]
+    assert devices["X1"][1:3] == ["net_5__1", "B__1"]
+    join = [resistor for resistor in resistors if net_of(resistor[0]) == "net_5"]
+    # 2.5 um of a 0.5 um bar between the two heads' landings
+    assert resistance(join, "net_5", "net_5__1") == pytest.approx(0.110 * 2.5 / 0.5, rel=0.05)
+    assert {net for _, net, _ in parts} == {"A", "B", "net_5"}
+
+
+def test_extract_unlabelled_join_in_two_pieces(tmp_path, monkeypatch):
+    gds, netlist = write_string(tmp_path, gap=0.5)
+    monkeypatch.setattr(extraction, "kit_devices", lambda report, cell: kit_string())
+    with pytest.raises(ExtractionError, match="net_5 carries no label and its terminals lie under 0 common"):
+        extraction.extract("cell", gds, netlist, "unused")
+
+
+def cards_of(text):
+    devices, resistors = {}, []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            devices[fields[0]] = fields
+        elif fields and fields[0].startswith("Rw"):
+            resistors.append((fields[1], fields[2], float(fields[3]), float(fields[4][4:])))
+    return devices, resistors
+
+
+# which nets get a network
+
+def nmos(name, drain, gate, source):
+    return Device(name, "sg13_lv_nmos", (drain, gate, source, "VSS"), ["sg13_lv_nmos", "w=1u", "l=0.13u"])
+
+
+def rppd(name, first, second):
+    return Device(name, "rppd", (first, second, "VSS"), ["rppd", "l=1u", "w=1u", "b=0"])
+
+
+def test_networked_nets():
+    magic = [
+        rppd("X0", "VCC", "net_1"), rppd("X1", "net_1", "out"),
+        nmos("X2", "out", "gate", "VSS"),
+        # a dummy finger, off because its gate lies on its body
+        nmos("X3", "net_2", "VSS", "VSS"), nmos("X4", "VSS", "VSS", "net_2"),
+        # one terminal that passes DC and a port
+        rppd("X5", "IN", "net_3"), Device("X6", "cap_cmim", ("net_3", "VSS"), ["cap_cmim", "w=1u", "l=1u"]),
+    ]
+    assert extraction.networked(magic, {"VCC", "VSS", "IN"}) == {"VCC", "net_1", "out", "VSS", "IN"}
+
+
+# drawn width of an element
+
+def test_width_along_and_across_a_strap():
+    strap = box(0, 0, 20, 2) + box(9, 2, 10, 12)
+    point = lambda x, y: db.DPoint(x, y).to_itype(pdk.DBU)
+    assert extraction.width(strap, point(1, 1), point(8, 1)) * pdk.DBU == pytest.approx(2.0)
+    assert extraction.width(strap, point(9.5, 4), point(9.5, 11)) * pdk.DBU == pytest.approx(1.0)
+    with pytest.raises(ExtractionError, match="lies off its metal"):
+        extraction.width(strap, point(30, 30), point(31, 30))
+
+
+# merging elements so that each keeps one current
+
+def part(layer, width=0.0, cuts=0):
+    return extraction.Part(layer, width, cuts, 0.0, 0.0)
+
+
+def test_merge_series_of_one_layer_keeps_the_narrowest():
+    elements = [("a", "n", 1.0, 1.0, part("Metal1", 2.0)), ("n", "b", 1.0, 1.0, part("Metal1", 0.5))]
+    merged = extraction.merge(elements, {"a", "b"})
+    assert len(merged) == 1
+    assert merged[0][2] == pytest.approx(0.5)
+    assert merged[0][4].width == 0.5
+
+
+def test_merge_keeps_a_layer_change_and_drops_a_dead_end():
+    elements = [("a", "n", 1.0, 1.0, part("Metal1", 1.0)), ("n", "b", 1.0, 1.0, part("Metal2", 1.0)),
+                ("n", "stub", 1.0, 1.0, part("Metal1", 1.0))]
+    merged = extraction.merge(elements, {"a", "b"})
+    assert sorted(element[4].layer for element in merged) == ["Metal1", "Metal2"]
+
+
+def test_merge_sums_parallel_cuts():
+    elements = [("a", "b", 1 / 9, 1 / 9, part("Via1", cuts=1)), ("b", "a", 1 / 9, 1 / 9, part("Via1", cuts=1)),
+                ("a", "b", 1 / 9, 1 / 9, part("Via2", cuts=1))]
+    merged = sorted(extraction.merge(elements, {"a", "b"}), key=lambda element: element[4].layer)
+    assert [(element[4].layer, element[4].cuts) for element in merged] == [("Via1", 2), ("Via2", 1)]
+    assert merged[0][2] == pytest.approx(2 / 9)
+
+
+def test_side_table_lists_every_card():
+    parts = [("Rw0", "VCC", extraction.Part("Metal3", 5.0, 0, 1.0, 2.0)),
+             ("Rw1", "VCC", extraction.Part("Via2", 0.0, 4, 1.5, 2.0))]
+    lines = extraction.side_table("tia", parts).splitlines()
+    assert lines[0].startswith("# ")
+    assert lines[1:] == ["card,net,layer,width_um,cuts,x_um,y_um", "Rw0,VCC,Metal3,5.000,,1.000,2.000",
+                         "Rw1,VCC,Via2,,4,1.500,2.000"]
 
 
 # devices of the two sides

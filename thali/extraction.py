@@ -43,6 +43,13 @@ TERMINALS = {
     "sg13_lv_nmos": (("D", "Metal1"), ("G", "Metal1"), ("S", "Metal1"), ("B", None)),
 }
 
+# gates carry no current and stay at their net's own node, because the nearest metal to a
+# gate can be a source strip of the same net, which would join strip and gate bar as one node
+GATES = {"sg13_lv_nmos": ("G",)}
+
+# terminals that pass DC
+DIRECT = {"npn13g2": ("C", "B", "E"), "rppd": ("rppd_1", "rppd_2"), "sg13_lv_nmos": ("D", "S")}
+
 # terminals that the device does not tell apart
 SWAPPABLE = {"rppd": ("rppd_1", "rppd_2"), "sg13_lv_nmos": ("D", "S")}
 
@@ -169,10 +176,24 @@ class Nets:
             raise ExtractionError(f"net {name}: {len(found)} metal nets carry its label")
         return found[0]
 
-    def geometry(self, name):
-        """Shapes of the net named name, by layer."""
-        net = self.net(name)
+    def geometry(self, net):
+        """Shapes of a net, or of the net named so, by layer."""
+        if isinstance(net, str):
+            net = self.net(net)
         return {layer: self.l2n.shapes_of_net(net, self.layers[layer], True) for layer in LAYERS}
+
+    def under(self, metal, region):
+        """Ids of the nets whose metal lies over region, searched outwards to the nearest."""
+        for reach in REACH:
+            grown = region.sized(round(reach / pdk.DBU)) if reach else region
+            found = set()
+            for piece in (self.layers[metal] & grown).merged().decompose_convex_to_region().each():
+                net = self.l2n.probe_net(self.layers[metal], piece.bbox().center())
+                if net is not None:
+                    found.add(net.cluster_id)
+            if found:
+                return found
+        return set()
 
 
 # devices and their terminals, from the kit's KLayout LVS deck
@@ -312,10 +333,13 @@ def match(magic, kit):
 
 # resistance networks
 
-# each element of the unreduced network is either one metal's or one via's, so it takes its
-# temperature coefficient from its layer; reduced elements take theirs from a second value
-# carried through the reduction at this temperature rise
+# each element of the network is one metal's or one via's, so it takes its temperature
+# coefficient from its layer; merged elements take theirs from a second value carried through
+# the merge at this temperature rise
 HOT = 100.0
+
+# one element's layer and drawn width in um, or its via and cut count
+Part = namedtuple("Part", "layer width cuts x y")
 
 
 def _tech():
@@ -337,59 +361,106 @@ def _tech():
     return tech, ids
 
 
-def reduce(elements, keep):
-    """Removes every node outside keep that joins three elements or fewer, by the star-mesh
-    transform, until none is left. Elements are (node, node, conductance at 27 C, hot); both
-    conductances go through the same steps."""
-    edges = defaultdict(lambda: [0.0, 0.0])
-    for first, second, cold, hot in elements:
-        if first != second:
-            pair = tuple(sorted((first, second), key=str))
-            edges[pair][0] += cold
-            edges[pair][1] += hot
+def chord(region, point):
+    """The narrower of the two extents of region through point along x and y, in dbu, or None
+    where the point lies outside it."""
+    bounds = region.bbox()
+    found = []
+    for line in (db.Box(bounds.left, point.y, bounds.right, point.y + 1),
+                 db.Box(point.x, bounds.bottom, point.x + 1, bounds.top)):
+        for polygon in (region & db.Region(line)).merged().each():
+            extent = polygon.bbox()
+            if extent.left <= point.x <= extent.right and extent.bottom <= point.y <= extent.top:
+                found.append(max(extent.width(), extent.height()))
+    return min(found) if len(found) == 2 else None
+
+
+def width(region, first, second):
+    """Drawn width of the metal that carries an element between two points: the narrower of
+    its extents through the two ends. A long element of the extractor can span a ring's corner,
+    so its midpoint may lie on other metal."""
+    ends = [value for value in (chord(region, first), chord(region, second)) if value is not None]
+    if not ends:
+        middle = db.Point((first.x + second.x) // 2, (first.y + second.y) // 2)
+        found = chord(region, middle)
+        if found is None:
+            raise ExtractionError(f"an element between {first} and {second} lies off its metal")
+        return found
+    return min(ends)
+
+
+def merge(elements, keep):
+    """Joins the elements of one layer in series through every node outside keep that holds two
+    elements alone, and drops every element that leads only to such a node that holds one, until
+    none is left, so that each element left carries one current. Parallel cuts of one via between
+    the same two nodes become one element. Elements are (node, node, conductance at 27 C, hot, part)."""
+    cuts = {}
+    rest = []
+    for first, second, cold, hot, part in elements:
+        if first == second:
+            continue
+        if part.cuts:
+            pair = (tuple(sorted((first, second), key=str)), part.layer)
+            if pair in cuts:
+                old = cuts[pair]
+                cuts[pair] = (first, second, old[2] + cold, old[3] + hot, old[4]._replace(cuts=old[4].cuts + part.cuts))
+                continue
+            cuts[pair] = (first, second, cold, hot, part)
+        else:
+            rest.append((first, second, cold, hot, part))
+    live = dict(enumerate(rest + list(cuts.values())))
     around = defaultdict(set)
-    for first, second in edges:
-        around[first].add(second)
-        around[second].add(first)
+    for key, (first, second, _, _, _) in live.items():
+        around[first].add(key)
+        around[second].add(key)
 
-    def removable(node):
-        # a star of three with unequal temperature coefficients gives a delta whose own
-        # coefficients can fall outside the metals' range, so such a node stays
-        if node in keep or node not in around or len(around[node]) > 3:
-            return False
-        if len(around[node]) < 3:
-            return True
-        ratios = [edges[tuple(sorted((node, other), key=str))] for other in around[node]]
-        ratios = [hot / cold for cold, hot in ratios]
-        return max(ratios) - min(ratios) < 1e-9
+    def other(key, node):
+        first, second = live[key][:2]
+        return second if first == node else first
 
-    queue = [node for node in around if removable(node)]
+    queue = [node for node in around if node not in keep]
+    following = len(live)
     while queue:
         node = queue.pop()
-        if not removable(node):
+        if node in keep or node not in around:
             continue
-        neighbours = sorted(around.pop(node), key=str)
-        taken = {other: edges.pop(tuple(sorted((node, other), key=str))) for other in neighbours}
-        for other in neighbours:
-            around[other].discard(node)
-        totals = [sum(value[index] for value in taken.values()) for index in (0, 1)]
-        for position, first in enumerate(neighbours):
-            for second in neighbours[position + 1:]:
-                pair = tuple(sorted((first, second), key=str))
-                for index in (0, 1):
-                    edges[pair][index] += taken[first][index] * taken[second][index] / totals[index]
-                around[first].add(second)
-                around[second].add(first)
-        queue.extend(other for other in neighbours if removable(other))
-    return [(first, second, cold, hot) for (first, second), (cold, hot) in edges.items()]
+        held = sorted(around[node])
+        if len(held) == 1 or (len(held) == 2 and other(held[0], node) == other(held[1], node)):
+            for key in held:
+                far = other(key, node)
+                around[far].discard(key)
+                queue.append(far)
+                del live[key]
+            del around[node]
+            continue
+        if len(held) != 2:
+            continue
+        parts = [live[key][4] for key in held]
+        if parts[0].cuts or parts[1].cuts or parts[0].layer != parts[1].layer:
+            continue
+        ends = [other(key, node) for key in held]
+        cold = 1 / sum(1 / live[key][2] for key in held)
+        hot = 1 / sum(1 / live[key][3] for key in held)
+        narrow = min(parts, key=lambda part: part.width)
+        for key, far in zip(held, ends):
+            around[far].discard(key)
+            del live[key]
+        del around[node]
+        live[following] = (ends[0], ends[1], cold, hot, narrow)
+        around[ends[0]].add(following)
+        around[ends[1]].add(following)
+        following += 1
+        queue.extend(ends)
+    return list(live.values())
 
 
 def network(geometry, vertex, polygons, dbu):
-    """Reduced network of one net: (node, node, ohms at 27 C, temperature coefficient) with each
+    """Network of one net: (node, node, ohms at 27 C, temperature coefficient, part) with each
     port a node ("vertex", index) or ("polygon", index), and the ports that it reaches."""
     tech, ids = _tech()
     layers = {index: name for name, index in ids.items()}
     geo = {ids[layer]: region for layer, region in geometry.items()}
+    merged = {layer: region.merged() for layer, region in geometry.items() if layer in METALS}
     # the extractor counts ports per layer, so each keeps its place in the caller's list
     vertex_ports, polygon_ports, place = defaultdict(list), defaultdict(list), {}
     for index, (metal, point) in enumerate(vertex):
@@ -402,7 +473,7 @@ def network(geometry, vertex, polygons, dbu):
 
     elements, ports, shorts = [], set(), []
     for element in result.each_element():
-        ends = []
+        ends, centres = [], []
         for node in (element.a(), element.b()):
             if node.type() == pex.RNode.Internal:
                 ends.append(("inner", node.object_id()))
@@ -410,15 +481,23 @@ def network(geometry, vertex, polygons, dbu):
                 kind = "vertex" if node.type() == pex.RNode.VertexPort else "polygon"
                 ends.append(place[(kind, node.layer(), node.port_index())])
                 ports.add(ends[-1])
+            centres.append(node.location().to_itype(dbu).center())
         first, second = layers[element.a().layer()], layers[element.b().layer()]
-        tc = METALS[first][1] if first == second else 0.0
         ohms = element.resistance()
         if ohms < 0:
             raise ExtractionError(f"an element of {ohms} ohm between {first} and {second}")
         if ohms == 0:
             shorts.append(tuple(ends))
+            continue
+        x, y = ((centres[0].x + centres[1].x) / 2 * dbu, (centres[0].y + centres[1].y) / 2 * dbu)
+        if first == second:
+            tc = METALS[first][1]
+            part = Part(first, width(merged[first], *centres) * dbu, 0, x, y)
         else:
-            elements.append((ends[0], ends[1], 1 / ohms, 1 / (ohms * (1 + tc * HOT))))
+            tc = 0.0
+            via = next(name for name, (below, above, _, _) in VIAS.items() if {below, above} == {first, second})
+            part = Part(via, 0.0, 1, x, y)
+        elements.append((ends[0], ends[1], 1 / ohms, 1 / (ohms * (1 + tc * HOT)), part))
 
     # ports that touch are one node
     parent = {}
@@ -434,10 +513,11 @@ def network(geometry, vertex, polygons, dbu):
             if first[0] == "inner":
                 first, second = second, first
             parent[second] = first
-    elements = [(root(first), root(second), cold, hot) for first, second, cold, hot in elements]
+    elements = [(root(first), root(second), cold, hot, part) for first, second, cold, hot, part in elements]
     joined = [(node, root(node)) for node in ports if root(node) != node]
-    reduced = reduce(elements, {root(node) for node in ports})
-    return [(first, second, 1 / cold, (cold / hot - 1) / HOT) for first, second, cold, hot in reduced], ports, joined
+    merged_elements = merge(elements, {root(node) for node in ports})
+    return ([(first, second, 1 / cold, (cold / hot - 1) / HOT, part)
+             for first, second, cold, hot, part in merged_elements], ports, joined)
 
 
 def landing(metal_region, region):
@@ -450,33 +530,82 @@ def landing(metal_region, region):
     return []
 
 
-def networked(magic):
-    """Names of the nets that touch an npn13G2. A net of Magic's own naming may touch one only
-    where it holds one wired terminal in all, as an open dummy collector does."""
+def off(device):
+    """An NMOS whose gate lies on its body's net never conducts, as a dummy finger does."""
+    if device.kind != "sg13_lv_nmos":
+        return False
+    terminals = dict(zip((name for name, _ in TERMINALS[device.kind]), device.nets))
+    return terminals["G"] == terminals["B"]
+
+
+def networked(magic, ports):
+    """Names of the nets that get a network: every net that touches an npn13G2, and every net
+    that can carry DC, through two terminals that pass DC or one and a port of the cell. A net
+    that touches an npn13G2 through one wired terminal alone, as an open dummy collector does,
+    carries nothing."""
     wired = Counter(net for device in magic for (_, metal), net in zip(TERMINALS[device.kind], device.nets) if metal)
-    names = set()
+    direct = Counter(net for device in magic if not off(device)
+                     for (name, metal), net in zip(TERMINALS[device.kind], device.nets)
+                     if metal and name in DIRECT.get(device.kind, ()))
+    names = {net for net, count in direct.items() if count + (net in ports) >= 2}
     for device in magic:
-        if device.kind != "npn13g2":
-            continue
-        for net in device.nets:
-            if not net.startswith("net_"):
-                names.add(net)
-            elif wired[net] > 1:
-                raise ExtractionError(f"{net} touches an npn13G2 and {wired[net]} wired terminals, but carries no label")
+        if device.kind == "npn13g2":
+            names.update(net for net in device.nets if not net.startswith("net_") or wired[net] > 1)
     return names
 
 
-def _kit_terminal(device, kit_device, position):
-    """The kit terminal of Magic's terminal at position; of two that the device does not tell
-    apart, the one on the same net."""
+def correspondence(magic, placed):
+    """The kit deck's net of each of Magic's nets, from the labels outwards through the matched
+    devices. A device whose two ends are not told apart is turned round where one end's net is
+    known already."""
+    found = {}
+    for device, kit_device in zip(magic, placed):
+        if kit_device is None:
+            continue
+        for (name, _), net in zip(TERMINALS[device.kind], device.nets):
+            labels, own = kit_device.nets[name]
+            if net in labels:
+                found[net] = own
+    changed = True
+    while changed:
+        changed = False
+        for device, kit_device in zip(magic, placed):
+            if kit_device is None:
+                continue
+            for position, net in enumerate(device.nets):
+                if net in found:
+                    continue
+                name = _kit_terminal(device, kit_device, position, found)
+                if name is not None:
+                    found[net] = kit_device.nets[name][1]
+                    changed = True
+    return found
+
+
+def _kit_terminal(device, kit_device, position, found):
+    """The kit terminal of Magic's terminal at position, or None where the device's two ends are
+    not told apart and neither end's net is known."""
     name = TERMINALS[device.kind][position][0]
     pair = SWAPPABLE.get(device.kind, ())
     if name not in pair:
         return name
-    net = device.nets[position]
     other = pair[1] if name == pair[0] else pair[0]
-    if net not in kit_device.nets[name][0] and net in kit_device.nets[other][0]:
-        return other
+    far = device.nets[TERMINALS[device.kind].index(next(entry for entry in TERMINALS[device.kind]
+                                                          if entry[0] == other))]
+    own = kit_device.nets[name][1], kit_device.nets[other][1]
+    net = device.nets[position]
+    if net in found:
+        return name if found[net] == own[0] else other
+    if far in found:
+        return other if found[far] == own[0] else name
+    return None
+
+
+def _terminal(device, kit_device, position, found):
+    name = _kit_terminal(device, kit_device, position, found)
+    if name is None:
+        raise ExtractionError(f"{device.name} ({device.kind} on {' '.join(device.nets)}): no end's net is known, "
+                              f"so its ends cannot be placed")
     return name
 
 
@@ -488,32 +617,52 @@ def extract(cell, gds, magic_path, report):
     layout, flat = flat_metal(gds, cell)
     nets = Nets(layout, flat)
 
-    rename, cards = {}, []
-    for net in sorted(networked(magic)):
-        labels = nets.labels.get(net)
-        if not labels:
-            raise ExtractionError(f"{cell}: net {net} carries no label in the top cell")
-        geometry = nets.geometry(net)
-        polygons, owners = [], []
-        for index, (device, kit_device) in enumerate(zip(magic, placed)):
-            if kit_device is None:
-                continue
-            for position, ((_, metal), on) in enumerate(zip(TERMINALS[device.kind], device.nets)):
-                if on != net or metal is None:
-                    continue
-                name = _kit_terminal(device, kit_device, position)
-                pieces = landing(geometry[metal], kit_device.regions[name])
-                if not pieces:
-                    raise ExtractionError(f"{cell}: {device.name} {name} on {net}: no {metal} of {net} within "
-                                          f"{REACH[-1]} um of the terminal")
-                for piece in pieces:
-                    polygons.append((metal, piece))
-                    owners.append((index, position))
-        if not owners:
+    known = correspondence(magic, placed)
+    rename, cards, parts, taken = {}, [], [], {}
+    for net in sorted(networked(magic, set(subckt[2:]))):
+        terminals = [(index, position) for index, (device, kit_device) in enumerate(zip(magic, placed))
+                     if kit_device is not None
+                     for position, ((name, metal), on) in enumerate(zip(TERMINALS[device.kind], device.nets))
+                     if on == net and metal is not None and name not in GATES.get(device.kind, ())]
+        if not terminals:
             # only body terminals, which reach the net through the substrate
             continue
-        elements, ports, joined = network(geometry, [labels[0]], polygons, layout.dbu)
-        if ("vertex", 0) not in ports:
+        labels = nets.labels.get(net, [])
+        if labels:
+            metal_net = nets.net(net)
+        elif net.startswith("net_") or net not in subckt[2:]:
+            # a net of Magic's naming is the one piece of metal over all its terminals
+            common = None
+            for index, position in terminals:
+                device = magic[index]
+                name = _terminal(device, placed[index], position, known)
+                under = nets.under(TERMINALS[device.kind][position][1], placed[index].regions[name])
+                common = under if common is None else common & under
+            if len(common) != 1:
+                raise ExtractionError(f"{cell}: net {net} carries no label and its terminals lie under "
+                                      f"{len(common)} common pieces of metal")
+            metal_net = nets.circuit.net_by_cluster_id(common.pop())
+        else:
+            raise ExtractionError(f"{cell}: port {net} carries no label in the top cell")
+        if metal_net.cluster_id in taken:
+            raise ExtractionError(f"{cell}: nets {taken[metal_net.cluster_id]} and {net} are one piece of metal")
+        taken[metal_net.cluster_id] = net
+        geometry = nets.geometry(metal_net)
+
+        polygons, owners = [], []
+        for index, position in terminals:
+            device = magic[index]
+            metal = TERMINALS[device.kind][position][1]
+            name = _terminal(device, placed[index], position, known)
+            pieces = landing(geometry[metal], placed[index].regions[name])
+            if not pieces:
+                raise ExtractionError(f"{cell}: {device.name} {name} on {net}: no {metal} of {net} within "
+                                      f"{REACH[-1]} um of the terminal")
+            for piece in pieces:
+                polygons.append((metal, piece))
+                owners.append((index, position))
+        elements, ports, joined = network(geometry, labels[:1], polygons, layout.dbu)
+        if labels and ("vertex", 0) not in ports:
             raise ExtractionError(f"{cell}: the label of {net} lies off its metal")
         missing = [owner for port, owner in enumerate(owners) if ("polygon", port) not in ports]
         if missing:
@@ -543,7 +692,8 @@ def extract(cell, gds, magic_path, report):
             shared[key] = port
         for first, second in joined:
             join(first, second)
-        names = {root(("vertex", 0)): net}
+        # the net's own name stays a node, at its label or else at its first terminal
+        names = {root(("vertex", 0) if labels else ("terminal", owners[0])): net}
         for owner in dict.fromkeys(owners):
             names.setdefault(root(("terminal", owner)), f"{net}__{len(names)}")
             rename[owner] = names[root(("terminal", owner))]
@@ -553,9 +703,10 @@ def extract(cell, gds, magic_path, report):
                 return names.setdefault(key, f"{net}__{len(names)}")
             return names[root(key)]
 
-        for first, second, ohms, tc in elements:
+        for first, second, ohms, tc, part in elements:
             a, b = node(first), node(second)
             if a != b:
+                parts.append((f"Rw{len(cards)}", net, part))
                 cards.append(f"Rw{len(cards)} {a} {b} {ohms:.6g} tc1={tc:.4g}")
 
     lines = header + [" ".join(subckt)]
@@ -563,9 +714,19 @@ def extract(cell, gds, magic_path, report):
         terminals = [rename.get((index, position), net) for position, net in enumerate(device.nets)]
         lines.append(" ".join([device.name, *terminals, *device.rest]))
     lines += others
-    lines.append(f"* wiring resistance of the nets that touch an npn13G2, from {os.path.basename(gds)}")
+    lines.append(f"* wiring resistance from {os.path.basename(gds)}")
     lines += cards
     lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n", parts
+
+
+def side_table(cell, parts):
+    """Each wiring resistor's layer and drawn width, or its via and cut count, and its place."""
+    lines = [f"# wiring resistors of {cell}.spice, written with it by python3 -m thali.extraction",
+             "card,net,layer,width_um,cuts,x_um,y_um"]
+    for card, net, part in parts:
+        size = f"{part.width:.3f}," if not part.cuts else f",{part.cuts}"
+        lines.append(f"{card},{net},{part.layer},{size},{part.x:.3f},{part.y:.3f}")
     return "\n".join(lines) + "\n"
 
 
@@ -584,8 +745,10 @@ def main():
     for cell in arguments.cells:
         # a netlist left by an earlier build would pass for this one's
         path = os.path.join(arguments.build, "own", cell + ".spice")
-        if os.path.exists(path):
-            os.remove(path)
+        wires = os.path.join(arguments.build, "own", cell + ".wires.csv")
+        for stale in (path, wires):
+            if os.path.exists(stale):
+                os.remove(stale)
 
         command = ["signoff", "extract", arguments.config, cell]
         for definition in arguments.define:
@@ -608,13 +771,15 @@ def main():
         cdl = os.path.join(arguments.build, "netlist", cell + ".cdl")
         try:
             report = run_kit_lvs(gds, cdl, cell, os.path.join(arguments.build, "own", cell))
-            text = extract(cell, gds, os.path.join(arguments.build, "extracted", cell + ".spice"), report)
+            text, parts = extract(cell, gds, os.path.join(arguments.build, "extracted", cell + ".spice"), report)
         except ExtractionError as error:
             failed.append(f"{cell}: {error}")
             continue
         with open(path, "w") as handle:
             handle.write(text)
-        print(f"wrote {path}")
+        with open(wires, "w") as handle:
+            handle.write(side_table(cell, parts))
+        print(f"wrote {path} and {wires}")
     if failed:
         sys.exit("no own extraction of\n" + "\n".join(failed))
 

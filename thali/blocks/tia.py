@@ -164,7 +164,9 @@ E2A_STRAP, E2B_STRAP = PAIR_ROW + 11.665, PAIR_ROW + 10.765
 E2B_CROSS, E2B_LINK = (E2A_STRAP + E2B_STRAP) / 2, E2A_STRAP - 8.4
 DEGENERATION_X = 106.5
 E1_DROP, GAIN_VSS, E2B_RISE, E2B_FALL, E2A_DROP, E2B_DROP = 52.9, 56.6, 83.58, 94.5, 99.0, 104.0
-VCC_RIGHT, VSS_RIGHT = 110.0, 113.0
+# vcc_right and vss_right carry nearly all of the block's 5.3 mA, so 3.4 um of Metal4 keeps
+# them under 0.8 of the current limit at every corner
+VCC_RIGHT, VSS_RIGHT = 110.0, 113.7
 
 # The mirror's 4.9 mA leaves its ring by one tap, whose landing on the ring's 0.5 um pin is as
 # long as the track is wide, 16 cuts a level. The track runs past its join with vss_bias by half
@@ -219,13 +221,13 @@ CORE_FLOORPLAN = Floorplan(
         Track("loop_inp", "loop_inp", "Metal4", "v", 118.5 + 2.03 + 4.05),
         Track("loop_inn", "loop_inn", "Metal4", "v", 118.5 + 2.03 + 3.15),
         Track("vcc_loads", "VCC", "Metal3", "h", VCC_LOADS, 1.5),
-        Track("vcc_outputs", "VCC", "Metal3", "h", VCC_OUTPUTS, 1.0),
+        Track("vcc_outputs", "VCC", "Metal3", "h", VCC_OUTPUTS, 2.0),
         Track("vcc_bias", "VCC", "Metal3", "h", VCC_BIAS, 0.8),
-        Track("vcc_right", "VCC", "Metal4", "v", VCC_RIGHT, 2.0),
+        Track("vcc_right", "VCC", "Metal4", "v", VCC_RIGHT, 3.4),
         Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 1.4),
         Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 1.2),
         Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.8),
-        Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 2.0),
+        Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 3.4),
         Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
         Track("vss_mirror", "VSS", "Metal4", "v", VSS_MIRROR, 6.6),
     ),
@@ -249,7 +251,7 @@ CORE_FLOORPLAN = Floorplan(
         ("gain_pair", "BB"): Tap("c1b", 0.03),
         ("gain_pair", "CA"): Tap("outn", 0.05),
         ("gain_pair", "CB"): Tap("outp", 0.5),
-        ("gain_pair", "VCC"): Tap("vcc_outputs", 0.6),
+        ("gain_pair", "VCC"): Tap("vcc_outputs", 0.45),
         ("gain_pair", "VSS"): Tap("vss_gain", 0.05),
         ("correction", "DA"): Tap("inp", 0.88),
         # the sense resistors' output pins lie 0.8 um apart, too close for two wide landings
@@ -258,7 +260,7 @@ CORE_FLOORPLAN = Floorplan(
         ("correction", "VSS"): Tap("vss_feedback", 0.5),
         # each drain track is reached at x 56, 47.5 and 50 with half its units on either side,
         # so that the 0.3 um track carries no more than three or four units' current
-        ("mirror", "e1"): Tap("e1_tail", 0.6406),
+        ("mirror", "e1"): Tap("e1_tail", 0.6406, landing=3.0),
         ("mirror", "e2a"): Tap("e2a_tail", 0.4575),
         ("mirror", "e2b"): Tap("e2b_tail", 0.5179),
         ("mirror", "bias"): Tap("bias", 0.02),
@@ -304,7 +306,7 @@ LOOP_X = 10.0
 
 # the core's ports at its bottom edge, in the block
 CORE_GP, CORE_GN, CORE_SP, CORE_SN = 2.75, 3.55, 4.35, 5.15
-CORE_VCC, CORE_VSS, CORE_INN, CORE_INP = 111.15, 114.15, 124.83, 125.73
+CORE_VCC, CORE_VSS, CORE_INN, CORE_INP = 111.15, 114.85, 124.83, 125.73
 LOOP_C2A_LEFT, LOOP_C2B_LEFT, VCC_LEFT = 6.4, 7.2, 1.0
 
 # the loop's tracks between the resistor row and the pair row
@@ -355,8 +357,8 @@ TIA_FLOORPLAN = Floorplan(
         Track("inn", "INN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
         Track("outp", "OUTP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
         Track("outn", "OUTN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
-        Track("vcc", "VCC", "Metal4", "v", CORE_VCC, 2.0),
-        Track("vss", "VSS", "Metal4", "v", CORE_VSS, 2.0),
+        Track("vcc", "VCC", "Metal4", "v", CORE_VCC, 3.4),
+        Track("vss", "VSS", "Metal4", "v", CORE_VSS, 3.4),
         Track("vcc_strip", "VCC", "TopMetal2", "h", DECOUPLING_STRIP, 2.0),
         Track("vcc_left", "VCC", "Metal4", "v", VCC_LEFT, 0.4),
         Track("vcc_under", "VCC", "Metal3", "h", DECOUPLING_STRIP, 1.0),
