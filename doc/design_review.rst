@@ -25,8 +25,8 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
      - The fault is tried on a patched schematic at nine corners. If it is not caught it stays a listed miss, and the sizing is not moved.
-     - halved_input_emitters fault in CI signoff, and ``signoff sim`` of the ac bench on the patched copy at nine corners
-     - open, a miss that the locked pending list does not hold yet, so CI signoff fails on it. The ac decks of ``signoff sim`` rerun on the patched copy's own extraction, 2026-12-21: with one emitter a side the slowest corner reads 8.72 GHz against 9.11 GHz, over the 8 GHz row, and the input noise 1.409 uA against 1.401 uA. With the first sizing on Magic's netlist it read 7.96 GHz and was caught. The sizing was not moved for it (TIA, Transistor-level faults)
+     - halved_input_emitters fault in CI signoff, and ``signoff run --only spec`` on the patched copy at nine corners
+     - caught by the centroid row, not by bandwidth. ``signoff run signoff/tia.toml --only spec`` on the patched copy's own extraction, 2026-12-22: the slowest corner reads 8.72 GHz against 9.11 GHz, over the 8 GHz row, the input noise 1.408 uA against 1.401 uA, and the centroid row fails with 6700 nm, because one emitter a side has no common centroid. The fault entry names ``spec:centroid``. The bandwidth row alone misses the fault, and the sizing was not moved for it (TIA, Transistor-level faults)
    * - DR3
      - A 56 dBohm to 60 dBohm window forced Rf down and cost bandwidth, eye and noise margin.
      - serious
@@ -74,7 +74,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``make layout`` rewrites GDS and netlists, and every fault builds with it.
      - every fault in the CI signoff run
-     - met for the ten fault entries. CI signoff, 2026-12-21 (ebaad1d): 9 of 10 caught, open_output_strap among them by the lvs of ``tia_core``, cut_cmim_spacing by drc (MIM.b) and halved_input_emitters by the extracted bandwidth row, and halved_feedback is a listed miss. ``test_fault_patch_applies_exactly`` fails a patch that no longer applies without fuzz, as dropped_netlist_device did in the CI run of de775af, and ``test_fault_copy_builds`` fails a patched copy that does not build, as removed_end_dummy did when a tap of the block's floorplan sat where the shrunk array moved it
+     - met for the ten fault entries. CI signoff, 2026-12-21 (ebaad1d): 9 of 10 caught, open_output_strap among them by the lvs of ``tia_core``, cut_cmim_spacing by drc (MIM.b) and halved_input_emitters by the extracted bandwidth row, and halved_feedback is a listed miss. Since 2026-12-22 (dd2a701) halved_feedback is caught by transimpedance and halved_input_emitters by the centroid row (DR2). ``test_fault_patch_applies_exactly`` fails a patch that no longer applies without fuzz, as dropped_netlist_device did in the CI run of de775af, and ``test_fault_copy_builds`` fails a patched copy that does not build, as removed_end_dummy did when a tap of the block's floorplan sat where the shrunk array moved it
    * - DR11
      - signoff refuses a bench that holds none of the configured cells, so the photodiode bench could not run.
      - serious
@@ -181,7 +181,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - The current density check solved only nets that touch an npn13G2, so VCC, which carries about 5.9 mA, was never seen.
      - serious
      - The own extraction gives VCC, VSS and every net with more than 50 uA of DC a network for the check, and a test narrows a VCC strap past its limit.
-     - the current_density row at nine corners and that test
-     - open: the check is not built (``tia:spec:current_density`` in the pending list). The own extraction gives networks to the nets that touch an npn13G2 so far, which holds VSS but not VCC
+     - the current_density row at nine corners, ``test_narrowed_vcc_strap_fails`` and ``test_port_strap_against_hand``
+     - check built, row open. The own extraction gives a network to VCC, VSS and every net that can carry DC (66 nets of ``tia``), and the ``current_density`` bench reads each resistor's current against the Process Specification's section 2.15. ``signoff sim signoff/tia.toml current_density``, 2026-12-22 (dd2a701): worst ratio 3.40 to 4.33 over nine corners, set by the arrays' own wiring (load heads, HBT collector stubs, the mirror's ring and drain tracks). The supply straps were widened to 0.78 and under. ``tia:spec:current_density`` stays in the pending list (TIA, Current density)
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

@@ -162,6 +162,20 @@ def test_tap_just_past_the_pin_end_is_refused():
         build(plan(taps={("first", "A"): Tap("a", 1.01)}))
 
 
+# a tap's own width replaces its track's for the stub that it draws
+def test_tap_width_sets_the_stub():
+    widths = {}
+    for width in (None, 1.0):
+        taps = {("first", "A"): Tap("a", 0.5, width=width)}
+        owner = layout()
+        KEPT.append(owner)
+        cell = assemble(owner, CHAIN, plan(taps=taps))
+        metal4 = db.Region(cell.begin_shapes_rec(owner.layer(*pdk.LAYERS["Metal4"]))).merged()
+        widths[width] = sorted(round(polygon.bbox().width() * pdk.DBU, 3) for polygon in metal4.each())
+    assert widths[None] != widths[1.0]
+    assert 1.0 in widths[1.0]
+
+
 def test_unplaced_and_unknown_instances_are_refused():
     with pytest.raises(ValueError, match="places no second"):
         build(Floorplan(places=(Place("first", 0.0, 0.0),), tracks=TRACKS, edges=EDGES))

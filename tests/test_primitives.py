@@ -63,6 +63,8 @@ def test_bad_array():
         pair(rings=(Ring("substrate", "VSS", 1.0, 1.0), Ring("nbl", "VCC", 1.6, 1.0)))
     with pytest.raises(ValueError, match=r"Array\.name"):
         pair(name="pair 2")
+    with pytest.raises(ValueError, match=r"Array\.track_width: must not be negative, got -0.1"):
+        pair(track_width=-0.1)
 
 
 def test_bad_ring():

@@ -105,6 +105,35 @@ def test_split_emitter_buses_are_apart(built):
     assert len(owners) == 2
 
 
+# a collector carries up to 0.75 mA, so it leaves the PCell's 0.24 um bar by a stub as wide as
+# the bar, with three cuts or more to its 0.6 um track
+def test_collectors_leave_by_wide_stubs(built):
+    array, layout, cell = built["hbt_pair_2"]
+    cuts = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Via1"])))
+    metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Metal2"]))).merged()
+    height = round(hbt.WIDE["C"] / pdk.DBU)
+    tracks = db.Region([polygon for polygon in metal2.each() if polygon.bbox().height() == height])
+    on_tracks = cuts & tracks
+    groups = list(on_tracks.sized(round(0.12 / pdk.DBU)).merged().each())
+    devices = sum(label != array.pattern.dummy for row in array.pattern.rows for label in row)
+    assert len(groups) == devices
+    for group in groups:
+        assert len(list((on_tracks & db.Region(group)).each())) >= 3
+
+
+def test_wider_tracks_of_an_rppd_pair():
+    unit = Device("rppd", {"w": 4e-6, "l": 1e-6, "b": 0})
+    narrow = library.rppd_pair("narrow", 2, unit, side_a=("VCC", "A"), side_b=("VCC", "B"))
+    wide = library.rppd_pair("wide", 2, unit, side_a=("VCC", "A"), side_b=("VCC", "B"), wide_stubs=True,
+                             track_width=1.0)
+    heights = {}
+    for array in (narrow, wide):
+        layout, cell = tile(array)
+        metal2 = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Metal2"]))).merged()
+        heights[array.name] = min(polygon.bbox().height() for polygon in metal2.each()) * pdk.DBU
+    assert heights == {"narrow": pytest.approx(0.3), "wide": pytest.approx(1.0)}
+
+
 # track packing
 
 def test_packing_shares_a_slot_from_the_space_on():

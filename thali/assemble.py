@@ -21,8 +21,9 @@ Track = namedtuple("Track", "name net metal axis at width landing", defaults=(0.
 
 # where a pin leaves for a track: the track's name and the point along the pin, from 0 at its
 # left or lower end to 1 at the other; a landing given here replaces the track's at this pin,
-# where a neighbouring pin leaves no room for it
-Tap = namedtuple("Tap", "track along landing", defaults=(0.5, None))
+# where a neighbouring pin leaves no room for it, and a width replaces the track's for the stub,
+# where the stub carries more current than the track's width may
+Tap = namedtuple("Tap", "track along landing width", defaults=(0.5, None, None))
 
 ORIENTATIONS = {"R0": db.DTrans.R0, "R90": db.DTrans.R90, "R180": db.DTrans.R180, "R270": db.DTrans.R270,
                 "MX": db.DTrans.M0, "MY": db.DTrans.M90}
@@ -260,14 +261,15 @@ def assemble(layout, block, plan, plans=None, cells=None):
             ends = (pin.area.left, pin.area.right) if track.axis == "h" else (pin.area.bottom, pin.area.top)
             reach[track.name] += list(ends)
             continue
-        start, end, landing = _landing(pin, track, tap.along, tap.landing)
+        width = tap.width or track.width
+        start, end, landing = _landing(pin, track._replace(width=width), tap.along, tap.landing)
         if start == end:
             stack(drawn(pin.net), pin.metal, track.metal, landing)
         else:
             metal = STUB_METAL[track.metal]
             stack(drawn(pin.net), pin.metal, metal, landing)
-            wire(drawn(pin.net), metal, start, end, track.width)
-            stack(drawn(pin.net), metal, track.metal, _square(end, max(track.width, track.landing)), alone=False)
+            wire(drawn(pin.net), metal, start, end, width)
+            stack(drawn(pin.net), metal, track.metal, _square(end, max(width, track.landing)), alone=False)
         reach[track.name].append(end.x if track.axis == "h" else end.y)
 
     # joins where two tracks of one net cross

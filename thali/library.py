@@ -23,7 +23,7 @@ def hbt_pair(name, rows, unit=HBT_UNIT, emitters=("E", "E")):
     return Array(name, unit, Pattern(rows), nets, rings)
 
 
-def rppd_pair(name, segments, unit, side_a, side_b):
+def rppd_pair(name, segments, unit, side_a, side_b, wide_stubs=False, track_width=0.0):
     """Two matched rppd strings, each a series of equal segments between its two nets.
 
     The segments of both sides alternate in ABBA groups along one row, so a side's
@@ -39,7 +39,7 @@ def rppd_pair(name, segments, unit, side_a, side_b):
     }
     row = "D" + "ABBA" * (segments // 2) + "D"
     return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),),
-                 series=True)
+                 series=True, wide_stubs=wide_stubs, track_width=track_width)
 
 
 def rppd_string(name, segments, unit, ends, wide_stubs=False):
@@ -81,7 +81,7 @@ def cmim_array(name, rows, columns, unit, sides):
     return Array(name, unit, pattern, nets)
 
 
-def nmos_mirror(name, unit, gate, outputs):
+def nmos_mirror(name, unit, gate, outputs, ring_width=1.0, track_width=0.0):
     """sg13_lv_nmos mirror: one diode-connected reference unit R in the middle of one row.
 
     outputs maps a label to its (drain net, unit count); every count must be even. Half of
@@ -105,7 +105,8 @@ def nmos_mirror(name, unit, gate, outputs):
     nets = {label: {"D": drain, "G": gate, "S": "VSS", "B": "VSS"} for label, (drain, _) in outputs.items()}
     nets["R"] = {"D": gate, "G": gate, "S": "VSS", "B": "VSS"}
     nets["D"] = {"D": None, "G": "VSS", "S": "VSS", "B": "VSS"}
-    return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=1.0, clearance=1.0),))
+    return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=ring_width, clearance=1.0),),
+                 track_width=track_width)
 
 
 def nmos_pair(name, rows, unit, sources=("SA", "SB")):

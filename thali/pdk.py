@@ -63,6 +63,7 @@ PIN_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "To
 RULES = {
     "Cnt.a": 0.16,     # contact size
     "Cnt.b": 0.18,     # contact space
+    "Cnt.b1": 0.20,    # contact space in an array of more than four rows and columns
     "Cnt.c": 0.07,     # Activ enclosure of Cont
     "V1.a": 0.19,      # via size, Via1 and Vian
     "V1.b": 0.22,

@@ -112,6 +112,9 @@ class Array:
     series: bool = False
     # stubs as wide as their pins, with a row of cuts across each, for a low-ohmic resistor
     wide_stubs: bool = False
+    # width of the stubs, tracks, spines and ring ties in um where they carry more current than
+    # the style's own width may (0 keeps the style's)
+    track_width: float = 0.0
 
     def __post_init__(self):
         if not self.name.isidentifier():
@@ -129,6 +132,8 @@ class Array:
                 _fail("Array", "nets", f"label {label} leaves a terminal open; only dummies may")
         if self.wide_stubs and self.device.model != "rppd":
             _fail("Array", "wide_stubs", f"only rppd heads take wide stubs, not {self.device.model}")
+        if self.track_width < 0:
+            _fail("Array", "track_width", f"must not be negative, got {self.track_width}")
         if self.series and self.device.model != "rppd":
             _fail("Array", "series", f"only rppd segments can be joined in series, not {self.device.model}")
         rings = tuple(self.rings)

@@ -20,7 +20,7 @@ def _contacts(cell, outer, inner):
         db.DBox(inner.right, inner.bottom + enclosure, outer.right, inner.top - enclosure),
     ]
     for side in sides:
-        cut_array(cell, "Cont", side, RULES["Cnt.a"], RULES["Cnt.b"], enclosure)
+        cut_array(cell, "Cont", side, RULES["Cnt.a"], RULES["Cnt.b"], enclosure, RULES["Cnt.b1"])
 
 
 def draw(cell, ring, content):

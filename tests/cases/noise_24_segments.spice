@@ -41,21 +41,21 @@ XR10 VSS R10_B VSS rppd w=2u l=1.7u b=0
 .ends tia_feedback
 
 .subckt tia_first_load VCC c1a c1b VSS
-XR1 VSS R1_B VSS rppd w=4u l=1.81u b=0
-XR2 VCC A_1 VSS rppd w=4u l=1.81u b=0
-XR3 VCC B_1 VSS rppd w=4u l=1.81u b=0
-XR4 B_1 c1b VSS rppd w=4u l=1.81u b=0
-XR5 A_1 c1a VSS rppd w=4u l=1.81u b=0
-XR6 VSS R6_B VSS rppd w=4u l=1.81u b=0
+XR1 VSS R1_B VSS rppd w=4u l=2.15u b=0
+XR2 VCC A_1 VSS rppd w=4u l=2.15u b=0
+XR3 VCC B_1 VSS rppd w=4u l=2.15u b=0
+XR4 B_1 c1b VSS rppd w=4u l=2.15u b=0
+XR5 A_1 c1a VSS rppd w=4u l=2.15u b=0
+XR6 VSS R6_B VSS rppd w=4u l=2.15u b=0
 .ends tia_first_load
 
 .subckt tia_second_load VCC OUTN OUTP VSS
-XR1 VSS R1_B VSS rppd w=4u l=1.02u b=0
-XR2 VCC A_1 VSS rppd w=4u l=1.02u b=0
-XR3 VCC B_1 VSS rppd w=4u l=1.02u b=0
-XR4 B_1 OUTP VSS rppd w=4u l=1.02u b=0
-XR5 A_1 OUTN VSS rppd w=4u l=1.02u b=0
-XR6 VSS R6_B VSS rppd w=4u l=1.02u b=0
+XR1 VSS R1_B VSS rppd w=4u l=1.35u b=0
+XR2 VCC A_1 VSS rppd w=4u l=1.35u b=0
+XR3 VCC B_1 VSS rppd w=4u l=1.35u b=0
+XR4 B_1 OUTP VSS rppd w=4u l=1.35u b=0
+XR5 A_1 OUTN VSS rppd w=4u l=1.35u b=0
+XR6 VSS R6_B VSS rppd w=4u l=1.35u b=0
 .ends tia_second_load
 
 .subckt tia_zero c1a z1a c1b z1b VSS

@@ -19,11 +19,14 @@ FEEDBACK_SEGMENTS = 4
 feedback = library.rppd_pair("tia_feedback", FEEDBACK_SEGMENTS, Device("rppd", {"w": 2e-6, "l": 1.7e-6, "b": 0}),
                              side_a=("OUTP", "INP"), side_b=("OUTN", "INN"))
 
-# collector loads, 270 ohm and 167 ohm a side
-first_load = library.rppd_pair("tia_first_load", 2, Device("rppd", {"w": 4e-6, "l": 1.81e-6, "b": 0}),
-                               side_a=("VCC", "c1a"), side_b=("VCC", "c1b"))
-second_load = library.rppd_pair("tia_second_load", 2, Device("rppd", {"w": 4e-6, "l": 1.02e-6, "b": 0}),
-                                side_a=("VCC", "OUTN"), side_b=("VCC", "OUTP"))
+# collector loads, 270 ohm and 167 ohm a side with their wiring. Each head carries its side's
+# whole collector current, up to 1.6 mA, so the heads take pin-wide stubs and the joins 1 um
+# tracks; the segments are drawn longer by the resistance that the narrow heads had, so that
+# the loop gain holds.
+first_load = library.rppd_pair("tia_first_load", 2, Device("rppd", {"w": 4e-6, "l": 2.15e-6, "b": 0}),
+                               side_a=("VCC", "c1a"), side_b=("VCC", "c1b"), wide_stubs=True, track_width=1.0)
+second_load = library.rppd_pair("tia_second_load", 2, Device("rppd", {"w": 4e-6, "l": 1.35e-6, "b": 0}),
+                                side_a=("VCC", "OUTN"), side_b=("VCC", "OUTP"), wide_stubs=True, track_width=1.0)
 
 # 240 ohm and 50 fF from each first-stage collector to VCC: the loop's dominant pole and
 # the zero that damps it
@@ -36,8 +39,10 @@ compensation = library.cmim_array("tia_compensation", 1, 4, Device("cap_cmim", {
 # into each of the second pair's tails
 bias_resistor = library.rppd_string("tia_bias_resistor", 4, Device("rppd", {"w": 1e-6, "l": 3.4e-6, "b": 0}),
                                     ends=("VCC", "bias"))
+# The sources' 4.9 mA runs round the ring from its ties to its one tap, 2.5 mA a side at the
+# fast corners, so the ring is 3.5 um wide and the drain tracks 0.6 um.
 mirror = library.nmos_mirror("tia_mirror", Device("sg13_lv_nmos", {"w": 10e-6, "l": 0.5e-6, "ng": 2}), "bias",
-                             {"A": ("e1", 8), "B": ("e2a", 6), "C": ("e2b", 6)})
+                             {"A": ("e1", 8), "B": ("e2a", 6), "C": ("e2b", 6)}, ring_width=3.5, track_width=0.6)
 
 # supply decoupling, 9 pF
 decoupling = library.cmim_array("tia_decoupling", 6, 10, Device("cap_cmim", {"w": 10e-6, "l": 10e-6}),
@@ -143,7 +148,7 @@ TIA = Block("tia", PORTS, (
 # loop's nets leave at the bottom. A place is the array's own lower-left corner, which lies on
 # the top edge of a mirrored array and on the right edge of a turned one.
 BIAS_ROW, FEEDBACK_ROW, PAIR_ROW, LOAD_ROW, COMPENSATION_ROW = 3.0, 24.0, 42.0, 69.0, 86.5
-VSS_BIAS, E1_TAIL, VCC_BIAS, E2A_TAIL, E2B_TAIL, VSS_FEEDBACK = 1.4, 15.7, 17.4, 19.05, 21.3, 23.15
+VSS_BIAS, E1_TAIL, VCC_BIAS, E2A_TAIL, E2B_TAIL, VSS_FEEDBACK = -5.8, 15.7, 17.4, 19.05, 21.3, 23.15
 VSS_LOADS, VCC_LOADS, Z1A, Z1B = 79.4, 81.2, 83.2, 84.0
 
 # the fast tracks are Metal5, the farthest from the substrate below the capacitors' plates, and
@@ -168,9 +173,9 @@ E1_DROP, GAIN_VSS, E2B_RISE, E2B_FALL, E2A_DROP, E2B_DROP = 52.9, 56.6, 83.58, 9
 # them under 0.8 of the current limit at every corner
 VCC_RIGHT, VSS_RIGHT = 110.0, 113.7
 
-# The mirror's 4.9 mA leaves its ring by one tap, whose landing on the ring's 0.5 um pin is as
-# long as the track is wide, 16 cuts a level. The track runs past its join with vss_bias by half
-# its width, which is as far down as the port tracks reach.
+# The mirror's 4.9 mA leaves its ring by one tap, whose landing on the ring's 0.5 um pin is 8 um
+# long, 19 cuts a level. The track runs past its join with vss_bias by half its width, which is
+# as far down as the port tracks reach.
 VSS_MIRROR = 48.92
 
 # the compensation's plates are TopMetal2 strips, reached from below its Metal5 sheet
@@ -183,11 +188,11 @@ CORE_FLOORPLAN = Floorplan(
         Place("degeneration", DEGENERATION_X, E2A_STRAP + 14.63, "R270"),
         Place("correction", 0.5, FEEDBACK_ROW + 11.56, "MX"),
         Place("feedback", 40.2, FEEDBACK_ROW + 11.68, "R180"),
-        Place("second_load", 62.5, FEEDBACK_ROW + 8.7, "MX"),
+        Place("second_load", 62.5, FEEDBACK_ROW + 12.33, "MX"),
         Place("sense_input", 118.5, 38.48, "MX"),
         Place("input_pair", 0.0, PAIR_ROW),
         Place("gain_pair", 54.0, PAIR_ROW + 21.97, "MX"),
-        Place("first_load", 18.0, LOAD_ROW),
+        Place("first_load", 14.0, LOAD_ROW - 3.6),
         Place("zero", 56.0, LOAD_ROW),
         Place("compensation", Z1A_TOP + 24.32, COMPENSATION_ROW, "R90"),
     ),
@@ -201,13 +206,13 @@ CORE_FLOORPLAN = Floorplan(
         Track("e1_drop", "e1", "Metal4", "v", E1_DROP, 1.2),
         Track("e1_tail", "e1", "Metal3", "h", E1_TAIL, 2.0),
         Track("e2a_link", "e2a", "Metal3", "h", E2A_STRAP, 3.0),
-        Track("e2a_drop", "e2a", "Metal4", "v", E2A_DROP, 1.0),
+        Track("e2a_drop", "e2a", "Metal4", "v", E2A_DROP, 1.6),
         Track("e2a_tail", "e2a", "Metal3", "h", E2A_TAIL, 2.0),
         Track("e2b_link", "e2b", "Metal3", "h", E2B_LINK, 3.0),
         Track("e2b_rise", "e2b", "Metal4", "v", E2B_RISE, 2.4),
         Track("e2b_cross", "e2b", "Metal4", "h", E2B_CROSS, 1.4),
         Track("e2b_fall", "e2b", "Metal4", "v", E2B_FALL, 2.0),
-        Track("e2b_drop", "e2b", "Metal4", "v", E2B_DROP, 1.0),
+        Track("e2b_drop", "e2b", "Metal4", "v", E2B_DROP, 1.6),
         Track("e2b_tail", "e2b", "Metal3", "h", E2B_TAIL, 2.0),
         Track("bias", "bias", "Metal4", "v", 18.7),
         Track("z1a", "z1a", "Metal3", "h", Z1A),
@@ -226,7 +231,7 @@ CORE_FLOORPLAN = Floorplan(
         Track("vcc_right", "VCC", "Metal4", "v", VCC_RIGHT, 3.4),
         Track("vss_loads", "VSS", "Metal3", "h", VSS_LOADS, 1.4),
         Track("vss_feedback", "VSS", "Metal3", "h", VSS_FEEDBACK, 1.2),
-        Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 2.8),
+        Track("vss_bias", "VSS", "Metal3", "h", VSS_BIAS, 3.4),
         Track("vss_right", "VSS", "Metal4", "v", VSS_RIGHT, 3.4),
         Track("vss_gain", "VSS", "Metal4", "v", GAIN_VSS, 0.8),
         Track("vss_mirror", "VSS", "Metal4", "v", VSS_MIRROR, 6.6),
@@ -243,28 +248,34 @@ CORE_FLOORPLAN = Floorplan(
     taps={
         ("input_pair", "BA"): Tap("inp", 0.1),
         ("input_pair", "BB"): Tap("inn", 0.05),
-        ("input_pair", "CA"): Tap("c1a", 0.9),
-        ("input_pair", "CB"): Tap("c1b", 0.97),
+        # each first-stage collector's current runs straight down from its load on a stub wide
+        # enough for it, and not along the narrow fast track
+        ("input_pair", "CA"): Tap("c1a", 0.8466, landing=1.6, width=0.6),
+        ("input_pair", "CB"): Tap("c1b", 0.867, landing=1.6, width=0.6),
+        ("first_load", "c1a"): Tap("c1a", 0.298, width=0.6),
+        ("first_load", "c1b"): Tap("c1b", 0.27, width=0.6),
         ("input_pair", "VCC"): Tap("vcc_loads", 0.3),
         ("input_pair", "VSS"): Tap("vss_loads", 0.05),
         ("gain_pair", "BA"): Tap("c1a", 0.05),
         ("gain_pair", "BB"): Tap("c1b", 0.03),
-        ("gain_pair", "CA"): Tap("outn", 0.05),
-        ("gain_pair", "CB"): Tap("outp", 0.5),
-        ("gain_pair", "VCC"): Tap("vcc_outputs", 0.45),
+        # so do the outputs' currents, from the second load to the second pair
+        ("gain_pair", "CA"): Tap("outn", 0.650, landing=2.4, width=1.2),
+        ("gain_pair", "CB"): Tap("outp", 0.367, landing=2.4, width=1.2),
+        ("second_load", "OUTN"): Tap("outn", 0.677, width=1.2),
+        ("second_load", "OUTP"): Tap("outp", 0.778, width=1.2),
+        ("gain_pair", "VCC"): Tap("vcc_outputs", 0.2683),
         ("gain_pair", "VSS"): Tap("vss_gain", 0.05),
         ("correction", "DA"): Tap("inp", 0.88),
         # the sense resistors' output pins lie 0.8 um apart, too close for two wide landings
         ("sense_input", "OUTP"): Tap("outp", 0.5, landing=0.0),
         ("sense_input", "OUTN"): Tap("outn", 0.5, landing=0.0),
         ("correction", "VSS"): Tap("vss_feedback", 0.5),
-        # each drain track is reached at x 56, 47.5 and 50 with half its units on either side,
-        # so that the 0.3 um track carries no more than three or four units' current
-        ("mirror", "e1"): Tap("e1_tail", 0.6406, landing=3.0),
-        ("mirror", "e2a"): Tap("e2a_tail", 0.4575),
-        ("mirror", "e2b"): Tap("e2b_tail", 0.5179),
-        ("mirror", "bias"): Tap("bias", 0.02),
-        ("mirror", "VSS"): Tap("vss_mirror", 0.5),
+        # each drain track is reached at x 56, 47.5 and 50 with half its units on either side
+        ("mirror", "e1"): Tap("e1_tail", 0.5812, landing=3.0),
+        ("mirror", "e2a"): Tap("e2a_tail", 0.3928),
+        ("mirror", "e2b"): Tap("e2b_tail", 0.4447),
+        ("mirror", "bias"): Tap("bias", 0.03),
+        ("mirror", "VSS"): Tap("vss_mirror", 0.45865, landing=8.0),
         ("bias_resistor", "VCC"): Tap("vcc_bias", 0.5),
         ("bias_resistor", "VSS"): Tap("vss_bias", 0.5),
         ("degeneration", "VSS"): Tap("vss_right", 0.9),
@@ -298,6 +309,8 @@ CORE_FLOORPLAN = Floorplan(
 # loop's nets run down the left margin and under the capacitors' plates on Metal3 and Metal4,
 # which no capacitor array uses.
 CORE_Y = 520.0
+# how far the core's outline reaches below its own origin; that edge lies on CORE_Y
+CORE_BOTTOM = 9.5
 LOOP_CAPACITOR_Y, LOOP_COMMON_Y, FILTER_TOP, RESISTOR_TOP, PAIR_ROW_TOP, DECOUPLING_Y = (
     2.0, 148.0, 252.0, 309.0, 358.5, 362.0)
 RESISTOR_ROW = RESISTOR_TOP - 52.68
@@ -353,10 +366,10 @@ TIA_FLOORPLAN = Floorplan(
     tracks=(
         Track("vcc_port", "VCC", "Metal3", "h", SUPPLY_PORTS, 5.0),
         Track("vss_port", "VSS", "Metal5", "h", SUPPLY_PORTS, 5.0),
-        Track("inp", "INP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
-        Track("inn", "INN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
-        Track("outp", "OUTP", "Metal5", "h", CORE_Y + 2.0 + 37.0),
-        Track("outn", "OUTN", "Metal5", "h", CORE_Y + 2.0 + 39.6),
+        Track("inp", "INP", "Metal5", "h", CORE_Y + CORE_BOTTOM + 37.0),
+        Track("inn", "INN", "Metal5", "h", CORE_Y + CORE_BOTTOM + 39.6),
+        Track("outp", "OUTP", "Metal5", "h", CORE_Y + CORE_BOTTOM + 37.0),
+        Track("outn", "OUTN", "Metal5", "h", CORE_Y + CORE_BOTTOM + 39.6),
         Track("vcc", "VCC", "Metal4", "v", CORE_VCC, 3.4),
         Track("vss", "VSS", "Metal4", "v", CORE_VSS, 3.4),
         Track("vcc_strip", "VCC", "TopMetal2", "h", DECOUPLING_STRIP, 2.0),

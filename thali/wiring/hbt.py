@@ -20,6 +20,11 @@ EMITTER_LANDING = 1.6
 # or a bus along the row on the next metal up
 PLANS = {"npn13G2": {"C": "above", "B": "below", "E": "along"}}
 
+# A collector's current, up to 0.75 mA, would run along the PCell's 0.24 um Metal1 bar to a
+# narrow stub and through one cut, so its stub is as wide as the bar, with a row of cuts, and
+# its track 0.6 um.
+WIDE = {"C": 0.6}
+
 PIN_LAYERS = ("Metal1.pin", "Metal2.pin")
 NEXT_METAL = {"Metal1": "Metal2", "Metal2": "Metal3"}
 TEXT = (63, 0)
@@ -70,7 +75,8 @@ class Grid:
         self.above = sum(len(nets) for terminal, nets in self.tracks.items() if plan[terminal] == "above")
         self.below = sum(len(nets) for terminal, nets in self.tracks.items() if plan[terminal] == "below")
         self.column_pitch = frame.width() + COLUMN_GAP
-        self.row_pitch = frame.height() + 2 * CHANNEL_MARGIN + (self.above + self.below) * TRACK_PITCH
+        self.row_pitch = frame.height() + 2 * CHANNEL_MARGIN + sum(
+            len(nets) * _pitch(terminal) for terminal, nets in self.tracks.items())
 
         # spines join the buses and tracks of several rows at the left side, buses innermost
         spine_nets = []
@@ -81,21 +87,21 @@ class Grid:
                         for index, net in enumerate(spine_nets)}
 
     def origin(self, column, row_index):
+        below = sum(len(nets) * _pitch(terminal) for terminal, nets in self.tracks.items()
+                    if self.plan[terminal] == "below")
         return db.DVector(column * self.column_pitch - self.frame.left,
-                          row_index * self.row_pitch + CHANNEL_MARGIN + self.below * TRACK_PITCH - self.frame.bottom)
+                          row_index * self.row_pitch + CHANNEL_MARGIN + below - self.frame.bottom)
 
     def _track_rows(self, y0):
         """Centre line of each (terminal, net) track of the row whose devices sit at y0."""
-        start = {"above": y0 + self.frame.top + CHANNEL_MARGIN + TRACK_WIDTH / 2,
-                 "below": y0 + self.frame.bottom - CHANNEL_MARGIN - TRACK_WIDTH / 2}
-        step = {"above": TRACK_PITCH, "below": -TRACK_PITCH}
-        count = {"above": 0, "below": 0}
+        edge = {"above": y0 + self.frame.top + CHANNEL_MARGIN, "below": y0 + self.frame.bottom - CHANNEL_MARGIN}
+        sign = {"above": 1, "below": -1}
         found = {}
         for terminal, nets in self.tracks.items():
-            way = self.plan[terminal]
+            way, width = self.plan[terminal], WIDE.get(terminal, TRACK_WIDTH)
             for net in nets:
-                found[(terminal, net)] = start[way] + count[way] * step[way]
-                count[way] += 1
+                found[(terminal, net)] = edge[way] + sign[way] * width / 2
+                edge[way] += sign[way] * _pitch(terminal)
         return found
 
     def _bus_offsets(self):
@@ -135,6 +141,10 @@ class Grid:
                 _tie_dummy(cell, self.array, tied, net, site.column == 0, bands)
 
 
+def _pitch(terminal):
+    return TRACK_PITCH - TRACK_WIDTH + WIDE.get(terminal, TRACK_WIDTH)
+
+
 def _span(cell, name, left, right, y, width):
     box(cell, name, left, y - width / 2, right, y + width / 2)
 
@@ -149,24 +159,25 @@ def _connect(cell, plan, wiring, placed, track_y, row_index, segments, offsets):
             centre_y = snap(centre_y + offsets[(terminal, net)])
             half, reach = BUS_WIDTH / 2, EMITTER_LANDING / 2
             via(cell, metal, upper, db.DBox(x - reach, centre_y - half, x + reach, centre_y + half))
-            segments.setdefault((upper, net, row_index, centre_y), []).append(x)
+            segments.setdefault((upper, net, row_index, centre_y, BUS_WIDTH), []).append(x)
             continue
         y = track_y[(terminal, net)]
-        half = TRACK_WIDTH / 2
+        width = WIDE.get(terminal)
+        half = (width or TRACK_WIDTH) / 2
+        across = snap(area.width() / 2) if width else half
         if plan[terminal] == "above":
-            box(cell, metal, x - half, area.bottom, x + half, y + half)
+            box(cell, metal, x - across, area.bottom, x + across, y + half)
         else:
-            box(cell, metal, x - half, y - half, x + half, area.top)
-        via(cell, metal, upper, db.DBox(x - half, y - half, x + half, y + half))
-        segments.setdefault((upper, net, row_index, y), []).append(x)
+            box(cell, metal, x - across, y - half, x + across, area.top)
+        via(cell, metal, upper, db.DBox(x - across, y - half, x + across, y + half))
+        segments.setdefault((upper, net, row_index, y, width or TRACK_WIDTH), []).append(x)
 
 
 def _run_tracks(cell, segments, spine_x):
     """Tracks and buses, run out to their spine where there is one; returns a shape per net."""
     ports = {}
     half = TRACK_WIDTH / 2
-    for (metal, net, row_index, y), xs in segments.items():
-        width = BUS_WIDTH if metal == "Metal3" else TRACK_WIDTH
+    for (metal, net, row_index, y, width), xs in segments.items():
         left, right = min(xs) - width / 2, max(xs) + width / 2
         if net in spine_x:
             x = spine_x[net]
@@ -176,7 +187,7 @@ def _run_tracks(cell, segments, spine_x):
         _span(cell, metal, left, right, y, width)
         ports.setdefault(net, (metal, db.DBox(left, y - width / 2, right, y + width / 2)))
     for net, x in spine_x.items():
-        ys = [y for (_, other, _, y) in segments if other == net]
+        ys = [y for (_, other, _, y, _) in segments if other == net]
         area = db.DBox(x - half, min(ys) - half, x + half, max(ys) + half)
         box(cell, "Metal3", area.left, area.bottom, area.right, area.top)
         ports[net] = ("Metal3", area)

@@ -34,7 +34,10 @@ class Grid:
 
     def __init__(self, layout, unit, array, positions, style):
         self.array, self.style, self.unit = array, style, unit
-        self.metals = metals = style.METALS
+        metals = style.METALS
+        if array.track_width:
+            metals = metals._replace(width=array.track_width, pitch=metals.pitch - metals.width + array.track_width)
+        self.metals = metals
         self.frame = frame = style.frame(unit, array.device)
         self.column_pitch = frame.width() + style.gap(array.device)
         rings = {ring.net for ring in array.rings}

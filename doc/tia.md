@@ -107,12 +107,12 @@ The input pair's tail is lowest at ff_rwcs_hbcs (0.273 V), because the correctio
 
 ## Own extraction
 
-Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" and "rc" alike, and every fast net of the TIA, its emitters and VSS are such nets. signoff therefore judges `tia_core` and `tia` on the project's own extraction, which the cells' `extracted` keys in `signoff/tia.toml` name and which `make layout` writes after the GDS, so that every fault copy is judged on its own. `python3 -m thali.extraction` takes Magic's netlist from `signoff extract` (with the `extracted` keys emptied) and adds a resistance network to each net that touches an npn13G2 and carries a label in the cell, drawn from the same GDS by KLayout's `klayout.pex`.
+Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" and "rc" alike, and every fast net of the TIA, its emitters and VSS are such nets. signoff therefore judges `tia_core` and `tia` on the project's own extraction, which the cells' `extracted` keys in `signoff/tia.toml` name and which `make layout` writes after the GDS, so that every fault copy is judged on its own. `python3 -m thali.extraction` takes Magic's netlist from `signoff extract` (with the `extracted` keys emptied) and adds a resistance network, drawn from the same GDS by KLayout's `klayout.pex`, to each net that touches an npn13G2 and to each net that can carry DC. A net can carry DC where two of its terminals pass it (the collector, base and emitter of an npn13G2, the ends of an rppd, the drain and source of an sg13_lv_nmos that is not held off by a gate on its bulk), or one such terminal and a port of the cell. That covers VCC, VSS, the tails, the bias and the joins between the segments of every resistor string.
 
 1. The kit's KLayout LVS deck, run flat on the cell, gives every device with the region of each terminal.
 2. Magic's devices are matched to the deck's by refining classes of devices and nets outwards from the labelled nets, both netlists as one graph, until the classes settle. A class that the two sides fill unequally fails the run.
-3. The metal of each net, from Metal1 to TopMetal2 with its vias and the cell's own labels, is extracted by square counting into a network. A port is placed where each wired terminal lands on its metal: Metal1 for the npn13G2, rppd and sg13_lv_nmos terminals, Metal5 and TopMetal1 for the plates of a cap_cmim. A terminal with no metal of its net within 2 um fails the run.
-4. Nodes of three elements or fewer are removed by the star-mesh transform where their elements share a temperature coefficient, and each resistor is written with its coefficient (`tc1`, nominal at 27 C).
+3. The metal of each net, from Metal1 to TopMetal2 with its vias and the cell's own labels, is extracted by square counting into a network. A net without a label in the cell is the one piece of metal that lies over all its terminals, and the kit deck's net of each of Magic's nets is followed outwards from the labels, so that an rppd segment between two unlabelled joins is turned the right way round. A port is placed where each wired terminal lands on its metal: Metal1 for the npn13G2, rppd and sg13_lv_nmos terminals, Metal5 and TopMetal1 for the plates of a cap_cmim. A terminal with no metal of its net within 2 um fails the run, and so does an unlabelled net whose terminals do not share one piece of metal.
+4. Elements of one metal are joined in series through every node that holds two of them alone, elements that lead only to a dead end are dropped, and parallel cuts of one via between the same two nodes become one element. Every resistor left therefore carries one current and is of one layer, and each is written with its layer's coefficient (`tc1`, nominal at 27 C). The side table `build/own/CELL.wires.csv` gives each resistor's net, layer and drawn width (the narrower extent of its metal through either end), or its via and cut count, and its place.
 
 | Layer | Value at 27 C | Temperature coefficient |
 |---|---|---|
@@ -124,7 +124,7 @@ Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" a
 | TopVia1 | 2.2 ohm a cut | none given |
 | TopVia2 | 1.1 ohm a cut | none given |
 
-The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), a device whose wired terminals all sit on one net, and Magic's capacitors stay on the node of the net's label, so the wiring capacitance is lumped there. A layout that `signoff extract` refuses to match with its schematic, as under a fault that opens a strap or drops a device, gets no own netlist, and the build goes on, so that signoff's lvs fails on it and its pex finds nothing to judge; any other failure of either step fails `make layout`. The own extraction of `tia` holds 2367 resistors on 18 nets and that of `tia_core` 1581, and it takes about 15 s in `make layout` with Magic's.
+The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), the gates of the sg13_lv_nmos, a device whose wired terminals all sit on one net, and Magic's capacitors stay on the net's own node (its label, or its first terminal where it has none), so the wiring capacitance is lumped there. A gate carries no current, and the metal nearest to it can be a source strip of the same net, which would join strip and gate bar as one node. A layout that `signoff extract` refuses to match with its schematic, as under a fault that opens a strap or drops a device, gets no own netlist, and the build goes on, so that signoff's lvs fails on it and its pex finds nothing to judge; any other failure of either step fails `make layout`. The own extraction of `tia` holds 4082 resistors on 66 nets and that of `tia_core` 2242, and it takes about 17 s in `make layout` with Magic's. Before VCC, VSS and the other DC nets had networks, and while nodes of three elements were still removed by the star-mesh transform, it held 2367 and 1581; the slowest corner read 9.11 GHz then and reads 9.04 GHz now, with the supply straps of Current density widened.
 
 `tests/test_extraction.py` holds the module to its parts: n cuts of one via read 9/n ohm beside the hand value of the metal, a missing or garbled Magic netlist, GDS or lvsdb fails, a terminal out of reach fails, the matching places a series string in either order and refuses a device that one side lacks, and a copy whose `e2a_link` is narrowed from 3 um to 1 um gives a different netlist with the same devices. `test_own_extraction_against_hand` holds the path from the second pair's emitters to the degeneration's head to the hand sums of Wiring resistance within 25 %.
 
@@ -443,7 +443,42 @@ With each net's network removed in turn from the own extraction of `tia` (ngspic
 
 The emitter and VSS networks cost bandwidth, as the degeneration and the tails' resistance do. The networks of the fast nets raise the peaking and, at the slowest corner, lend a little bandwidth by it.
 
-The paths of the mirror and the port meet the current limits for 11 years at 105 C of the SG13G2 Process Specification, section 2.15 (0.4 mA a cut, 2 mA a um of Metal2 to Metal5), by hand. The arrays and the core's own supply pins exceed them where their own geometry sets the width: the core's 2 um VSS pin and the end of `vss_right` carry about 4.9 mA against 4.0 mA, the mirror's 0.3 um Metal2 drain tracks 0.90 mA (e1) and 0.72 mA (e2a, e2b) against 0.6 mA, and the mirror's 1 um Metal1 ring 2.47 mA a side against 1.0 mA. By the same limits `vcc_right` (2 um, about 5.25 mA) and `vcc_outputs` (1 um, 3 mA) are over as well. These stand in the pending row `tia:spec:current_density` until the check of the own extraction is built.
+### Current density
+
+Every resistor of the own extraction is held to the current limit of its layer and drawn width, or of its cuts, for 11 years at 105 C in the SG13G2 Process Specification, section 2.15. The `current_density` bench (`python3 -m thali.current_density`) runs the op bench's circuit on the own extraction at each corner, sweeps the photocurrent from zero to its 67 uA mean, reads the current of every wiring resistor (`@r.xdut.rwN[i]`) at the last point and divides it by its limit from the side table. It prints `worst_ratio` with the element, net and place that set it and the next nine, and the `current_density` row holds the ratio to at most 1. A resistor that the side table does not list, a listed one that the operating point lacks, a missing or garbled side table or raw file and a failed ngspice run each fail the bench.
+
+| Layer | Limit |
+|---|---|
+| Metal1 | 0.36 mA up to 0.36 um wide, 1 mA a um above |
+| Metal2 to Metal5 | 0.6 mA up to 0.3 um wide, 2 mA a um above |
+| TopMetal1, TopMetal2 | 15 mA and 16 mA a um |
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1, TopVia2 | 1.4 mA and 10 mA a cut |
+
+The Cont cuts lie inside the kit's devices and are not in the networks, so their 0.3 mA a cut is not checked. Square counting gives no resistance between two points that face each other across a strap, so current that crosses a strap is not seen. A width is taken through the element's ends, which is exact for a strip and conservative where a narrow wire meets a wide one.
+
+`signoff sim signoff/tia.toml current_density`, 2026-12-22, on the build of dd2a701, reads a worst ratio of 3.40 to 4.33 over the nine corners, the highest at ff_rbcs_hbcs. The ten highest elements there:
+
+| Element | Net | Layer and size | Place (um) | Current (mA) | Ratio |
+|---|---|---|---|---|---|
+| Rw269 | VCC | Metal1 0.30 um | (76.68, 552.73) | 1.560 | 4.33 |
+| Rw4077 | net_74_68_550_51 | Metal1 0.30 um | (76.68, 549.77) | 1.560 | 4.33 |
+| Rw4078 | net_74_68_550_51 | Metal1 0.30 um | (81.08, 549.77) | 1.560 | 4.33 |
+| Rw194 | OUTP | Metal1 0.30 um | (81.08, 552.73) | 1.560 | 4.33 |
+| Rw268 | VCC | Metal1 0.30 um | (72.28, 552.73) | 1.527 | 4.24 |
+| Rw4072 | net_70_28_550_51 | Metal1 0.30 um | (72.28, 550.17) | 1.527 | 4.24 |
+| Rw122 | OUTN | Metal1 0.30 um | (85.48, 552.73) | 1.527 | 4.24 |
+| Rw4073 | net_70_28_550_51 | Metal1 0.30 um | (85.48, 550.17) | 1.527 | 4.24 |
+| Rw559 | VCC | Via1 1 cut | (76.68, 553.22) | 1.560 | 3.90 |
+| Rw4081 | net_74_68_550_51 | Via1 1 cut | (81.08, 548.88) | 1.560 | 3.90 |
+
+All ten are the heads of `tia_second_load`, whose segments carry a side's whole collector current through the rppd style's 0.3 um Metal1 stubs and one Via1 cut each. The other elements over 1 at that corner lie in the arrays' own wiring as well: the heads of `tia_first_load` (0.75 mA), the collector stubs and cuts of both HBT pairs (0.75 mA and 0.48 mA on 0.3 um Metal1, Metal2 and one cut), the Metal1 ring of `tia_mirror`, which carries the sources' 4.9 mA round both sides to its one tap (2.57 mA a side on 1 um), and the mirror's 0.3 um Metal2 drain tracks (up to 0.94 mA). The row therefore stays in the pending list.
+
+The block's own straps were widened in the same change. `vcc_right`, `vss_right` and the block's `vcc` and `vss` went from 2 um to 3.4 um of Metal4 (5.3 mA and 5.1 mA at ff_rbcs_hbcs, ratios 0.78 and 0.75) and `vcc_outputs` from 1 um to 2 um of Metal3 (3.1 mA, 0.78), and the mirror's e1 tap lands with seven cuts a level. `vss_bias` reads 0.91 on 2.8 um; a wider one put its Via3 cuts too close to those of the mirror's tap. The slowest corner moved from 9.11 GHz to 9.04 GHz with these changes.
+
+Drawing the loads with pin-wide stubs and 1 um joins (`wide_stubs` of the array) and the collectors' stubs 0.6 um to 1.2 um wide brought every load element under 0.8 in a trial of the same day, and took the slowest corner from 9.04 GHz to 8.09 GHz by the capacitance that it added to OUTP, OUTN, c1a and c1b, so it was not kept. Loads, collector stubs and the mirror's ring need a layout that carries their current on the side away from the fast nets, with the bandwidth row's 10 % margin held.
+
+By hand, the VCC port strap (5 um of Metal3) carries the block's whole supply current: at tt the op's supply current is 4.654 mA, and the bench reads 4.654 mA on that strap and a ratio of 0.465 against its 10 mA (`test_port_strap_against_hand`). A copy whose `vcc_port` is narrowed to 1 um reads a ratio over 1 on it (`test_narrowed_vcc_strap_fails`).
 
 ## Block layout
 
@@ -484,6 +519,6 @@ The faults are patches in `tests/faults/` that signoff applies to a copy and reb
 
 Halving the feedback segments costs 5.5 dB to 5.6 dB at every corner, and the halved copy reads 52.84 dBohm at its lowest corner (ss_rbcs_hwcs), so the transimpedance row catches `halved_feedback`. With the 1.8 kohm feedback of the first sizing the halved copy kept 56.95 dBohm, and the entry stood in the pending list. The halved copy's bandwidth falls under 8 GHz at the two cold corners with resistor bcs, where the halved feedback's loop peaks too far above the photodiode's pole.
 
-With one emitter a side the slowest corner falls from 9.11 GHz to 8.72 GHz, 4 %, and the bandwidth row does not catch `halved_input_emitters`. The input capacitance halves with the emitters and Ic Re doubles, and the two nearly cancel, as the design review expected (DR2). The input noise of the copy reads 1.409 uA at ff_rbcs_hwcs against 1.401 uA, so no other binding row catches it either. The sizing is not moved for the fault, and the entry is a miss that the locked pending list does not yet hold, so `signoff run` fails on it until it does. With the first sizing the same copy read 7.96 GHz on Magic's netlist and was caught with 0.04 GHz to spare.
+With one emitter a side the slowest corner falls from 9.11 GHz to 8.72 GHz, 4 %, and the bandwidth row does not catch `halved_input_emitters`. The input capacitance halves with the emitters and Ic Re doubles, and the two nearly cancel, as the design review expected (DR2). The input noise of the copy reads 1.409 uA at ff_rbcs_hwcs against 1.401 uA. The sizing is not moved for the fault. A pair of one emitter a side has no common centroid, and `signoff run signoff/tia.toml --only spec` on the patched copy, 2026-12-22, fails the centroid row with 6700 nm (the npn13G2 pitch), so the entry names `spec:centroid`. The bandwidth row alone does not catch the fault. With the first sizing the same copy read 7.96 GHz on Magic's netlist and was caught with 0.04 GHz to spare.
 
 The entry `removed_correction` deletes the correction pair from the core, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero read -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. Nine eye runs of the patched copy would be most of the two-core CI run, so the entry is caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run of the schematic at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
