@@ -20,7 +20,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - A forward amplifier with a loop gain of about 8 at the worst corner (two cascaded tailed pairs with crosswise Rf). The schematic must meet every binding row at nine corners before layout.
      - ac bench on the TIA schematic at nine corners, and ``test_loop_gain_at_least_eight``
-     - met on the own extraction. ``signoff sim``, 2026-12-21: bandwidth at least 9.11 GHz (ss_rwcs_hwcs) on the own extraction of ``tia``, which holds the wiring resistance of every net that touches an npn13G2 (see EX1). ``pytest tests/test_tia.py``, 2026-12-21: loop gain 9.7 at ss_rwcs_hwcs by hand (TIA, Hand comparisons). The schematic alone reads 7.27 GHz at ff_rbcs_hbcs, where its loop peaks far above the photodiode's pole, and the layout's wiring capacitance brings that corner to 13.73 GHz (TIA, Results on the schematic)
+     - met on the own extraction. CI signoff, 2026-12-22 (6cea364): bandwidth at least 9.00 GHz (ss_rwcs_hwcs) on the own extraction of ``tia``, which holds the wiring resistance of every net that touches an npn13G2 or carries DC (see EX1); 9.11 GHz before the re-layout for current density. ``pytest tests/test_tia.py``, 2026-12-21: loop gain 9.7 at ss_rwcs_hwcs by hand (TIA, Hand comparisons). The schematic alone reads 7.27 GHz at ff_rbcs_hbcs, where its loop peaks far above the photodiode's pole, and the layout's wiring capacitance brings that corner to 13.73 GHz (TIA, Results on the schematic)
    * - DR2
      - Halving the input pair's emitters moved bandwidth by under 2 %, because input capacitance falls with them.
      - serious
@@ -32,7 +32,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - No window. Rf is sized for the rows, and halved_feedback is a listed miss if the lowest corner stays above 61 dBohm.
      - halved_feedback fault run in CI signoff
-     - met. ``signoff sim``, 2026-12-21: transimpedance 58.38 dBohm to 60.44 dBohm on the own extraction, with the feedback sized for the bandwidth and noise rows (TIA, Sizing on the own extraction). The halved copy reads 52.84 dBohm at its lowest corner, so the transimpedance row catches halved_feedback and its pending row is dropped
+     - met. CI signoff, 2026-12-22 (6cea364): transimpedance 59.19 dBohm to 61.04 dBohm on the own extraction (58.38 dBohm to 60.44 dBohm, ``signoff sim``, 2026-12-21), with the feedback sized for the bandwidth and noise rows (TIA, Sizing on the own extraction). The halved copy reads 52.84 dBohm at its lowest corner, so the transimpedance row catches halved_feedback and its pending row is dropped
    * - DR4
      - A wildcard pending row hid a schematic regression, and invariant rows tied to the TIA could not gate before it existed.
      - serious
@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 60 minutes there (45 minutes before the receiver's review, RX4).
      - that timing, given in each closing note
-     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-21: 1947 s at 6acf4cd, the block judged on its own extraction, of which the spec check took 1489 s and the faults 323 s; on all cores 785 s (1935 s and 766 s at c019393). The run ends SIGNOFF FAIL on the halved_input_emitters fault alone (DR2). Before: 2245 s at 60d8bee, the block signed off after extraction, of which the nine extracted eye runs are most of the spec check's 1474 s. An extracted eye run takes 2.2 times the schematic one, so the eye is judged over two PRBS7 periods, the least that its definition allows, and pytest runs on both cores (281 s against 404 s). A run at ebaad1d with other simulations on the machine's other cores took 2737 s. Earlier: 2221 s at the core layout change (e52d455), and 2942 s at ad55e9d with no change to the code, after which removed_correction was caught by an own test of one transient run
+     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-22: 2183 s at 6cea364, the block judged on its own extraction with the current_density bench added, of which the spec check took 1738 s and the faults 304 s, ending SIGNOFF PASS. Before: 1947 s at 6acf4cd, 2026-12-21, of which the spec check took 1489 s and the faults 323 s; on all cores 785 s (1935 s and 766 s at c019393). That run ended SIGNOFF FAIL on the halved_input_emitters fault alone (DR2). Before: 2245 s at 60d8bee, the block signed off after extraction, of which the nine extracted eye runs are most of the spec check's 1474 s. An extracted eye run takes 2.2 times the schematic one, so the eye is judged over two PRBS7 periods, the least that its definition allows, and pytest runs on both cores (281 s against 404 s). A run at ebaad1d with other simulations on the machine's other cores took 2737 s. Earlier: 2221 s at the core layout change (e52d455), and 2942 s at ad55e9d with no change to the code, after which removed_correction was caught by an own test of one transient run
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
@@ -152,7 +152,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - Every block is judged on the own extraction, Magic's netlist with a ``klayout.pex`` network on each net that touches an npn13G2, named by the cells' ``extracted`` keys, with a 'tool:' row in the pending list. The degeneration's heads land on rows of cuts, the supplies enter under the core, the fast nets' stubs land with two cuts a via, and the feedback and degeneration are re-sized on the own extraction to keep 10 % over the bandwidth row.
      - the bandwidth row in CI signoff on the own extraction, ``test_own_extraction_against_hand`` (emitters to the degeneration's head within 25 % of the hand sums), ``tests/test_extraction.py`` (n cuts read 9/n ohm, failing inputs, a narrowed wire in a copy changes the judged netlist)
-     - met. The first layout's own extraction read 6.87 GHz at ss_rwcs_hwcs. ``signoff sim``, 2026-12-21: 9.11 GHz there, 14 % over the row, with the other binding rows met at nine corners; the emitter paths read 4.6 ohm and 7.1 ohm against 4.0 ohm and 6.8 ohm by hand (TIA, Own extraction, Sizing on the own extraction). The resistance stays the project's, under ``own:pex:npn13g2_wiring``
+     - met. The first layout's own extraction read 6.87 GHz at ss_rwcs_hwcs. ``signoff sim``, 2026-12-21: 9.11 GHz there, 14 % over the row; CI signoff, 2026-12-22 (6cea364), after the re-layout for current density: 9.00 GHz, 12.5 % over, with the other binding rows met at nine corners; the emitter paths read 4.6 ohm and 7.1 ohm against 4.0 ohm and 6.8 ohm by hand (TIA, Own extraction, Sizing on the own extraction). The resistance stays the project's, under ``own:pex:npn13g2_wiring``
    * - RX1
      - Weighted by a CTLE's response, the extracted TIA's noise spectra give 1.40 uA to 1.44 uA at ff_rbcs_hwcs for a 3.4 dB boost and 1.87 uA for 6.2 dB, against 1.5 uA.
      - serious
@@ -182,6 +182,6 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - The own extraction gives VCC, VSS and every net with more than 50 uA of DC a network for the check, and a test narrows a VCC strap past its limit.
      - the current_density row at nine corners, ``test_narrowed_vcc_strap_fails`` and ``test_port_strap_against_hand``
-     - check built, row open. The own extraction gives a network to VCC, VSS and every net that can carry DC (66 nets of ``tia``), and the ``current_density`` bench reads each resistor's current against the Process Specification's section 2.15. ``signoff sim signoff/tia.toml current_density``, 2026-12-22 (dd2a701): worst ratio 3.40 to 4.33 over nine corners, set by the arrays' own wiring (load heads, HBT collector stubs, the mirror's ring and drain tracks). The supply straps were widened to 0.78 and under. ``tia:spec:current_density`` stays in the pending list (TIA, Current density)
+     - met. The own extraction gives a network to VCC, VSS and every net that can carry DC (68 nets of ``tia``), and the ``current_density`` bench reads each resistor's current against the Process Specification's section 2.15. ``signoff sim signoff/tia.toml current_density``, 2026-12-22: worst ratio 3.40 to 4.33 over nine corners on dd2a701, set by the arrays' own wiring (load heads, HBT collector stubs, the mirror's ring and drain tracks), and 0.62 to 0.79 on 6cea364 after the re-layout, with the bandwidth at least 9.00 GHz (TIA, Current density)
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.

@@ -29,14 +29,15 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/assemble.py` | block assembler: places a block's arrays and inner blocks by a floorplan and draws each net on named tracks |
 | `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
 | `thali/blocks/tia.py` | TIA topology, sizing and the floorplans of the core and of the block, from which `make layout` writes `build/gds/tia_core.gds`, `build/gds/tia.gds` and their netlists |
-| `thali/extraction.py` | the own extraction: Magic's netlist from `signoff extract` with a `klayout.pex` resistance network on every net that touches an npn13G2, which signoff judges in its place (`python3 -m thali.extraction`) |
+| `thali/extraction.py` | the own extraction: Magic's netlist from `signoff extract` with a `klayout.pex` resistance network on every net that touches an npn13G2 or can carry DC, which signoff judges in its place, and a side table of each resistor's layer and width or cuts (`python3 -m thali.extraction`) |
+| `thali/current_density.py` | the current of every wiring resistor at the operating point against the Process Specification's limits, the `current_density` bench (`python3 -m thali.current_density`) |
 | `thali/parasitics.py`, `thali/predict.py` | the core's fast-net capacitance against its budget, and the ac bench rerun with it (`python3 -m thali.parasitics`, `python3 -m thali.predict`) |
 | `thali/invariants/` | KLayout LVS per array and block, and the layout invariants (`python3 -m thali.invariants`) |
 | `thali/photodiode.py` | photocurrent from optical power, noise sizing, writer of `models/` |
 | `thali/eye.py` | eye and Vce figures of a transient run (`python3 -m thali.eye`) |
 | `thali/noise_check.py` | the noise bench's check of its own spectra (`python3 -m thali.noise_check`) |
 | `models/` | photodiode model, PRBS7 photocurrent source and mean photocurrent, generated and committed |
-| `benches/` | ngspice testbenches: `ac.sp`, `noise.sp`, `op.sp` and `eye.sp` of the TIA, and `photodiode.sp` |
+| `benches/` | ngspice testbenches: `ac.sp`, `noise.sp`, `op.sp`, `eye.sp` and `current_density.sp` of the TIA, and `photodiode.sp` |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml` and the open items in `pending` |
 | `tests/` | pytest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/*.patch` |
 | `doc/` | design notes of the arrays, the TIA and the photodiode, and the design review table |

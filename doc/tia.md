@@ -16,13 +16,13 @@ The photodiode's 5.8 GHz transit-time pole must be lifted to an overall 8 GHz, s
 
 | Stage | Array | Bias | Load | Collectors |
 |---|---|---|---|---|
-| input pair | `hbt_pair_2`, two Nx=1 emitters a side | 2 mA tail, 0.5 mA per emitter | 270 ohm a side (`tia_first_load`) | c1a, c1b |
-| second pair | `hbt_split_pair_2`, two emitters a side | 1.5 mA tail on each emitter node, 76 ohm between them (`tia_degeneration`), 88 ohm with the emitter wiring | 167 ohm a side (`tia_second_load`) | OUTN, OUTP |
+| input pair | `hbt_pair_2`, two Nx=1 emitters a side | 2 mA tail, 0.5 mA per emitter | 315 ohm a side (`tia_first_load`) | c1a, c1b |
+| second pair | `hbt_split_pair_2`, two emitters a side | 1.5 mA tail on each emitter node, 76 ohm between them (`tia_degeneration`), 88 ohm with the emitter wiring | 211 ohm a side (`tia_second_load`) | OUTN, OUTP |
 | feedback | `tia_feedback`, four segments a side | none | 1.02 kohm from OUTP to INP and from OUTN to INN | |
 
 Photocurrent leaves INP, so INP falls, c1a rises, c1b falls and OUTP rises. OUTP is the collector of the second-pair device driven from c1b, and its feedback resistor returns to INP, which closes an inverting loop around the two stages.
 
-The loop's dominant pole is set at the first-stage collectors. A series 240 ohm (`tia_zero`) and 50 fF (`tia_compensation`) from each collector to VCC form that pole and the zero that damps it. Both are passive and follow only the resistor and capacitor corners. The 50 fF output loads sit inside the loop, where with the 167 ohm collector loads alone they make a pole at 19 GHz.
+The loop's dominant pole is set at the first-stage collectors. A series 240 ohm (`tia_zero`) and 50 fF (`tia_compensation`) from each collector to VCC form that pole and the zero that damps it. Both are passive and follow only the resistor and capacitor corners. The 50 fF output loads sit inside the loop, where with the 211 ohm collector loads alone they make a pole at 15 GHz.
 
 The spread of the loop gain over the HBT corners and temperature sets the spread of the closed loop's natural frequency. An earlier sizing without degeneration (collector loads of 200 ohm and 150 ohm, one 2 mA and one 3 mA tail, 110 ohm and 100 fF of compensation) had a loop gain of 13 to 29 at those three corners and TIA-alone peaking of 3.9 dB to 8.5 dB on the schematic. The resistor between the second pair's emitters narrows that spread. It carries no DC, so it costs no headroom. The input pair is not degenerated, because a resistor there would add its noise at the input.
 
@@ -62,14 +62,14 @@ Resistances are for the typical corner, from the segments and the kit's 260 ohm/
 | `hbt_pair_2` (input pair) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD` | 2 emitters a side |
 | `hbt_split_pair_2` (second pair) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD`, emitters EA and EB apart | 2 emitters a side |
 | `tia_feedback` | rppd | w 2 um, l 1.7 um | `DABBAABBAD` | 1021 ohm a side |
-| `tia_first_load` | rppd | w 4 um, l 1.81 um | `DABBAD` | 270 ohm a side |
-| `tia_second_load` | rppd | w 4 um, l 1.02 um | `DABBAD` | 167 ohm a side |
+| `tia_first_load` | rppd | w 4 um, l 2.15 um | `DABBAD`, wide stubs, 1 um tracks | 315 ohm a side |
+| `tia_second_load` | rppd | w 4 um, l 1.35 um | `DABBAD`, wide stubs, 1 um tracks | 211 ohm a side |
 | `tia_zero` | rppd | w 4 um, l 1.6 um | `DABBAD` | 243 ohm a side |
 | `tia_degeneration` | rppd | w 8 um, l 0.9 um | `DAAD`, wide stubs | 76 ohm |
 | `tia_bias_resistor` | rppd | w 1 um, l 3.4 um | `DAAAAD` | 3795 ohm |
 | `tia_compensation` | cap_cmim | 4 um x 4 um | `DABBAD` inside a row of dummies above and below | 49 fF a side |
 | `tia_decoupling` | cap_cmim | 10 um x 10 um | 6 x 10 units inside a border of dummies | 9.0 pF |
-| `tia_mirror` | sg13_lv_nmos | w 10 um, l 0.5 um, ng 2 | 1 reference R, 8 A, 6 B, 6 C, interleaved and mirrored about R | 250 uA a unit at tt |
+| `tia_mirror` | sg13_lv_nmos | w 10 um, l 0.5 um, ng 2 | 1 reference R, 8 A, 6 B, 6 C, interleaved and mirrored about R, 3.5 um ring, 0.6 um tracks | 250 uA a unit at tt |
 | `tia_sense_input` | rppd | w 0.5 um, l 20 um | `DABBAD` | 20.8 kohm a side |
 | `tia_sense_filter` | cap_cmim | 10 um x 10 um | 1 x 4 units inside a border of dummies | 0.61 pF |
 | `hbt_pair_4` (first gain pair of the loop) | npn13G2 | Nx=1, le 0.9 um, we 0.07 um | `DABBAD`, `DBAABD` | 4 emitters a side |
@@ -124,7 +124,7 @@ Magic gives the wires of a net that touches an npn13G2 no resistance, with "c" a
 | TopVia1 | 2.2 ohm a cut | none given |
 | TopVia2 | 1.1 ohm a cut | none given |
 
-The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), the gates of the sg13_lv_nmos, a device whose wired terminals all sit on one net, and Magic's capacitors stay on the net's own node (its label, or its first terminal where it has none), so the wiring capacitance is lumped there. A gate carries no current, and the metal nearest to it can be a source strip of the same net, which would join strip and gate bar as one node. A layout that `signoff extract` refuses to match with its schematic, as under a fault that opens a strap or drops a device, gets no own netlist, and the build goes on, so that signoff's lvs fails on it and its pex finds nothing to judge; any other failure of either step fails `make layout`. The own extraction of `tia` holds 4082 resistors on 66 nets and that of `tia_core` 2242, and it takes about 17 s in `make layout` with Magic's. Before VCC, VSS and the other DC nets had networks, and while nodes of three elements were still removed by the star-mesh transform, it held 2367 and 1581; the slowest corner read 9.11 GHz then and reads 9.04 GHz now, with the supply straps of Current density widened.
+The values are the targets of the SG13G2 Process Specification, sections 2.13 and 2.14. The specification gives a cut of Via1 to Via4 a range of 5 ohm to 20 ohm. The Cont cuts lie inside the kit's devices and are left to their models. The body terminals (the substrate of an npn13G2 and of an rppd, the bulk of an sg13_lv_nmos), the gates of the sg13_lv_nmos, a device whose wired terminals all sit on one net, and Magic's capacitors stay on the net's own node (its label, or its first terminal where it has none), so the wiring capacitance is lumped there. A gate carries no current, and the metal nearest to it can be a source strip of the same net, which would join strip and gate bar as one node. A layout that `signoff extract` refuses to match with its schematic, as under a fault that opens a strap or drops a device, gets no own netlist, and the build goes on, so that signoff's lvs fails on it and its pex finds nothing to judge; any other failure of either step fails `make layout`. The own extraction of `tia` holds 4760 resistors on 68 nets and that of `tia_core` 3012, and it takes about 17 s in `make layout` with Magic's. Before VCC, VSS and the other DC nets had networks, and while nodes of three elements were still removed by the star-mesh transform, it held 2367 and 1581. With the same layout and the supply straps widened, the slowest corner read 9.11 GHz on the old extraction and 9.04 GHz on the new one.
 
 `tests/test_extraction.py` holds the module to its parts: n cuts of one via read 9/n ohm beside the hand value of the metal, a missing or garbled Magic netlist, GDS or lvsdb fails, a terminal out of reach fails, the matching places a series string in either order and refuses a device that one side lacks, and a copy whose `e2a_link` is narrowed from 3 um to 1 um gives a different netlist with the same devices. `test_own_extraction_against_hand` holds the path from the second pair's emitters to the degeneration's head to the hand sums of Wiring resistance within 25 %.
 
@@ -140,6 +140,8 @@ The first layout, judged on the own extraction, missed the bandwidth row at four
 | two cuts a via on the fast nets' stubs | 9.49 | 7.57 | 10.12 | 8.30 | 11.16 | 7.81 | 10.42 | 8.54 | 11.46 |
 | feedback 1.02 kohm, degeneration 76 ohm | 11.38 | 9.11 | 12.12 | 9.88 | 13.21 | 9.48 | 12.64 | 10.25 | 13.73 |
 | the same, Magic's netlist | 12.27 | 9.75 | 13.10 | 10.56 | 14.28 | 10.23 | 13.77 | 11.06 | 15.00 |
+| networks on every net that carries DC, supply straps 3.4 um (dd2a701) | 11.14 | 9.04 | 11.81 | 9.83 | 12.86 | 9.33 | 12.20 | 10.10 | 13.19 |
+| wiring re-laid for its current limits (6cea364) | 11.03 | 9.00 | 11.75 | 9.63 | 12.60 | 9.31 | 12.15 | 9.93 | 13.00 |
 
 Bandwidth is in GHz. The TIA-alone peaking at the five corners where it exceeds the stretch row moved as follows.
 
@@ -150,6 +152,8 @@ Bandwidth is in GHz. The TIA-alone peaking at the five corners where it exceeds 
 | wide stubs at the degeneration, supply ports under the core | 7.34 | 8.42 | 8.89 | 8.85 | 9.28 |
 | two cuts a via on the fast nets' stubs | 6.2 | 7.2 | 7.4 | 7.6 | 7.8 |
 | feedback 1.02 kohm, degeneration 76 ohm | 5.67 | 6.15 | 6.46 | 6.59 | 6.87 |
+| networks on every net that carries DC, supply straps 3.4 um (dd2a701) | 5.88 | 6.16 | 6.50 | 6.45 | 6.72 |
+| wiring re-laid for its current limits (6cea364) | 5.97 | 6.46 | 6.34 | 6.75 | 6.59 |
 
 Peaking is in dB. The 29 ohm of the degeneration's pads damped the first layout's loop, and it took 0.8 GHz off the slowest corner. Mending the wiring gave the bandwidth back and the peaking rose, so the sizing had to lift the slowest corner without lifting the cold ones. The mended layout reached 7.71 GHz at ss_rwcs_hwcs with 9.28 dB at ff_rbcs_hbcs, and nothing in the wiring was left that could give the 14 % still lacking.
 
@@ -169,40 +173,43 @@ Each candidate below was built, extracted and run at nine corners in the same wa
 
 The noise row binds the feedback from below. The resistance of the fast nets' stubs raised the peaking and with it the noise integrated to 10 GHz, so the extra cuts on those stubs (Wiring resistance) bought about 0.12 uA, which the lower feedback spends again. The eye row gains from the bandwidth in spite of the lower transimpedance: at ss_rwcs_hwcs the first layout's own extraction read 35.3 mV (`signoff sim signoff/tia.toml eye --corner ss_rwcs_hwcs`), and candidates of 1.07 kohm to 1.28 kohm without the cuts read 69 mV to 80 mV in two runs each. The chosen sizing keeps 14 % over the bandwidth row at its slowest corner (9.11 GHz) and 7 % under the noise limit. The transimpedance has 3.4 dB to give above its row.
 
+The loads were drawn 270 ohm and 167 ohm a side while each of their heads left by a 0.3 um stub and one Via1 cut, which added about 40 ohm a side in the own extraction. Re-laid for their current (Current density), the heads leave by stubs as wide as the head with a row of cuts, and that resistance is gone: with the drawn values kept, the slowest corner fell from 9.04 GHz to 8.40 GHz with the second load alone re-laid and to 8.74 GHz with the first alone, because the loop gain fell with the loads. The segments were lengthened until the bandwidth came back, to 1.35 um (211 ohm a side, 9.06 GHz with the second load alone) and 2.15 um (315 ohm a side), in `signoff sim signoff/tia.toml ac` on each trial's own extraction, 2026-12-22. The drawn value now holds the whole load, where before the wiring held a fifth of it.
+
 ## Results after extraction
 
-Every row of the specification is judged by signoff on the own extraction of `tia` (Own extraction), Magic's "c" netlist of `build/gds/tia.gds` with the resistance networks of the nets that touch an npn13G2. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` on all cores at 0e7954e, 2026-12-21, in which the six binding rows are met at all nine corners. `signoff sim signoff/tia.toml ac`, `noise`, `op` and `eye` on the netlist of the commit before, whose sense resistors' outputs still landed with two cuts, read the same to 0.01 GHz, 0.001 uA and 0.01 mW, and an eye of 69.8 mV at ss_rwcs_hwcs. The eye and Vce move from run to run (Run-to-run spread of the eye).
+Every row of the specification is judged by signoff on the own extraction of `tia` (Own extraction), Magic's "c" netlist of `build/gds/tia.gds` with the resistance networks of the nets that touch an npn13G2 or can carry DC. The photodiode model is a model file of the benches, so only the block is extracted. The figures below are those of `.ci/run` under `taskset -c 0,1` at 6cea364, 2026-12-22, in which every binding row is met at all nine corners and the run ends SIGNOFF PASS. The eye and Vce move from run to run (Run-to-run spread of the eye).
 
-| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 59.53 | 11.38 | 1.208 | 7.37 | 94.8 | 1.007 | 5.66 | 43.3 |
-| ss_rwcs_hwcs | 59.95 | 9.11 | 1.272 | 6.58 | 71.3 | 0.969 | 4.23 | 43.0 |
-| ss_rwcs_hbcs | 60.38 | 12.13 | 1.060 | 6.54 | 91.7 | 1.020 | 6.15 | 46.3 |
-| ss_rbcs_hwcs | 58.38 | 9.88 | 1.378 | 7.56 | 77.8 | 0.963 | 4.41 | 41.8 |
-| ss_rbcs_hbcs | 58.89 | 13.21 | 1.042 | 7.57 | 73.1 | 1.011 | 6.45 | 43.9 |
-| ff_rwcs_hwcs | 60.04 | 9.48 | 1.308 | 7.20 | 83.4 | 0.982 | 4.58 | 41.9 |
-| ff_rwcs_hbcs | 60.44 | 12.64 | 1.044 | 7.20 | 94.0 | 1.031 | 6.59 | 44.8 |
-| ff_rbcs_hwcs | 58.47 | 10.26 | 1.400 | 8.25 | 84.0 | 0.981 | 4.75 | 41.2 |
-| ff_rbcs_hbcs | 58.95 | 13.73 | 1.022 | 8.31 | 72.0 | 1.024 | 6.87 | 43.3 |
+| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Input noise (uA rms) | Power (mW) | Eye (mV) | Largest Vce (V) | Peaking (dB) | PSRR (dB) | Current density |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 60.21 | 11.03 | 1.252 | 7.10 | 101.3 | 1.034 | 5.97 | 44.6 | 0.696 |
+| ss_rwcs_hwcs | 60.67 | 9.00 | 1.303 | 6.36 | 70.5 | 0.991 | 4.89 | 44.3 | 0.621 |
+| ss_rwcs_hbcs | 60.99 | 11.75 | 1.112 | 6.33 | 107.1 | 1.046 | 6.46 | 44.3 | 0.618 |
+| ss_rbcs_hwcs | 59.19 | 9.63 | 1.389 | 7.30 | 77.2 | 0.977 | 4.75 | 45.0 | 0.709 |
+| ss_rbcs_hbcs | 59.58 | 12.60 | 1.074 | 7.31 | 77.9 | 1.025 | 6.34 | 45.2 | 0.711 |
+| ff_rwcs_hwcs | 60.74 | 9.31 | 1.338 | 6.92 | 88.0 | 1.015 | 5.18 | 44.0 | 0.683 |
+| ff_rwcs_hbcs | 61.04 | 12.15 | 1.097 | 6.91 | 99.1 | 1.066 | 6.75 | 44.2 | 0.683 |
+| ff_rbcs_hwcs | 59.26 | 9.93 | 1.413 | 7.91 | 81.9 | 1.004 | 5.02 | 44.8 | 0.779 |
+| ff_rbcs_hbcs | 59.63 | 13.00 | 1.055 | 7.97 | 77.1 | 1.055 | 6.59 | 44.9 | 0.786 |
 
-| Row | Worst on the own extraction | Corner | Margin | Worst on the schematic |
+| Row | Worst on the own extraction | Corner | Margin | Before the re-layout for current density (0e7954e) |
 |---|---|---|---|---|
-| transimpedance | 58.38 dBohm | ss_rbcs_hwcs | 3.4 dB | 57.97 dBohm |
-| bandwidth | 9.11 GHz | ss_rwcs_hwcs | 14 % | 7.27 GHz, under the row (Results on the schematic) |
-| input_noise | 1.400 uA rms | ff_rbcs_hwcs | 7 % | 1.019 uA rms |
-| power | 8.31 mW | ff_rbcs_hbcs | 45 % | 8.97 mW |
-| eye_opening | 71.3 mV | ss_rwcs_hwcs | 31.3 mV | 63.1 mV |
-| vce_max | 1.031 V | ff_rwcs_hbcs | 0.47 V | 1.050 V |
+| transimpedance | 59.19 dBohm | ss_rbcs_hwcs | 4.2 dB | 58.38 dBohm |
+| bandwidth | 9.00 GHz | ss_rwcs_hwcs | 12.5 % | 9.11 GHz |
+| input_noise | 1.413 uA rms | ff_rbcs_hwcs | 6 % | 1.400 uA rms |
+| power | 7.97 mW | ff_rbcs_hbcs | 47 % | 8.31 mW |
+| eye_opening | 70.5 mV | ss_rwcs_hwcs | 30.5 mV | 71.3 mV |
+| vce_max | 1.066 V | ff_rwcs_hbcs | 0.43 V | 1.031 V |
+| current_density | 0.786 | ff_rbcs_hbcs | 21 % | not measured; 3.40 to 4.33 at dd2a701 |
 
-The bandwidth is least at the two HBT wcs corners at 85 C with resistor wcs, and the noise most at resistor bcs with HBT wcs, where the feedback resistor is smallest and the input pair slowest. The loop's share of the input noise (`loop_noise_ua`) is 0.33 uA to 0.37 uA rms, over the 0.3 uA that the design review set for it (OL2); with the correction gates held the noise bench reads 0.96 uA to 1.35 uA. The peaking stretch row is missed at the five corners with HBT bcs or tt, up to 6.87 dB at ff_rbcs_hbcs, and PSRR meets its stretch row by 11 dB or more. The largest Vce is that of an input-pair device at every corner.
+The schematic alone misses the bandwidth row at ff_rbcs_hbcs (Results on the schematic), because the design is centred on its extraction. The bandwidth is least at the two HBT wcs corners at 85 C with resistor wcs, and the noise most at resistor bcs with HBT wcs, where the feedback resistor is smallest and the input pair slowest. The loop's share of the input noise (`loop_noise_ua`) is 0.32 uA to 0.37 uA rms, over the 0.3 uA that the design review set for it (OL2). The peaking stretch row is missed at seven corners, up to 6.75 dB at ff_rwcs_hbcs, and PSRR meets its stretch row by 14 dB or more. The largest Vce is that of an input-pair device at every corner.
 
 | Offset loop | Worst | Corner | Requirement |
 |---|---|---|---|
-| leftover offset at 67 uA (`loop_offset_mv`) | 1.76 mV | ss_rwcs_hwcs | at most 5 mV (OL1) |
+| leftover offset at 67 uA (`loop_offset_mv`) | 2.36 mV | ss_rwcs_hwcs | at most 5 mV (OL1) |
 | closed-loop high-pass corner (`highpass_mhz`) | 0.46 MHz | ff_rbcs_hbcs | at most 1 MHz |
-| offset with no photocurrent (`offset_mv`) | -5.36 mV | ff_rbcs_hwcs | |
-| output offset over 40 mismatch samples at tt, 3 sigma about the mean | -9.42 mV to +2.13 mV, sigma 1.93 mV | tt | within 10 mV (stretch) |
-| noise check (`loop_ratio`) | 1.068 | ff_rbcs_hbcs | at most 1.414 |
+| offset with no photocurrent (`offset_mv`) | -4.26 mV | ff_rbcs_hwcs | |
+| output offset over 40 mismatch samples at tt, 3 sigma about the mean | -7.72 mV to +1.99 mV, sigma 1.62 mV | tt | within 10 mV (stretch) |
+| noise check (`loop_ratio`) | 1.075 | ff_rbcs_hbcs | at most 1.414 |
 
 The rows `array_lvs`, `centroid`, `edge_dummies`, `rings` and `inductors` read 0 over every array, over `tia_core` and over `tia`, where the arrays of the core are inspected again as the block places them.
 
@@ -214,15 +221,15 @@ One eye run at ss_rbcs_hwcs took 336 s on the extracted block against 146 s on t
 
 ### Output load
 
-The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. The decks of `signoff sim signoff/tia.toml ac` on the own extraction, 2026-12-21, were rerun with each output's load changed from 50 fF, one thread a run.
+The output load sits inside the loop, because OUTP and OUTN are both the outputs and the feedback nodes. `signoff sim signoff/tia.toml ac` on the own extraction of 6cea364, 2026-12-22, was run on copies of the ac bench with each output's load changed from 50 fF.
 
 | Load a side | tt bandwidth (GHz) | tt peaking (dB) | ss_rwcs_hwcs bandwidth (GHz) | ss_rwcs_hwcs peaking (dB) | ff_rbcs_hbcs bandwidth (GHz) | ff_rbcs_hbcs peaking (dB) |
 |---|---|---|---|---|---|---|
-| 25 fF | 11.69 | 4.63 | 9.31 | 3.37 | 14.15 | 5.77 |
-| 50 fF | 11.38 | 5.67 | 9.11 | 4.23 | 13.73 | 6.87 |
-| 100 fF | 10.22 | 6.72 | 8.29 | 5.17 | 12.21 | 7.92 |
+| 25 fF | 11.75 | 5.29 | 9.53 | 4.22 | 13.87 | 6.01 |
+| 50 fF | 11.03 | 5.97 | 9.00 | 4.89 | 13.00 | 6.59 |
+| 100 fF | 9.71 | 6.33 | 8.00 | 5.37 | 11.38 | 6.74 |
 
-The transimpedance does not move with the load (59.53 dBohm, 59.95 dBohm and 58.95 dBohm at the three corners). At 100 fF the slowest corner keeps 8.29 GHz, over the 8 GHz row but under the 8.8 GHz that this design keeps for the next stage's wiring, so the next stage must still present 50 fF a side or less, its wiring included. The peaking grows with the load at every corner, because the load adds phase inside the loop.
+The transimpedance does not move with the load (60.21 dBohm, 60.67 dBohm and 59.63 dBohm at the three corners). At 100 fF the slowest corner reads 8.00 GHz, on the 8 GHz row, so the next stage must present 50 fF a side or less, its wiring included. Before the re-layout for current density the same loads read 9.31 GHz, 9.11 GHz and 8.29 GHz at ss_rwcs_hwcs. The peaking grows with the load at every corner, because the load adds phase inside the loop.
 
 ### Run-to-run spread of the eye
 
@@ -405,7 +412,7 @@ The whole TIA will add the wiring between the core and the loop and the port rou
 
 The paths below are estimated by hand from the drawn widths, lengths and cut counts of `build/gds/tia_core.gds`, with the values of Own extraction at 27 C. `tests/test_wiring_resistance.py` measures each in the built GDS and holds it to the hand figure within 25 %.
 
-The degeneration stands turned on the right of the second pair, with its e2a end level with the EA strap and its e2b end 8.4 um lower. EA runs straight into `e2a_link`, 3 um of Metal3. EB ends under EA, so e2b leaves the end of its strap through six Via3 cuts, crosses both straps on Metal4 and falls to `e2b_link`, 3 um of Metal3, past the end of the pair's collector and base tracks. The tails to the mirror branch off the links and carry only the DC. Each emitter of the npn13G2 arrays reaches its strap through four Via2 cuts. The degeneration's heads are 8 um wide, and each is reached by a Metal1 stub as wide as the head and a row of 19 Via1 cuts to its Metal2 pin (`wide_stubs` of the array). The single cut that each head had before cost 9.6 ohm a side with its stub. The input pair's strap is left at its middle, so that no part of the 0.6 um strap carries more than two emitters' current, and the mirror's sources leave its ring through one tap of 16 cuts a level.
+The degeneration stands turned on the right of the second pair, with its e2a end level with the EA strap and its e2b end 8.4 um lower. EA runs straight into `e2a_link`, 3 um of Metal3. EB ends under EA, so e2b leaves the end of its strap through six Via3 cuts, crosses both straps on Metal4 and falls to `e2b_link`, 3 um of Metal3, past the end of the pair's collector and base tracks. The tails to the mirror branch off the links and carry only the DC. Each emitter of the npn13G2 arrays reaches its strap through four Via2 cuts. The degeneration's heads are 8 um wide, and each is reached by a Metal1 stub as wide as the head and a row of 19 Via1 cuts to its Metal2 pin (`wide_stubs` of the array). The single cut that each head had before cost 9.6 ohm a side with its stub. The input pair's strap is left at its middle, so that no part of the 0.6 um strap carries more than two emitters' current, and the mirror's sources leave its 3.5 um ring through one tap of 19 cuts a level.
 
 | Net | Path | Drawn | R at 27 C (ohm) |
 |---|---|---|---|
@@ -416,11 +423,11 @@ The degeneration stands turned on the right of the second pair, with its e2a end
 | e2a | A5 to the degeneration's head | `e2a_link` 18.7 um, seven Via2 cuts at the pin, and the array's own pin | 2.4 |
 | e2b | B4 to the degeneration's head | six Via3 cuts, 19.3 um of Metal4 1.4 um to 2.4 um wide, 16 Via3 cuts, `e2b_link` 14.2 um, seven Via2 cuts at the pin, and the array's own pin | 5.5 |
 | e2a, e2b | the array's own pin inside `tia_degeneration`, included above | 19 Via1 cuts along a 0.3 um Metal2 pin of 8 um, fed at its middle | 0.6 |
-| e2a, e2b | link to the mirror's drain track | drop 1 um wide with four Via3 cuts at each end, tail and stub 2 um wide, five cuts each of Via3 and Via2 | 14.21, 13.44 |
+| e2a, e2b | link to the mirror's drain track | drop 1.6 um wide (34.6 um and 24.0 um long) with nine Via3 cuts at each end, tail 2 um wide (51.5 um and 54.0 um), 16 Via3 cuts, stub 2 um wide, five cuts each of Via3 and Via2 | 10.69, 10.27 |
 | e1 | strap middle to the mirror's drain track | Metal3 1.2 um by 27.0 um, `e1_drop` 1.2 um by 37.1 um with nine Via3 cuts at each end, `e1_tail` and stub 2 um wide, five cuts each of Via3 and Via2 | 11.11 |
-| e1, e2a, e2b | mirror's drain track to a drain | Metal2 0.3 um wide, up to 30.3 um, and one Via1 cut | up to 17.9 |
-| VSS | mirror's ring tap to the core's VSS port | 16 cuts each of Via1 to Via3, `vss_mirror` 6.6 um wide, 36 Via3 cuts, `vss_bias` 2.8 um by 64.1 um, 16 Via3 cuts and 1.9 um of `vss_right` | 4.62 |
-| VSS | reference unit's sources to the ring tap | its source strap and the 1 um Metal1 ring round both sides | 4.5 |
+| e1, e2a, e2b | mirror's drain track to a drain | Metal2 0.6 um wide, up to 30.3 um, and one Via1 cut | up to 13.4 |
+| VSS | mirror's ring tap to the core's VSS port | 17 cuts each of Via1 to Via3 under the track (19 in the 8 um landing), `vss_mirror` 6.6 um wide, 49 Via3 cuts, `vss_bias` 3.4 um by 64.8 um, 49 Via3 cuts and 2.2 um of `vss_right` | 3.72 |
+| VSS | reference unit's sources to the ring tap | its 0.6 um tie and the 3.5 um Metal1 ring round both sides, about 52 um a side | 1.9 |
 
 Each side's emitters, in parallel through the strap, and its path to the head are in series with the drawn degeneration: 4.0 ohm on e2a and 6.8 ohm on e2b by hand, 10.8 ohm together. The own extraction of the same GDS reads 4.6 ohm and 7.1 ohm (`test_own_extraction_against_hand`). Before the wide stubs the sum was 29 ohm by the extraction, and before the emitter re-layout 170 ohm by hand. The tail branches are in series with current sources and move no small-signal figure, and their DC drop comes off the mirror's headroom.
 
@@ -457,32 +464,42 @@ Every resistor of the own extraction is held to the current limit of its layer a
 
 The Cont cuts lie inside the kit's devices and are not in the networks, so their 0.3 mA a cut is not checked. Square counting gives no resistance between two points that face each other across a strap, so current that crosses a strap is not seen. A width is taken through the element's ends, which is exact for a strip and conservative where a narrow wire meets a wide one.
 
-`signoff sim signoff/tia.toml current_density`, 2026-12-22, on the build of dd2a701, reads a worst ratio of 3.40 to 4.33 over the nine corners, the highest at ff_rbcs_hbcs. The ten highest elements there:
+`signoff sim signoff/tia.toml current_density`, 2026-12-22, on the build of dd2a701, in which the block's straps were already widened, read a worst ratio of 3.40 to 4.33 over the nine corners. Every element over 1 lay in the arrays' own wiring or in the taps next to them. Before the straps were widened, `vcc_right` read 1.22 at ff_rbcs_hbcs. The wiring was then re-laid, and the same run on the build of 6cea364 reads 0.62 to 0.79, with the worst at ff_rbcs_hbcs.
+
+| Element | Before (mA, ratio) | Change | After (mA, ratio) |
+|---|---|---|---|
+| heads of `tia_second_load` and `tia_first_load` | 1.56 and 0.75 on 0.3 um Metal1 and one Via1 cut, 4.33 and 2.09 | stubs as wide as the head with a row of cuts, joins on 1 um Metal2 tracks, segments lengthened (Sizing on the own extraction) | 1.57 on the 1 um join, 0.78 |
+| collector stubs of both HBT pairs | 0.75 and 0.46 through the PCell's 0.24 um bar, a 0.3 um stub and one cut, 2.09 | stub as wide as the bar, four cuts, 0.6 um Metal2 track (every npn13G2 array) | under 0.75 |
+| OUTP, OUTN, c1a and c1b taps | the load's current along the 0.3 um fast track and 0.3 um stubs, 2.60 | the load's and the pair's stubs lined up at one x, 1.2 um (outputs) and 0.6 um (first stage) wide | under 0.75 |
+| ring of `tia_mirror` | 2.57 a side round a 1 um Metal1 ring, 2.57 | ring 3.5 um wide, with 0.20 um between the contacts of a wide band (Cnt.b1) | under 0.75 |
+| drain tracks of `tia_mirror` | 0.94 on 0.3 um Metal2, 1.57 | 0.6 um tracks | under 0.75 |
+| `vcc_right`, `vss_right`, the block's `vcc` and `vss` | 5.3 on 2 um Metal4, 1.22 | 3.4 um | 0.76 |
+| `vcc_outputs` | 3.1 on 1 um Metal3, 1.56 | 2 um | 0.78 |
+| `vss_bias` and the mirror's tap | 5.1 on 2.8 um Metal3, 0.91; 16 cuts a level, 0.80 | 3.4 um, moved under the grown mirror; 19 cuts a level | under 0.75 |
+| e2a and e2b drops | four Via3 cuts at each join, 0.93 | drops 1.6 um, nine cuts | under 0.75 |
+
+The ten highest elements at ff_rbcs_hbcs on the build of 6cea364:
 
 | Element | Net | Layer and size | Place (um) | Current (mA) | Ratio |
 |---|---|---|---|---|---|
-| Rw269 | VCC | Metal1 0.30 um | (76.68, 552.73) | 1.560 | 4.33 |
-| Rw4077 | net_74_68_550_51 | Metal1 0.30 um | (76.68, 549.77) | 1.560 | 4.33 |
-| Rw4078 | net_74_68_550_51 | Metal1 0.30 um | (81.08, 549.77) | 1.560 | 4.33 |
-| Rw194 | OUTP | Metal1 0.30 um | (81.08, 552.73) | 1.560 | 4.33 |
-| Rw268 | VCC | Metal1 0.30 um | (72.28, 552.73) | 1.527 | 4.24 |
-| Rw4072 | net_70_28_550_51 | Metal1 0.30 um | (72.28, 550.17) | 1.527 | 4.24 |
-| Rw122 | OUTN | Metal1 0.30 um | (85.48, 552.73) | 1.527 | 4.24 |
-| Rw4073 | net_70_28_550_51 | Metal1 0.30 um | (85.48, 550.17) | 1.527 | 4.24 |
-| Rw559 | VCC | Via1 1 cut | (76.68, 553.22) | 1.560 | 3.90 |
-| Rw4081 | net_74_68_550_51 | Via1 1 cut | (81.08, 548.88) | 1.560 | 3.90 |
+| Rw836 | VCC | Via2, 2 cuts | (75.30, 562.29) | 0.629 | 0.786 |
+| Rw832 | VCC | Via2, 2 cuts | (73.66, 562.29) | 0.629 | 0.786 |
+| Rw895 | VCC | Via3, 1 cut | (75.30, 562.71) | 0.314 | 0.785 |
+| Rw883 | VCC | Via3, 1 cut | (73.66, 562.71) | 0.314 | 0.785 |
+| Rw894 | VCC | Via3, 1 cut | (74.89, 562.71) | 0.314 | 0.785 |
+| Rw884 | VCC | Via3, 1 cut | (74.07, 562.71) | 0.314 | 0.785 |
+| Rw885 | VCC | Via3, 1 cut | (74.48, 562.71) | 0.314 | 0.784 |
+| Rw4733 | net_74_68_559_11 | Metal2 1.00 um | (78.88, 556.43) | 1.565 | 0.782 |
+| Rw564 | VCC | Metal3 2.00 um | (92.81, 570.68) | 3.124 | 0.781 |
+| Rw602 | VCC | Metal4 2.00 um | (74.43, 566.69) | 3.124 | 0.781 |
 
-All ten are the heads of `tia_second_load`, whose segments carry a side's whole collector current through the rppd style's 0.3 um Metal1 stubs and one Via1 cut each. The other elements over 1 at that corner lie in the arrays' own wiring as well: the heads of `tia_first_load` (0.75 mA), the collector stubs and cuts of both HBT pairs (0.75 mA and 0.48 mA on 0.3 um Metal1, Metal2 and one cut), the Metal1 ring of `tia_mirror`, which carries the sources' 4.9 mA round both sides to its one tap (2.57 mA a side on 1 um), and the mirror's 0.3 um Metal2 drain tracks (up to 0.94 mA). The row therefore stays in the pending list.
+The first seven are the cuts where the second load's VCC tap lands on its 1 um pin, the eighth a join of that load, and the last two `vcc_outputs` and its stub to the load. The mirror grew 4 um wider and 6.5 um taller, so `vss_bias` moved from 1.4 um to -5.8 um in the core and the core grew downwards by 7.5 um, which the block's input and output tracks follow (`CORE_BOTTOM`). The slowest corner moved from 9.04 GHz to 9.00 GHz over the re-layout, and the transimpedance rose from 59.12 dBohm to 59.19 dBohm at its lowest corner.
 
-The block's own straps were widened in the same change. `vcc_right`, `vss_right` and the block's `vcc` and `vss` went from 2 um to 3.4 um of Metal4 (5.3 mA and 5.1 mA at ff_rbcs_hbcs, ratios 0.78 and 0.75) and `vcc_outputs` from 1 um to 2 um of Metal3 (3.1 mA, 0.78), and the mirror's e1 tap lands with seven cuts a level. `vss_bias` reads 0.91 on 2.8 um; a wider one put its Via3 cuts too close to those of the mirror's tap. The slowest corner moved from 9.11 GHz to 9.04 GHz with these changes.
-
-Drawing the loads with pin-wide stubs and 1 um joins (`wide_stubs` of the array) and the collectors' stubs 0.6 um to 1.2 um wide brought every load element under 0.8 in a trial of the same day, and took the slowest corner from 9.04 GHz to 8.09 GHz by the capacitance that it added to OUTP, OUTN, c1a and c1b, so it was not kept. Loads, collector stubs and the mirror's ring need a layout that carries their current on the side away from the fast nets, with the bandwidth row's 10 % margin held.
-
-By hand, the VCC port strap (5 um of Metal3) carries the block's whole supply current: at tt the op's supply current is 4.654 mA, and the bench reads 4.654 mA on that strap and a ratio of 0.465 against its 10 mA (`test_port_strap_against_hand`). A copy whose `vcc_port` is narrowed to 1 um reads a ratio over 1 on it (`test_narrowed_vcc_strap_fails`).
+By hand, the VCC port strap (5 um of Metal3) carries the block's whole supply current: at tt the op's supply current and the bench's current on that strap agree within 1 % (4.654 mA on the build of dd2a701), and its ratio is that current over 10 mA (`test_port_strap_against_hand`). A copy whose `vcc_port` is narrowed to 1 um reads a ratio over 1 on it (`test_narrowed_vcc_strap_fails`).
 
 ## Block layout
 
-The block `tia` is one cell, `build/gds/tia.gds`, 146.9 um wide and 642.7 um tall (94438 um2 by signoff's lvs), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
+The block `tia` is one cell, `build/gds/tia.gds`, 149.3 um wide and 649.2 um tall (96912 um2 by signoff's lvs at 6cea364), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
 
 | Row, from the top | Cells |
 |---|---|
