@@ -156,6 +156,15 @@ def test_wires_of_two_nets_that_touch_are_refused():
         build(plan(tracks=tracks))
 
 
+# two nets' wires closer than the kit's Metal3 space pass both LVS runs and fail its DRC (M3.b)
+def test_wires_of_two_nets_too_close_are_refused():
+    build(plan(tracks=(TRACKS[0]._replace(at=12.0 - 0.3 - 0.21),) + TRACKS[1:] + (middle(),)))
+    near = TRACKS[0]._replace(at=12.0 - 0.3 - 0.15)
+    with pytest.raises(ValueError, match=r"wires of VSS and A lie 0\.150 um apart on Metal3 near .*"
+                                         r"under its 0\.21 um space"):
+        build(plan(tracks=(near,) + TRACKS[1:] + (middle(),)))
+
+
 def test_tap_just_past_the_pin_end_is_refused():
     build(plan(taps={("first", "A"): Tap("a", 1.0)}))
     with pytest.raises(ValueError, match="from 0 to 1"):

@@ -161,6 +161,48 @@ def test_centroid_without_matched_sides_fails():
         centroid.figure({})
 
 
+# a ratioed mirror: every side is judged against its diode-connected reference R
+MIRROR_PITCH = 6630
+
+
+def mirror(pattern):
+    nets = {"A": "OA", "B": "OB", "R": "GATE"}
+    row = []
+    for column, label in enumerate(pattern):
+        if label == "D":
+            row.append(device(f"D{column}", column * MIRROR_PITCH, kind="sg13_lv_nmos", dummy=True,
+                              nets={"D": None, "G": "VSS", "S": "VSS", "B": "VSS"}))
+        else:
+            row.append(device(f"{label}{column}", column * MIRROR_PITCH, kind="sg13_lv_nmos",
+                              nets={"D": nets[label], "G": "GATE", "S": "VSS", "B": "VSS"}))
+    return row
+
+
+def test_one_mirror_alone_is_judged_against_its_reference():
+    assert library.find("nmos_mirror_4").pattern.rows == ("DBABRBABD",)
+    value, lines = centroid.figure({"m": mirror("DBABRBABD")})
+    assert value == 0
+    assert any("from the centroid of the reference" in line for line in lines)
+
+
+# the review's draw of seed 20261221: two units of nmos_mirror_4 with their wiring columns
+# exchanged; side A then sits at columns 1 and 6 against R at 4, half a pitch off by hand
+def test_exchanged_mirror_columns_move_a_side_off_its_reference():
+    value, _ = centroid.figure({"m": mirror("DABBRBABD")})
+    assert value == pytest.approx(MIRROR_PITCH / 2)
+    assert value > spec_limit("centroid")
+
+
+def test_two_diode_connected_sides_fail():
+    row = mirror("DBABRBABD")
+    row[1] = row[1]._replace(nets={"D": "OB", "G": "OB", "S": "VSS", "B": "VSS"})
+    row[3] = row[3]._replace(nets={"D": "OB", "G": "OB", "S": "VSS", "B": "VSS"})
+    row[5] = row[5]._replace(nets={"D": "OB", "G": "OB", "S": "VSS", "B": "VSS"})
+    row[7] = row[7]._replace(nets={"D": "OB", "G": "OB", "S": "VSS", "B": "VSS"})
+    with pytest.raises(InvariantError, match="each diode-connected"):
+        centroid.figure({"m": row})
+
+
 def test_moved_device_gives_the_hand_calculated_offset(built, tmp_path):
     # DABBAD: the second device from the left is on side A, whose other device is fourth;
     # moving it 100 nm right moves side A's centroid by 100 / 2 = 50 nm, side B stays
@@ -287,6 +329,30 @@ def test_end_dummy_off_pitch_is_counted(built, tmp_path, moved):
     assert "a step that no two neighbours in the row keep" in result.stdout
 
 
+# the review's draw that moved an end dummy across its row: the upper row's right end dummy of
+# hbt_pair_4, 0.5 um in y
+def test_end_dummy_off_its_row_is_counted(built, tmp_path):
+    path = variant(built, str(tmp_path), "hbt_pair_4")
+
+    def move(layout, top):
+        upper_right = max(top.each_inst(), key=lambda instance: (instance.dcplx_trans.disp.x,
+                                                                  instance.dcplx_trans.disp.y))
+        upper_right.transform(db.DTrans(0, 0.5))
+
+    edit(path, move)
+    result, figures = run(str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["edges_without_dummy"] == 1
+    assert "a dummy +0.500 um across the row from its non-dummy neighbour" in result.stdout
+
+
+@pytest.mark.parametrize("moved, counted", [(0.5, 0), (1.5, 1), (-1.5, 1)])
+def test_end_dummy_across_the_row_against_the_tolerance(moved, counted):
+    row = [device("D1", 0, dummy=True), device("A1", 6700), device("B1", 13400), device("D2", 20100, dummy=True)]
+    row[-1] = row[-1]._replace(position=(20100, moved))
+    assert edges.figure({"a": row})[0] == counted
+
+
 @pytest.mark.parametrize("moved, counted", [(0.5, 0), (1.5, 1), (-1.5, 1)])
 @pytest.mark.parametrize("end", ["left", "right"])
 def test_end_dummy_step_against_the_tolerance(end, moved, counted):
@@ -397,6 +463,23 @@ def test_dropped_netlist_device_is_a_mismatch(built, tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["lvs_mismatches"] == 1
     assert "# hbt_pair_2: circuit hbt_pair_2/HBT_PAIR_2: NoMatch" in result.stdout
+
+    # standing alone and judging, the command fails on it
+    judged = subprocess.run([sys.executable, "-m", "thali.invariants", "--build", str(tmp_path), "--run-dir",
+                             os.path.join(str(tmp_path), "lvs"), "--judge"], cwd=REPO, capture_output=True,
+                            text=True, env=dict(os.environ, PYTHONPATH=REPO))
+    assert judged.returncode == 1
+    assert "lvs_mismatches = 1, over its limit of 0" in judged.stderr
+
+
+def test_judge_with_garbled_limits_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "centroid"\nfigure = "invariants.centroid_offset_nm"\nmax = 1\n')
+    result = subprocess.run([sys.executable, "-m", "thali.invariants", "--build", str(tmp_path), "--judge",
+                             "--limits", str(limits)], cwd=REPO, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=REPO))
+    assert result.returncode == 2
+    assert "no row with a max for" in result.stderr
 
 
 def test_garbled_resistor_card_fails():

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from thali import pdk, tiler
-from thali.primitives import Array
+from thali.primitives import Array, Block
 from thali.route import CUTS, STACK, label, snap, stack, wire
 
 CUT_LAYERS = tuple(cut for cut, *_ in CUTS.values())
@@ -31,6 +31,11 @@ ORIENTATIONS = {"R0": db.DTrans.R0, "R90": db.DTrans.R90, "R180": db.DTrans.R180
 # metal of the stubs that join a pin to a track on each metal, at right angles to the track
 STUB_METAL = {"Metal3": "Metal4", "Metal4": "Metal3", "Metal5": "Metal4", "TopMetal2": "TopMetal1",
               "TopMetal1": "TopMetal2"}
+
+# the kit's least space between two wires on each metal (M1.b, Mn.b, TM1.b, TM2.b)
+SPACING = {"Metal1": pdk.RULES["M1.b"], "Metal2": pdk.RULES["Mn.b"], "Metal3": pdk.RULES["Mn.b"],
+           "Metal4": pdk.RULES["Mn.b"], "Metal5": pdk.RULES["Mn.b"], "TopMetal1": pdk.RULES["TM1.b"],
+           "TopMetal2": pdk.RULES["TM2.b"]}
 
 # least length of a stub's landing along its pin, so that a Metal3 or Metal4 landing on a
 # 0.3 um pin keeps the least metal area (Mn.d)
@@ -157,7 +162,11 @@ def _pins(block, placed, cells):
     for instance in block.instances:
         trans = placed[instance.name][0]
         ports = set(instance.cell.ports)
+        inner = set(instance.cell.nets) - ports if isinstance(instance.cell, Block) else set()
         for port, metal, area in pins(cells[instance.cell.name]):
+            if port in inner:
+                # an inner block labels the nets that its benches probe; they are not its ports
+                continue
             if port not in ports:
                 raise ValueError(f"{instance.cell.name}: pin {port} is not a port of the cell")
             found.append(Pin(instance.name, port, instance.nets[port], metal, area.transformed(trans)))
@@ -357,6 +366,7 @@ def _join(block, cell, wiring, found):
     regions = {net: {layer: db.Region(part.begin_shapes_rec(layer)) for layer in layers} for net, part in wiring.items()}
     for layer in layers:
         owners = []
+        space = SPACING.get(names[layer])
         for net, by_layer in regions.items():
             region = by_layer[layer]
             if region.is_empty():
@@ -366,6 +376,13 @@ def _join(block, cell, wiring, found):
                 if not touching.is_empty():
                     _refuse(block, f"wires of {other} and {net} touch on {names[layer]} near "
                                    f"{touching.bbox().to_dtype(layout.dbu)}")
+                if space:
+                    close = earlier.separation_check(region, round(space / layout.dbu))
+                    if not close.is_empty():
+                        pair = next(iter(close.each()))
+                        _refuse(block, f"wires of {other} and {net} lie {pair.distance() * layout.dbu:.3f} um apart "
+                                       f"on {names[layer]} near {pair.bbox().to_dtype(layout.dbu)}, under its "
+                                       f"{space} um space")
             owners.append((net, region))
         for pin in found:
             if names[layer] != pin.metal:

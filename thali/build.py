@@ -17,19 +17,28 @@ def arrays():
     return list(found.values())
 
 
+def write_array(array, out):
+    """One array's GDS, its netlist for ngspice and its netlist for the kit's KLayout LVS, under
+    out/gds and out/netlist; returns its outline in um."""
+    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
+    os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    layout.technology_name = pdk.TECHNOLOGY
+    cell = tiler.tile(layout, array)
+    layout.write(os.path.join(out, "gds", array.name + ".gds"))
+    netlist.write(array, os.path.join(out, "netlist", array.name + ".spice"), "kit")
+    netlist.write(array, os.path.join(out, "netlist", array.name + ".cdl"), "klayout")
+    return cell.dbbox()
+
+
 def build(out):
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
     names = []
     for array in arrays():
-        layout = db.Layout()
-        layout.dbu = pdk.DBU
-        layout.technology_name = pdk.TECHNOLOGY
-        cell = tiler.tile(layout, array)
-        layout.write(os.path.join(out, "gds", array.name + ".gds"))
-        netlist.write(array, os.path.join(out, "netlist", array.name + ".spice"), "kit")
-        netlist.write(array, os.path.join(out, "netlist", array.name + ".cdl"), "klayout")
-        names.append(cell.name)
+        write_array(array, out)
+        names.append(array.name)
 
     # assembled blocks, each after the blocks it places
     for block in tia.TIA.blocks + [tia.TIA]:

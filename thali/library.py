@@ -1,3 +1,6 @@
+import argparse
+import sys
+
 from thali.primitives import Array, Device, Pattern, Ring
 
 HBT_UNIT = Device("npn13G2", {"Nx": 1, "le": 0.9e-6, "we": 0.07e-6})
@@ -106,7 +109,7 @@ def nmos_mirror(name, unit, gate, outputs, ring_width=1.0, track_width=0.0):
     nets["R"] = {"D": gate, "G": gate, "S": "VSS", "B": "VSS"}
     nets["D"] = {"D": None, "G": "VSS", "S": "VSS", "B": "VSS"}
     return Array(name, unit, Pattern((row,)), nets, (Ring("substrate", "VSS", width=ring_width, clearance=1.0),),
-                 track_width=track_width)
+                 track_width=track_width, reference="R")
 
 
 def nmos_pair(name, rows, unit, sources=("SA", "SB")):
@@ -139,3 +142,52 @@ ARRAYS = [
                 {"A": ("OA", 2), "B": ("OB", 4)}),
     nmos_pair("nmos_pair_4", ("DABBAABBAD",), Device("sg13_lv_nmos", {"w": 2e-6, "l": 0.5e-6, "ng": 2})),
 ]
+
+
+def describe(array):
+    device = ", ".join(f"{name} {value * 1e6:g} um" if name not in ("Nx", "b", "ng") else f"{name} {value:g}"
+                       for name, value in array.device.params.items())
+    rows = "/".join(array.pattern.rows)
+    kind = f"ratioed about {array.reference}" if array.reference else "matched" if len(array.pattern.labels) > 1 \
+        else "one side"
+    return f"{array.device.model} ({device}), {rows}, {kind}"
+
+
+def main(argv=None):
+    from thali import build
+
+    parser = argparse.ArgumentParser(prog="python3 -m thali.library",
+                                     description="lists the arrays of the library and of its blocks, or draws one")
+    parser.add_argument("name", nargs="?", help="the array to draw")
+    parser.add_argument("--list", action="store_true", help="every array with its device, pattern and outline")
+    parser.add_argument("--out", default="build", help="folder of the drawn array's gds and netlist folders")
+    args = parser.parse_args(argv)
+    arrays = {array.name: array for array in build.arrays()}
+    if args.list:
+        for array in arrays.values():
+            size = tiled_size(array)
+            print(f"{array.name}: {describe(array)}, {size.width():.2f} um x {size.height():.2f} um")
+        return 0
+    if not args.name:
+        parser.error("give an array's name, or --list")
+    if args.name not in arrays:
+        print(f"library: no array {args.name}; python3 -m thali.library --list names them", file=sys.stderr)
+        return 2
+    outline = build.write_array(arrays[args.name], args.out)
+    print(f"wrote {args.out}/gds/{args.name}.gds, {args.out}/netlist/{args.name}.spice and "
+          f"{args.out}/netlist/{args.name}.cdl, {outline.width():.2f} um x {outline.height():.2f} um")
+    return 0
+
+
+def tiled_size(array):
+    import klayout.db as db
+
+    from thali import pdk, tiler
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    layout.technology_name = pdk.TECHNOLOGY
+    return tiler.tile(layout, array).dbbox()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

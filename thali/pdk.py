@@ -74,6 +74,8 @@ RULES = {
     "NBL.a": 1.00,
     "Cnt.d": 0.07,     # GatPoly enclosure of Cont
     "Mn.d": 0.144,     # Metal2 to Metal5 area
+    "M1.b": 0.18,      # Metal1 space
+    "Mn.b": 0.21,      # Metal2 to Metal5 space
     "MIM.b": 0.60,     # MIM space
     "MIM.c": 0.60,     # Metal5 enclosure of MIM
     "TV1.a": 0.42,     # TopVia1 size

@@ -12,6 +12,32 @@ MODELS = {
 # parameters that count rather than measure
 COUNTS = {"Nx", "b", "ng"}
 
+# The kit's ranges, from the PCells' technology parameters (rppd_minW, rppd_minL, nmos_minL,
+# nmos_maxL, nmos_minW, nmos_maxW, nmos_maxNG, npn13G2_minNX, npn13G2_maxNX, cmim_minLW), in
+# metres. The npn13G2 PCell draws one emitter of le 0.9 um by we 0.07 um and nothing else, and
+# bent rppd segments (b over 0) are not used here. An nmos width is that of one finger, w over ng.
+RANGES = {
+    "rppd": {"w": (0.5e-6, None), "l": (0.5e-6, None), "b": (0, 0)},
+    "sg13_lv_nmos": {"l": (0.13e-6, 10e-6), "ng": (1, 100)},
+    "npn13G2": {"Nx": (1, 10), "le": (0.9e-6, 0.9e-6), "we": (0.07e-6, 0.07e-6)},
+    "cap_cmim": {"w": (1.14e-6, None), "l": (1.14e-6, None)},
+}
+FINGER = (0.15e-6, 10e-6)
+
+# a length or width over this is a size typed in um where metres are meant
+UNIT_SLIP = 1e-3
+
+
+def _span(low, high, scale):
+    def shown(value):
+        return f"{value / scale:g}" if scale != 1 else f"{value:g}"
+    unit = " um" if scale != 1 else ""
+    if low == high:
+        return f"{shown(low)}{unit} only"
+    if high is None:
+        return f"at least {shown(low)}{unit}"
+    return f"{shown(low)}{unit} to {shown(high)}{unit}"
+
 RING_KINDS = ("nbl", "substrate")
 
 
@@ -44,6 +70,22 @@ class Device:
                     _fail("Device", name, f"out of range: {value}")
             elif value <= 0:
                 _fail("Device", name, f"must be positive, got {value}")
+            elif value > UNIT_SLIP:
+                _fail("Device", name, f"{self.model} {name} of {value:g} m is over 1 mm; sizes are in metres, "
+                                      f"so {value:g} um is {value * 1e-6:g}")
+        for name, (low, high) in RANGES[self.model].items():
+            value = self.params[name]
+            scale = 1 if name in COUNTS else 1e-6
+            if value < low * (1 - 1e-9) or (high is not None and value > high * (1 + 1e-9)):
+                shown = f"{value:g}" if scale == 1 else f"{value / scale:g} um"
+                _fail("Device", name, f"{self.model} {name} of {shown} is out of the kit's range, "
+                                      f"{_span(low, high, scale)}")
+        if self.model == "sg13_lv_nmos":
+            finger = self.params["w"] / self.params["ng"]
+            if not FINGER[0] * (1 - 1e-9) <= finger <= FINGER[1] * (1 + 1e-9):
+                _fail("Device", "w", f"sg13_lv_nmos w of {self.params['w'] * 1e6:g} um over {self.params['ng']} "
+                                     f"fingers is {finger * 1e6:g} um a finger, out of the kit's range, "
+                                     f"{_span(*FINGER, 1e-6)}")
         object.__setattr__(self, "params", MappingProxyType(dict(self.params)))
 
     @property
@@ -57,6 +99,9 @@ class Pattern:
     dummy: str = "D"
 
     def __post_init__(self):
+        if isinstance(self.rows, str):
+            _fail("Pattern", "rows", f"got the string {self.rows!r}; rows are a tuple of strings, "
+                                     f"such as ({self.rows!r},)")
         rows = tuple(self.rows)
         object.__setattr__(self, "rows", rows)
         if not rows or not all(isinstance(row, str) and row for row in rows):
@@ -115,6 +160,9 @@ class Array:
     # width of the stubs, tracks, spines and ring ties in um where they carry more current than
     # the style's own width may (0 keeps the style's)
     track_width: float = 0.0
+    # the label of the reference unit of a ratioed array, such as a mirror, whose other sides
+    # hold unequal unit counts; every other array of more than one label is a matched one
+    reference: str = ""
 
     def __post_init__(self):
         if not self.name.isidentifier():
@@ -134,6 +182,23 @@ class Array:
             _fail("Array", "wide_stubs", f"only rppd heads take wide stubs, not {self.device.model}")
         if self.track_width < 0:
             _fail("Array", "track_width", f"must not be negative, got {self.track_width}")
+        counts = {label: sum(row.count(label) for row in self.pattern.rows) for label in self.pattern.labels}
+        if self.reference:
+            if self.reference not in counts:
+                _fail("Array", "reference", f"{self.name}: the reference label {self.reference!r} is not in the "
+                                            f"pattern {list(self.pattern.rows)}")
+        elif len(set(counts.values())) > 1:
+            _fail("Array", "pattern", f"{self.name}: a matched array needs equal sides, got "
+                                      f"{', '.join(f'{count} {label}' for label, count in counts.items())}; "
+                                      f"a ratioed one names its reference label")
+        if self.device.model == "npn13G2":
+            for index, row in enumerate(self.pattern.rows):
+                inner = row[1:-1].find(self.pattern.dummy)
+                if inner >= 0:
+                    _fail("Array", "pattern", f"{self.name}: an inner dummy at column {inner + 2} of row {index + 1} "
+                                              f"({row}); an npn13G2 dummy leaves by a Metal2 jumper along its row "
+                                              f"to the ring, which would cross the emitters between, so dummies "
+                                              f"stand at the row ends only")
         if self.series and self.device.model != "rppd":
             _fail("Array", "series", f"only rppd segments can be joined in series, not {self.device.model}")
         rings = tuple(self.rings)

@@ -6,6 +6,8 @@ from thali.invariants.devices import place
 from thali.invariants.kinds import INDUCTOR_CLASSES, KINDS
 from thali.invariants.nets import Nets
 
+FIGURES = ("lvs_mismatches", "centroid_offset_nm", "edges_without_dummy", "rings_missing", "inductors")
+
 Report = namedtuple("Report", "name schematic extracted arrays matched mismatches rings inductors notes",
                     defaults=((),))
 

@@ -75,21 +75,48 @@ def pair_offsets(groups):
     return found
 
 
+def reference(devices, groups):
+    """The side of a ratioed array's diode-connected reference, an sg13_lv_nmos whose drain lies
+    on its gate, or None."""
+    found = [side for side, positions in groups.items()
+             if all(device.kind == "sg13_lv_nmos" and device.nets["D"] == device.nets["G"]
+                    for device in devices if not device.dummy and device.position in positions)]
+    if len(found) > 1:
+        raise InvariantError(f"sides {', '.join(found)} are each diode-connected, a ratioed array has one reference")
+    return found[0] if found else None
+
+
+def reference_offsets(groups, side):
+    """(side, reference, nm) for every other side of a ratioed array."""
+    return [(other, side, math.dist(centre(positions), centre(groups[side])))
+            for other, positions in sorted(groups.items()) if other != side]
+
+
 def figure(arrays):
-    """Largest distance between the centroids of two matched sides over all arrays, in nm."""
+    """Largest distance between the centroids of two matched sides, or between a side of a
+    ratioed array and its reference, over all arrays, in nm."""
     worst, lines = None, []
     for name, devices in arrays.items():
         groups = sides(devices)
+        ratioed = reference(devices, groups)
+        if ratioed is not None:
+            for side, _, offset in reference_offsets(groups, ratioed):
+                lines.append(f"{name}: side {side} ({len(groups[side])} devices) {offset:.1f} nm from the centroid "
+                             f"of the reference {ratioed or 'on the gate net'}")
+                worst = offset if worst is None else max(worst, offset)
+            continue
         for first, second, offset in pair_offsets(groups):
             lines.append(f"{name}: sides {first} and {second}, {len(groups[first])} devices each, "
                          f"{offset:.1f} nm apart")
             worst = offset if worst is None else max(worst, offset)
     if worst is None:
-        raise InvariantError(f"no array of {', '.join(arrays) or 'none'} has two sides of equal device count")
+        raise InvariantError(f"no array of {', '.join(arrays) or 'none'} has two sides of equal device count "
+                             f"or a ratioed side beside a diode-connected reference")
     kinds = sorted({device.kind for devices in arrays.values() for device in devices})
     bodies = "; ".join(f"{kind}: {' and '.join(show(name) for name in KINDS[kind].body)} inside its "
                        f"{show(KINDS[kind].marker)} box" for kind in kinds)
-    lines.insert(0, f"matched pairs: {len(lines)}, arrays: {len(arrays)}; sides of {', '.join(SERIES)} by their "
-                    f"series paths through inner nets, other sides by the nets not on every non-dummy device; "
-                    f"a device sits at the centroid of its body ({bodies})")
+    lines.insert(0, f"matched pairs and ratioed sides: {len(lines)}, arrays: {len(arrays)}; sides of "
+                    f"{', '.join(SERIES)} by their series paths through inner nets, other sides by the nets not on "
+                    f"every non-dummy device; in a ratioed array every side is judged against its diode-connected "
+                    f"reference; a device sits at the centroid of its body ({bodies})")
     return round(worst, 3), lines

@@ -49,6 +49,24 @@ def off_pitch(row):
     return found
 
 
+def off_row(row):
+    """Row ends whose dummy stands across the row from where the row's non-dummy devices stand."""
+    active = [device for device in row if not device.dummy]
+    if not active:
+        return []
+    found = []
+    for end, device, neighbour in (("left", row[0], active[0]), ("right", row[-1], active[-1])):
+        if device.dummy:
+            offset = _across_position(device) - _across_position(neighbour)
+            if abs(offset) > PITCH_TOLERANCE:
+                found.append((end, device, offset))
+    return found
+
+
+def _across_position(device):
+    return device.position[0] if device.turned else device.position[1]
+
+
 def bare_ends(devices):
     """(row, end, device, reason) for every row end that is not a dummy at the row's pitch, and
     for every position that a border row of dummies alone lacks against the array's longest row."""
@@ -62,6 +80,9 @@ def bare_ends(devices):
         for end, device, step in off_pitch(row):
             ends.append((index, end, device, f"a dummy {step / 1000:.3f} um from the row's first device, "
                                              "a step that no two neighbours in the row keep"))
+        for end, device, offset in off_row(row):
+            ends.append((index, end, device, f"a dummy {offset / 1000:+.3f} um across the row from its "
+                                             "non-dummy neighbour"))
         if all(device.dummy for device in row):
             for _ in range(longest - len(row)):
                 ends.append((index, "border", row[0], f"in a border row of {len(row)} dummies, "
@@ -86,6 +107,7 @@ def figure(arrays):
             lines.append(f"{name}: row {index + 1} {end} end is {label(device)}, {reason}")
     lines.insert(0, f"row ends: {total}, arrays: {len(arrays)}; rows by overlap of the device marker boxes in y, or in x where an array is placed a quarter turn round; "
                     f"an end dummy must stand from the first non-dummy device at a step that two non-dummy "
-                    f"neighbours in its row keep, within {PITCH_TOLERANCE:g} nm; a border row of dummies alone "
+                    f"neighbours in its row keep, and level with them across the row, within {PITCH_TOLERANCE:g} nm; "
+                    f"a border row of dummies alone "
                     f"must be as long as the array's longest row")
     return count, lines

@@ -11,6 +11,28 @@ make test   # runs pytest, then signoff run signoff/tia.toml
 
 `make layout` rebuilds only `build/gds`, `build/netlist` and the own extraction (`build/extracted`, `build/own`) from the sources in the current folder. The planted faults use it, so that each is judged on its own extraction.
 
+## Drawing an array
+
+An array is a Device, a Pattern of labels and the nets of each label, drawn by the tiler and written by the netlister from the same object. The generators of `thali/library.py` fill in the nets and rings. Sizes are in metres and are held to the kit's ranges when the Device is made.
+
+```python
+from thali import build, library
+from thali.primitives import Device
+
+unit = Device("rppd", {"w": 1e-6, "l": 4e-6, "b": 0})
+pair = library.rppd_pair("my_pair", 4, unit, side_a=("PA", "NA"), side_b=("PB", "NB"))
+build.write_array(pair, "out")    # out/gds/my_pair.gds, out/netlist/my_pair.spice and .cdl
+```
+
+```
+echo my_pair > out/cells.txt
+python3 -m thali.invariants --build out --judge    # kit LVS and the layout invariants, exit 1 on a broken limit
+python3 -m thali.library --list                     # every array of the library and of its blocks
+python3 -m thali.library hbt_pair_2 --out out       # one of them drawn
+```
+
+A block places arrays and smaller blocks by a floorplan of places, tracks and taps (`thali/assemble.py`). An inner block's probe labels are not ports, so the TIA can be placed in a block of one's own, and the assembler refuses two nets' wires that touch or come closer than the metal's space rule.
+
 ## Tools
 
 The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and plants the faults. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -27,7 +49,7 @@ The kit's own KLayout LVS (`run_lvs.py`) is run by `python3 -m thali.invariants`
 | `thali/wiring/` | wiring of each device kind: the HBT pairs' grid, and stubs to packed tracks for rppd, cap_cmim and sg13_lv_nmos |
 | `thali/netlist.py` | SPICE in the kit's syntax and in the KLayout deck's syntax |
 | `thali/assemble.py` | block assembler: places a block's arrays and inner blocks by a floorplan and draws each net on named tracks |
-| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks |
+| `thali/library.py` | array generators (HBT pair, rppd pair and string, cap_cmim array, NMOS mirror and pair) and the library's own arrays; `make layout` draws them and every array of the blocks, and `python3 -m thali.library --list` lists them |
 | `thali/blocks/tia.py` | TIA topology, sizing and the floorplans of the core and of the block, from which `make layout` writes `build/gds/tia_core.gds`, `build/gds/tia.gds` and their netlists |
 | `thali/extraction.py` | the own extraction: Magic's netlist from `signoff extract` with a `klayout.pex` resistance network on every net that touches an npn13G2 or can carry DC, which signoff judges in its place, and a side table of each resistor's layer and width or cuts (`python3 -m thali.extraction`) |
 | `thali/current_density.py` | the current of every wiring resistor at the operating point against the Process Specification's limits, the `current_density` bench (`python3 -m thali.current_density`) |

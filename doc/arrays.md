@@ -17,6 +17,19 @@ Bent rppd segments (b above 0) are not used. The kit's KLayout deck reports a be
 
 An rppd or NMOS array of several rows whose pins sit on the ring's net in an inner row is refused, because the straight way out to the ring would cross another row. No array of the TIA needs one.
 
+A Device is held to the kit's ranges when it is made, as the PCells' technology parameters give them, and a refusal names the parameter, its value and the range. A size over 1 mm is refused as a size typed in um where metres are meant, because the PCells run for minutes on such a size without an end.
+
+| Device | Range |
+|---|---|
+| rppd | w and l at least 0.5 um (rppd_minW, rppd_minL), b 0 only |
+| sg13_lv_nmos | l 0.13 um to 10 um, w over ng 0.15 um to 10 um a finger, ng 1 to 100 (nmos_minL, nmos_maxL, nmos_minW, nmos_maxW, nmos_maxNG) |
+| npn13G2 | Nx 1 to 10, le 0.9 um and we 0.07 um only, the one emitter that the PCell draws |
+| cap_cmim | w and l at least 1.14 um (cmim_minLW) |
+
+An array of more than one label is matched, and its sides must hold equal counts, unless it names the label of its reference unit (`reference`), as a mirror does. An npn13G2 dummy stands at a row end only, because it leaves by a Metal2 jumper along its row to the ring, which would cross the emitters of an inner position. A Pattern given one string in place of a tuple of rows is refused with that cause.
+
+`python3 -m thali.library --list` lists every array of the library and of its blocks with its device, pattern and outline, and `python3 -m thali.library NAME --out DIR` draws one into DIR/gds and DIR/netlist. The assembler refuses two nets' wires on one metal that come closer than its space rule (M1.b, Mn.b, TM1.b, TM2.b), naming the nets, the metal and the place, and it reads an inner block's probe labels as the inner nets that they are, so that the TIA can be placed in a block of one's own. `test_tia_inside_a_block` places it beside `rppd_pair_6` and `nmos_pair_4` and runs the invariants on the result with `--judge`.
+
 ## Built arrays
 
 `make layout` draws the library's arrays in `thali/library.py` and every array that the TIA places, each once, assembles `tia_core` and then `tia` from them, and lists all of these cells in `build/cells.txt`. The four arrays after the npn13G2 pairs are sizes that no block uses. Area and wiring capacitance are signoff's figures from `signoff run signoff/tia.toml --only drc,lvs,pex`, 2026-12-21, in which drc, lvs and pex passed on all 28 cells.
@@ -56,13 +69,17 @@ Every cap_cmim pattern is the active units inside a border of dummy units. Every
 
 ## Invariants
 
+The review's two draws that these checks missed are now caught. A mirror laid out as `nmos_mirror_4` with two units' wiring columns exchanged puts side A half a column pitch from the reference (`test_exchanged_mirror_columns_move_a_side_off_its_reference`), and `hbt_pair_4` with its upper row's right end dummy moved 0.5 um across the row counts one bare end (`test_end_dummy_off_its_row_is_counted`).
+
+With `--judge` the command exits with status 1 when a figure breaks the limit of its row in `signoff/tia.limits.toml`, for use on its own. As signoff's bench it runs without `--judge` and exits 0 with its figures, because signoff takes a non-zero exit as a failed run and a fault caught by a crash is no catch.
+
 `python3 -m thali.invariants` places every cell of `build/cells.txt` side by side in one top cell and runs the kit's `run_lvs.py --no_simplify --run_mode=deep` on it once, so that each cell is extracted and matched as a circuit of its own. One run over the 28 cells took 19 s on eight cores, against 8 s or so for each cell run alone. It then reads each cell's own GDS and its circuit of the extraction. Each extracted device is found by the marker shape that gives its trans (for a cell placed turned or mirrored, the corner that the marker's own corner went to): the TRANS box of an npn13G2 and the MIM box of a cap_cmim by their lower-left corner, the merged PolyRes of one rppd placement by its lower-left corner less 5 nm, and the HeatTrans box of each NMOS gate finger by its centre. Only marker shapes over the kind's body count, because an npn13G2 also draws a HeatTrans box. A gate cuts its diffusion in the nets that the ring check follows, so an NMOS source and drain are not one net there.
 
 | Figure | For the new kinds |
 |---|---|
 | `lvs_mismatches` | the KLayout form writes each gate finger of a multi-finger NMOS as a device of its own, as the deck extracts them |
-| `centroid_offset_nm` | an rppd side is a series path: segments joined through nets with no label and two heads, named by the nets at its ends. Other sides are the nets not on every non-dummy device |
-| `edges_without_dummy` | a row end must be a dummy, and the step from it to the row's first non-dummy device must be one that two non-dummy neighbours in the row keep, within 1 nm. A border row of dummies alone is not judged for the step, and counts each position that it lacks against the array's longest row |
+| `centroid_offset_nm` | an rppd side is a series path: segments joined through nets with no label and two heads, named by the nets at its ends. Other sides are the nets not on every non-dummy device. In a ratioed array every side is judged against the centroid of its reference, the side of diode-connected NMOS units (drain on the gate net), so one mirror can be checked alone |
+| `edges_without_dummy` | a row end must be a dummy, and the step from it to the row's first non-dummy device must be one that two non-dummy neighbours in the row keep, within 1 nm. It must also stand level with its non-dummy neighbour across the row, within 1 nm. A border row of dummies alone is not judged for the step, and counts each position that it lacks against the array's longest row |
 | `rings_missing` | every rppd and NMOS device lies inside a closed p+ band whose contacts are on VSS |
 
 ## Hand comparisons
