@@ -165,6 +165,15 @@ def test_wires_of_two_nets_too_close_are_refused():
         build(plan(tracks=(near,) + TRACKS[1:] + (middle(),)))
 
 
+# beside a wire wider than 0.39 um over more than 1 um, Metal3 needs 0.24 um (M3.e)
+def test_wires_beside_a_wide_wire_keep_the_wider_space():
+    wide = TRACKS[2]._replace(width=0.5)
+    build(plan(tracks=(TRACKS[0]._replace(at=12.0 - 0.25 - 0.24 - 0.15), TRACKS[1], wide, middle())))
+    with pytest.raises(ValueError, match=r"wires of VSS and A lie 0\.220 um apart on Metal3 near .*under its "
+                                         r"0\.24 um space"):
+        build(plan(tracks=(TRACKS[0]._replace(at=12.0 - 0.25 - 0.22 - 0.15), TRACKS[1], wide, middle())))
+
+
 def test_tap_just_past_the_pin_end_is_refused():
     build(plan(taps={("first", "A"): Tap("a", 1.0)}))
     with pytest.raises(ValueError, match="from 0 to 1"):

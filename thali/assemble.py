@@ -37,6 +37,14 @@ SPACING = {"Metal1": pdk.RULES["M1.b"], "Metal2": pdk.RULES["Mn.b"], "Metal3": p
            "Metal4": pdk.RULES["Mn.b"], "Metal5": pdk.RULES["Mn.b"], "TopMetal1": pdk.RULES["TM1.b"],
            "TopMetal2": pdk.RULES["TM2.b"]}
 
+# and the wider spaces where one wire is wider than a width and they run side by side further
+# than a length (M1.e, M1.f, Mn.e, Mn.f, TM2.bR): (width, run, space) in um
+WIDE_SPACING = {
+    "Metal1": ((0.3, 1.0, 0.22), (10.0, 10.0, 0.6)),
+    **{metal: ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6)) for metal in ("Metal2", "Metal3", "Metal4", "Metal5")},
+    "TopMetal2": ((5.0, 50.0, 5.0),),
+}
+
 # least length of a stub's landing along its pin, so that a Metal3 or Metal4 landing on a
 # 0.3 um pin keeps the least metal area (Mn.d)
 LANDING = 0.5
@@ -377,12 +385,7 @@ def _join(block, cell, wiring, found):
                     _refuse(block, f"wires of {other} and {net} touch on {names[layer]} near "
                                    f"{touching.bbox().to_dtype(layout.dbu)}")
                 if space:
-                    close = earlier.separation_check(region, round(space / layout.dbu))
-                    if not close.is_empty():
-                        pair = next(iter(close.each()))
-                        _refuse(block, f"wires of {other} and {net} lie {pair.distance() * layout.dbu:.3f} um apart "
-                                       f"on {names[layer]} near {pair.bbox().to_dtype(layout.dbu)}, under its "
-                                       f"{space} um space")
+                    _spaced(block, names[layer], other, earlier, net, region, layout.dbu)
             owners.append((net, region))
         for pin in found:
             if names[layer] != pin.metal:
@@ -395,6 +398,30 @@ def _join(block, cell, wiring, found):
         for layer in layers:
             cell.shapes(layer).insert(part.shapes(layer))
         layout.delete_cell(part.cell_index())
+
+
+def _spaced(block, metal, first, one, second, other, dbu):
+    """Refuses two nets' wires on one metal that come closer than the space rule, or than the
+    wide-line rule where either is wider than its width over a run longer than its length."""
+    def refuse(close, space):
+        pair = next(iter(close.each()))
+        _refuse(block, f"wires of {first} and {second} lie {pair.distance() * dbu:.3f} um apart on {metal} near "
+                       f"{pair.bbox().to_dtype(dbu)}, under its {space} um space")
+
+    space = SPACING[metal]
+    close = one.separation_check(other, round(space / dbu))
+    if not close.is_empty():
+        refuse(close, space)
+    for width, run, wide_space in WIDE_SPACING.get(metal, ()):
+        grow = round(width / 2 / dbu)
+        for wide, narrow in ((one, other), (other, one)):
+            broad = wide.sized(-grow).sized(grow) & wide
+            if broad.is_empty():
+                continue
+            close = broad.separation_check(narrow, round(wide_space / dbu), False, db.Metrics.Projection, None,
+                                           round(run / dbu))
+            if not close.is_empty():
+                refuse(close, wide_space)
 
 
 def write(block, plan, path, plans=None):

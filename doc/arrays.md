@@ -28,7 +28,7 @@ A Device is held to the kit's ranges when it is made, as the PCells' technology 
 
 An array of more than one label is matched, and its sides must hold equal counts, unless it names the label of its reference unit (`reference`), as a mirror does. An npn13G2 dummy stands at a row end only, because it leaves by a Metal2 jumper along its row to the ring, which would cross the emitters of an inner position. A Pattern given one string in place of a tuple of rows is refused with that cause.
 
-`python3 -m thali.library --list` lists every array of the library and of its blocks with its device, pattern and outline, and `python3 -m thali.library NAME --out DIR` draws one into DIR/gds and DIR/netlist. The assembler refuses two nets' wires on one metal that come closer than its space rule (M1.b, Mn.b, TM1.b, TM2.b), naming the nets, the metal and the place, and it reads an inner block's probe labels as the inner nets that they are, so that the TIA can be placed in a block of one's own. `test_tia_inside_a_block` places it beside `rppd_pair_6` and `nmos_pair_4` and runs the invariants on the result with `--judge`.
+`python3 -m thali.library --list` lists every array of the library and of its blocks with its device, pattern and outline, and `python3 -m thali.library NAME --out DIR` draws one into DIR/gds and DIR/netlist. The assembler refuses two nets' wires on one metal that come closer than its space rule (M1.b, Mn.b, TM1.b, TM2.b), or than its wide-line rule where one of them is wider than the rule's width over a longer run (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), naming the nets, the metal and the place, and it reads an inner block's probe labels as the inner nets that they are, so that the TIA can be placed in a block of one's own. `test_tia_inside_a_block` places it beside `rppd_pair_6` and `nmos_pair_4` and runs the invariants on the result with `--judge`.
 
 ## Built arrays
 
