@@ -4,9 +4,9 @@ BUILD ?= build
 # pytest runs on every core that the process may use, as signoff does
 WORKERS ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
-.PHONY: all install layout models test clean
+.PHONY: all install layout models views test clean
 
-all: install layout models
+all: install layout models views
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -21,6 +21,11 @@ layout:
 # photodiode model and PRBS7 source, committed beside their generator
 models:
 	$(PYTHON) -m thali.photodiode --out $(BUILD)/models
+
+# hand-over views of the TIA; the committed copies in views/ are compared with these
+views: layout
+	$(PYTHON) -m thali.views.lef --build $(BUILD) --out $(BUILD)/views
+	$(PYTHON) -m thali.views.symbol --out $(BUILD)/views
 
 # signoff runs even when pytest fails, so that one run shows both
 test: all
