@@ -26,6 +26,7 @@ set num_threads=1
 * transimpedance and bandwidth through the photodiode
 ac dec 100 100meg 100g
 let response = mag(v(OUTP) - v(OUTN))
+wrdata ac_response.txt response
 let reference = response[0]
 let zt_dbohm = 20 * log10(reference)
 echo "zt_dbohm = $&zt_dbohm"
