@@ -539,3 +539,15 @@ Halving the feedback segments costs 5.5 dB to 5.6 dB at every corner, and the ha
 With one emitter a side the slowest corner falls from 9.11 GHz to 8.72 GHz, 4 %, and the bandwidth row does not catch `halved_input_emitters`. The input capacitance halves with the emitters and Ic Re doubles, and the two nearly cancel, as the design review expected (DR2). The input noise of the copy reads 1.409 uA at ff_rbcs_hwcs against 1.401 uA. The sizing is not moved for the fault. A pair of one emitter a side has no common centroid, and `signoff run signoff/tia.toml --only spec` on the patched copy, 2026-12-22, fails the centroid row with 6700 nm (the npn13G2 pitch), so the entry names `spec:centroid`. The bandwidth row alone does not catch the fault. With the first sizing the same copy read 7.96 GHz on Magic's netlist and was caught with 0.04 GHz to spare.
 
 The entry `removed_correction` deletes the correction pair from the core, so the loop senses and filters but sinks nothing. In `signoff sim signoff/tia.toml eye --schematic` on the patched copy, 2026-12-20, the eye about zero read -47.6 mV to -89.0 mV at the nine corners, because the mean photocurrent leaves the output on one side of the threshold. Nine eye runs of the patched copy would be most of the two-core CI run, so the entry is caught by the TIA's own test `test_eye_sign_against_outp_polarity`, one transient run of the schematic at tt with the photodiode's noise off, whose eye about zero must be positive. On the patched copy, 2026-12-21, it reads -37.7 mV and the test fails.
+
+## Hand-over views
+
+`make` writes the views into `build/views`, and signoff's rebuilt check holds the committed copies in `views/` to them, so a layout change that moves a view fails CI until the view is committed again.
+
+| View | Made by | Checked by |
+|---|---|---|
+| `views/tia.lef` | `python3 -m thali.views.lef`: Magic's `lef write -hide` on a copy of `build/gds/tia.gds` that keeps the labels of the six ports alone, so that the probe labels of the inner nets do not become pins | signoff's lef check (size, each pin on its own net's metal, all metal under a PIN or OBS), and `tests/test_views.py` for the six pins |
+| `views/tia.sym`, `views/tia_tb.sch` | `python3 -m thali.views.symbol` from the port table: INP and INN on the left, OUTP and OUTN on the right, VCC at the top and VSS at the bottom | `test_symbol_testbench_against_the_ac_bench`: xschem netlists the testbench without a display, and ngspice reads 59.41 dBohm through it at tt on the schematic, as the ac bench does |
+| `doc/tia-datasheet.md` and its plots in `doc/datasheet/` | `python3 -m thali.views.datasheet` from `spec/table.md`, `spec/values.csv` and the bench outputs (the ac bench's response, the eye run and the noise spectra) of the signoff run that it names, and `python3 -m thali.views.loads` for the output load table | the run that it names; `tests/test_datasheet.py` for its margins, its choice of the worst corner and its refusal of a missing or garbled run |
+
+xschem's exit status says nothing of the netlist it writes, and its own check reports the nets that only the testbench's code block drives as undriven, so the test judges the netlist file itself. The behavioural Verilog-A model is not built yet and stands in the pending list (`unbuilt:view:veriloga`).
