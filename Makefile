@@ -26,6 +26,7 @@ models:
 views: layout
 	$(PYTHON) -m thali.views.lef --build $(BUILD) --out $(BUILD)/views
 	$(PYTHON) -m thali.views.symbol --out $(BUILD)/views
+	openvaf views/tia.va -o $(BUILD)/views/tia.osdi
 
 # signoff runs even when pytest fails, so that one run shows both
 test: all

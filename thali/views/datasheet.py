@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -237,6 +238,10 @@ def document(values, rows, corners, loads, note, folder):
                                         f"{loads['values'][(load, corner)][1]:.2f}" for corner in PLOTTED) + " |"
           for load in sorted({load for load, _ in loads["values"]})],
         "",
+        "## Behavioural model",
+        "",
+        *model_section(),
+        "",
         "## Plots",
         "",
         "![Transimpedance against frequency](datasheet/transimpedance.png)",
@@ -250,6 +255,43 @@ def document(values, rows, corners, loads, note, folder):
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
     return path
+
+
+MODEL = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "views",
+                     "tia.va")
+MODEL_NAMES = (("zt", "transimpedance at 100 MHz", "ohm"), ("fn", "natural frequency of the closed loop", "Hz"),
+               ("zeta", "its damping", ""), ("fhp", "high-pass corner of the offset loop", "Hz"),
+               ("vocm", "output common mode", "V"), ("vin", "input bias", "V"), ("cin", "input capacitance, the wiring's of INP in Magic's extraction", "F"),
+               ("icc", "supply current", "A"), ("inoise", "input noise current density", "A/sqrt(Hz)"))
+
+
+def model_section(path=MODEL):
+    """The fitted parameters of the Verilog-A model and its limits."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    values = dict(re.findall(r"parameter real (\w+) = ([-0-9.eE+]+);", text))
+    missing = [name for name, _, _ in MODEL_NAMES if name not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no parameter {', '.join(missing)}")
+    source = text.splitlines()[1].lstrip("/ ")
+    return [
+        f"`views/tia.va` is a Verilog-A model for the next stages' benches, compiled by OpenVAF in `make`. It was "
+        f"{source}.",
+        "",
+        "| Parameter | Value | Unit |",
+        "|---|---|---|",
+        *[f"| {words} | {float(values[name]):.4g} | {unit} |" for name, words, unit in MODEL_NAMES],
+        "",
+        "Its response is that of tt with 50 fF a side at every corner and load. `tests/test_model.py` drives it and "
+        "the extraction from the photodiode model and holds the transimpedance within 0.5 dB and the bandwidth "
+        "within 5 %. It follows tt with 50 fF, and ff_rbcs_hbcs with 100 fF by chance, and misses the other seven "
+        "cases of 25 fF, 50 fF and 100 fF at tt, ss_rwcs_hwcs and ff_rbcs_hbcs, where the extraction reads 8.0 GHz "
+        "to 13.9 GHz against its 10.97 GHz. Its eye at tt with the photodiode's noise off lies within 10 % of the "
+        "extraction's, and it runs the 20 Gb/s eye several hundred times as fast.",
+    ]
 
 
 def read_loads(path):

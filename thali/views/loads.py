@@ -8,7 +8,8 @@ import tempfile
 
 LOADS = (25, 50, 100)
 CORNERS = ("tt", "ss_rwcs_hwcs", "ff_rbcs_hbcs")
-FIGURES = re.compile(r"^ac (\S+): .*\bbw_ghz=([-0-9.e+]+).*\bpeaking_db=([-0-9.e+]+)", re.MULTILINE)
+FIGURES = re.compile(r"^ac (\S+): zt_dbohm=([-0-9.e+]+),.*\bbw_ghz=([-0-9.e+]+).*\bpeaking_db=([-0-9.e+]+)",
+                     re.MULTILINE)
 
 
 class LoadError(Exception):
@@ -16,7 +17,7 @@ class LoadError(Exception):
 
 
 def run(root, load, corner, folder):
-    """bw_ghz and peaking_db of the ac bench on the own extraction with load fF on each output."""
+    """zt_dbohm, bw_ghz and peaking_db of the ac bench on the own extraction with load fF on each output."""
     copy = os.path.join(folder, f"load_{load}")
     if not os.path.isdir(copy):
         os.makedirs(copy)
@@ -39,12 +40,13 @@ def run(root, load, corner, folder):
     if result.returncode != 0 or len(found) != 1:
         raise LoadError(f"signoff sim of the ac bench at {corner} with {load} fF: exit {result.returncode}\n"
                         f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return float(found[0].group(2)), float(found[0].group(3))
+    return tuple(float(found[0].group(index)) for index in (2, 3, 4))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thali.views.loads",
-                                     description="bandwidth and peaking of the TIA with 25, 50 and 100 fF a side")
+                                     description="transimpedance, bandwidth and peaking of the TIA with 25, 50 and "
+                                                 "100 fF a side")
     parser.add_argument("--name", required=True, help="words that name the build, such as its commit and date")
     parser.add_argument("--out", default="doc/datasheet/loads.csv")
     args = parser.parse_args(argv)
@@ -54,8 +56,8 @@ def main(argv=None):
         try:
             for load in LOADS:
                 for corner in CORNERS:
-                    bandwidth, peaking = run(root, load, corner, folder)
-                    rows.append(f"{load},{corner},{bandwidth:.4g},{peaking:.4g}")
+                    transimpedance, bandwidth, peaking = run(root, load, corner, folder)
+                    rows.append(f"{load},{corner},{transimpedance:.5g},{bandwidth:.4g},{peaking:.4g}")
         except LoadError as error:
             print(f"loads: {error}", file=sys.stderr)
             return 2
@@ -63,7 +65,7 @@ def main(argv=None):
     with open(args.out, "w") as handle:
         handle.write(f"# written by python3 -m thali.views.loads: signoff sim signoff/tia.toml ac on the own "
                      f"extraction of {args.name}, with each output's load changed from 50 fF\n")
-        handle.write("load_ff,corner,bw_ghz,peaking_db\n" + "\n".join(rows) + "\n")
+        handle.write("load_ff,corner,zt_dbohm,bw_ghz,peaking_db\n" + "\n".join(rows) + "\n")
     print(f"wrote {args.out}")
     return 0
 

@@ -63,6 +63,24 @@ The outputs are inside the feedback loop, so the bandwidth and peaking depend on
 | 50 fF | 11.03 | 5.97 | 9.01 | 4.89 | 13.00 | 6.59 |
 | 100 fF | 9.71 | 6.33 | 8.00 | 5.37 | 11.38 | 6.74 |
 
+## Behavioural model
+
+`views/tia.va` is a Verilog-A model for the next stages' benches, compiled by OpenVAF in `make`. It was fitted from the tt run of signoff run signoff/tia.toml --only spec at 135397e, 2026-12-22; the two poles follow its response within 0.10 dB rms.
+
+| Parameter | Value | Unit |
+|---|---|---|
+| transimpedance at 100 MHz | 1024 | ohm |
+| natural frequency of the closed loop | 9.671e+09 | Hz |
+| its damping | 0.26 |  |
+| high-pass corner of the offset loop | 2.652e+05 | Hz |
+| output common mode | 1.176 | V |
+| input bias | 1.089 | V |
+| input capacitance, the wiring's of INP in Magic's extraction | 8e-15 | F |
+| supply current | 0.004734 | A |
+| input noise current density | 1.252e-11 | A/sqrt(Hz) |
+
+Its response is that of tt with 50 fF a side at every corner and load. `tests/test_model.py` drives it and the extraction from the photodiode model and holds the transimpedance within 0.5 dB and the bandwidth within 5 %. It follows tt with 50 fF, and ff_rbcs_hbcs with 100 fF by chance, and misses the other seven cases of 25 fF, 50 fF and 100 fF at tt, ss_rwcs_hwcs and ff_rbcs_hbcs, where the extraction reads 8.0 GHz to 13.9 GHz against its 10.97 GHz. Its eye at tt with the photodiode's noise off lies within 10 % of the extraction's, and it runs the 20 Gb/s eye several hundred times as fast.
+
 ## Plots
 
 ![Transimpedance against frequency](datasheet/transimpedance.png)

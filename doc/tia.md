@@ -550,4 +550,8 @@ The entry `removed_correction` deletes the correction pair from the core, so the
 | `views/tia.sym`, `views/tia_tb.sch` | `python3 -m thali.views.symbol` from the port table: INP and INN on the left, OUTP and OUTN on the right, VCC at the top and VSS at the bottom | `test_symbol_testbench_against_the_ac_bench`: xschem netlists the testbench without a display, and ngspice reads 59.41 dBohm through it at tt on the schematic, as the ac bench does |
 | `doc/tia-datasheet.md` and its plots in `doc/datasheet/` | `python3 -m thali.views.datasheet` from `spec/table.md`, `spec/values.csv` and the bench outputs (the ac bench's response, the eye run and the noise spectra) of the signoff run that it names, and `python3 -m thali.views.loads` for the output load table | the run that it names; `tests/test_datasheet.py` for its margins, its choice of the worst corner and its refusal of a missing or garbled run |
 
-xschem's exit status says nothing of the netlist it writes, and its own check reports the nets that only the testbench's code block drives as undriven, so the test judges the netlist file itself. The behavioural Verilog-A model is not built yet and stands in the pending list (`unbuilt:view:veriloga`).
+| `views/tia.va` | `python3 -m thali.views.model` from the tt run that it names: the transimpedance, the offset loop's high-pass corner, the output common mode, the input bias, the supply current and a flat input noise density read from the run, and the natural frequency and damping of two poles fitted so that, behind the photodiode's transfer into a short, they follow the run's response from 100 MHz to 30 GHz; OpenVAF compiles it in `make` | `tests/test_model.py` |
+
+xschem's exit status says nothing of the netlist it writes, and its own check reports the nets that only the testbench's code block drives as undriven, so the test judges the netlist file itself.
+
+The model's inputs sense the current through 1 ohm each, so the photodiode drives a short, and its outputs are voltage sources of 1 ohm, so its response does not move with the load. Fitted at 135397e, 2026-12-22, it reads fn 9.67 GHz and damping 0.26, within 0.10 dB rms of the run's response. `tests/test_model.py` drives the model and the own extraction from the photodiode model with 25 fF, 50 fF and 100 fF a side at tt, ss_rwcs_hwcs and ff_rbcs_hbcs. The model reads 60.10 dBohm and 10.97 GHz in every case, and follows the extraction within 0.5 dB and 5 % at tt with 50 fF and at ff_rbcs_hbcs with 100 fF (11.38 GHz) alone; the seven other cases stand as listed misses with their figures, from 8.00 GHz (ss_rwcs_hwcs, 100 fF) to 13.87 GHz (ff_rbcs_hbcs, 25 fF), and 60.67 dBohm at ss_rwcs_hwcs. At tt with the photodiode's noise off the model's eye read 118.1 mV against 114.2 mV, and its run took 0.5 s against 286 s for the own extraction, run side by side on one thread each (2026-12-22), 578 times as fast.
