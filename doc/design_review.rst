@@ -62,7 +62,7 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - serious
      - ``.ci/run`` is timed under ``taskset -c 0,1`` and must end within 60 minutes there (45 minutes before the receiver's review, RX4).
      - that timing, given in each closing note
-     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-22: 2183 s at 6cea364, the block judged on its own extraction with the current_density bench added, of which the spec check took 1738 s and the faults 304 s, ending SIGNOFF PASS. Before: 1947 s at 6acf4cd, 2026-12-21, of which the spec check took 1489 s and the faults 323 s; on all cores 785 s (1935 s and 766 s at c019393). That run ended SIGNOFF FAIL on the halved_input_emitters fault alone (DR2). Before: 2245 s at 60d8bee, the block signed off after extraction, of which the nine extracted eye runs are most of the spec check's 1474 s. An extracted eye run takes 2.2 times the schematic one, so the eye is judged over two PRBS7 periods, the least that its definition allows, and pytest runs on both cores (281 s against 404 s). A run at ebaad1d with other simulations on the machine's other cores took 2737 s. Earlier: 2221 s at the core layout change (e52d455), and 2942 s at ad55e9d with no change to the code, after which removed_correction was caught by an own test of one transient run
+     - ``.ci/run`` under ``taskset -c 0,1``, 2026-12-22: 2713 s at 57f6bf3, ending SIGNOFF PASS with the hand-over views checked (lef, rebuilt) and the model's comparison in pytest (446 s of pytest, 1905 s of spec check, 336 s of faults). Before: 2183 s at 6cea364, the block judged on its own extraction with the current_density bench added, of which the spec check took 1738 s and the faults 304 s. Before: 1947 s at 6acf4cd, 2026-12-21, of which the spec check took 1489 s and the faults 323 s; on all cores 785 s (1935 s and 766 s at c019393). That run ended SIGNOFF FAIL on the halved_input_emitters fault alone (DR2). Before: 2245 s at 60d8bee, the block signed off after extraction, of which the nine extracted eye runs are most of the spec check's 1474 s. An extracted eye run takes 2.2 times the schematic one, so the eye is judged over two PRBS7 periods, the least that its definition allows, and pytest runs on both cores (281 s against 404 s). A run at ebaad1d with other simulations on the machine's other cores took 2737 s. Earlier: 2221 s at the core layout change (e52d455), and 2942 s at ad55e9d with no change to the code, after which removed_correction was caught by an own test of one transient run
    * - DR9
      - A delivering source has a negative current in ngspice, so the power figure came out negative.
      - serious
