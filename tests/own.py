@@ -1,4 +1,10 @@
+import os
+import shutil
+import subprocess
+import sys
+
 import numpy
+from spice import ROOT
 
 
 def cards(path):
@@ -37,3 +43,22 @@ def resistance(elements, first, second, rise=0.0):
     current[source] = 1.0
     voltage = numpy.linalg.solve(laplacian[numpy.ix_(kept, kept)], current[kept])
     return voltage[kept.index(source)]
+
+
+def layout_with(folder, old, new):
+    """make layout in a copy of the project whose thali/blocks/tia.py has old, once, replaced
+    by new; returns the copy's build folder."""
+    assert shutil.which("signoff"), "the signoff command is not installed"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    for name in ("thali", "signoff"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, folder / name)
+    source = folder / "thali" / "blocks" / "tia.py"
+    text = source.read_text()
+    assert text.count(old) == 1, f"{old} is not once in thali/blocks/tia.py"
+    source.write_text(text.replace(old, new))
+    result = subprocess.run(["make", "layout", f"BUILD={folder / 'build'}", f"PYTHON={sys.executable}"],
+                            cwd=folder, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
+    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+    return folder / "build"

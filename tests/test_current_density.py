@@ -1,9 +1,5 @@
-import os
-import shutil
-import subprocess
-import sys
-
 import pytest
+from own import layout_with
 from spice import ROOT, kit_header, ngspice
 
 from thali import current_density
@@ -200,23 +196,11 @@ NARROW_PORT = 'Track("vcc_port", "VCC", "Metal3", "h", SUPPLY_PORTS, 5.0)'
 
 
 def test_narrowed_vcc_strap_fails(tmp_path):
-    assert shutil.which("signoff"), "the signoff command is not installed"
-    for name in ("thali", "signoff", "benches", "models"):
-        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("Makefile", "pyproject.toml"):
-        shutil.copy(ROOT / name, tmp_path / name)
-    source = tmp_path / "thali" / "blocks" / "tia.py"
-    text = source.read_text()
-    assert text.count(NARROW_PORT) == 1, f"{NARROW_PORT} is not in thali/blocks/tia.py"
-    source.write_text(text.replace(NARROW_PORT, NARROW_PORT.replace("5.0)", "1.0)")))
-    result = subprocess.run(["make", "layout", f"BUILD={tmp_path / 'build'}", f"PYTHON={sys.executable}"],
-                            cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
-    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
+    build = layout_with(tmp_path, NARROW_PORT, NARROW_PORT.replace("5.0)", "1.0)"))
 
     folder = tmp_path / "run"
     folder.mkdir()
-    copy, wires = tmp_path / "build" / "own" / "tia.spice", tmp_path / "build" / "own" / "tia.wires.csv"
+    copy, wires = build / "own" / "tia.spice", build / "own" / "tia.wires.csv"
     table = current_density.read_wires(wires)
     loads = current_density.judge(current_density.currents(run_check(folder, copy, wires), table), table)
     narrowed = [load for load in loads if load.wire.net == "VCC" and load.wire.layer == "Metal3"

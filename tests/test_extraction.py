@@ -1,11 +1,9 @@
-import os
-import shutil
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
-from own import cards, net_of, resistance
+from own import cards, layout_with, net_of, resistance
 from spice import ROOT, figure, ngspice
 
 from thali import extraction, pdk
@@ -447,23 +445,9 @@ def emitter_to_degeneration(path):
 
 def test_narrower_link_changes_the_own_netlist(tmp_path):
     assert OWN.exists(), f"{OWN} is missing: run make layout first"
-    assert shutil.which("signoff"), "the signoff command is not installed"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    for name in ("thali", "signoff"):
-        shutil.copytree(ROOT / name, tmp_path / name, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("Makefile", "pyproject.toml"):
-        shutil.copy(ROOT / name, tmp_path / name)
-    source = tmp_path / "thali" / "blocks" / "tia.py"
-    text = source.read_text()
-    assert text.count(WIDE_LINK) == 1, f"{WIDE_LINK} is not in thali/blocks/tia.py"
-    source.write_text(text.replace(WIDE_LINK, WIDE_LINK.replace("3.0)", "1.0)")))
+    build = layout_with(tmp_path, WIDE_LINK, WIDE_LINK.replace("3.0)", "1.0)"))
 
-    result = subprocess.run(["make", "layout", f"BUILD={tmp_path / 'build'}", f"PYTHON={sys.executable}"],
-                            cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
-    assert result.returncode == 0, (result.stdout + result.stderr)[-3000:]
-
-    copy = tmp_path / "build" / "own" / "tia_core.spice"
+    copy = build / "own" / "tia_core.spice"
     assert cards(copy)[0] == cards(OWN)[0]
     before, after = emitter_to_degeneration(OWN), emitter_to_degeneration(copy)
     assert len(before) == len(after)

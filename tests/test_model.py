@@ -37,31 +37,30 @@ def references():
                 for row in csv.DictReader(handle)}
 
 
-BENCH = """{title}
+DECK = """{title}
 {header}.include {root}/models/photodiode.spice
 .include {root}/models/photocurrent.spice
 .include {root}/models/prbs7.spice
-{device}
-vvcc VCC 0 1.5
-cload_p OUTP 0 {load}f
-cload_n OUTN 0 {load}f
-xpd INP anode_p well_p light photodiode noise=0
-xdummy INN anode_n well_n photodiode_dummy
-{source}
-rhold_p INP hold_p 1e9 noisy=0
-chold_p hold_p 0 1
-eanode_p anode_p 0 hold_p 0 1
-ewell_p well_p 0 hold_p 0 1
-rhold_n INN hold_n 1e9 noisy=0
-chold_n hold_n 0 1
-eanode_n anode_n 0 hold_n 0 1
-ewell_n well_n 0 hold_n 0 1
+{circuit}
 .control
 {osdi}set num_threads=1
 {analysis}
 .endc
 .end
 """
+
+
+def circuit(bench, device, load):
+    """The circuit of one of the project's benches, with the TIA's instance replaced by device,
+    50 fF replaced by load on each output and the photodiode's noise off."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()[1:]
+    text = "\n".join(lines[:lines.index(".control")])
+    for old, new in (("xdut INP INN OUTP OUTN VCC 0 tia", device), ("OUTP 0 50f", f"OUTP 0 {load}f"),
+                     ("OUTN 0 50f", f"OUTN 0 {load}f")):
+        assert text.count(old) == 1, f"benches/{bench} holds {old!r} {text.count(old)} times"
+        text = text.replace(old, new)
+    return re.sub(r"^(xpd .* photodiode)$", r"\1 noise=0", text, flags=re.MULTILINE)
+
 
 AC = """ac dec 100 100meg 100g
 let response = mag(v(OUTP) - v(OUTN))
@@ -94,13 +93,9 @@ def run(folder, deck):
     return output, seconds
 
 
-def model_deck(osdi, corner, load, analysis, source):
-    return BENCH.format(title="* TIA model", header=kit_header(corner), root=ROOT, device=MODEL, load=load,
-                        source=source, osdi=f"pre_osdi {osdi}\n", analysis=analysis)
-
-
-AC_SOURCE = "iphoto 0 light dc 67u ac 1"
-EYE_SOURCE = "xsource light prbs7_photocurrent"
+def model_deck(osdi, corner, load, analysis, bench):
+    return DECK.format(title="* TIA model", header=kit_header(corner), root=ROOT,
+                       circuit=circuit(bench, MODEL, load), osdi=f"pre_osdi {osdi}\n", analysis=analysis)
 
 # cases that the model fitted at tt with 50 fF does not follow, with the figures of the run that
 # showed it (model against the extraction), at the fit of 135397e
@@ -122,7 +117,7 @@ CASES = [pytest.param(load, corner, marks=pytest.mark.xfail(strict=True, reason=
 
 @pytest.mark.parametrize("load, corner", CASES)
 def test_model_against_the_extraction(osdi, tmp_path, load, corner):
-    output, _ = run(tmp_path, model_deck(osdi, corner, load, AC, AC_SOURCE))
+    output, _ = run(tmp_path, model_deck(osdi, corner, load, AC, "ac.sp"))
     extracted_zt, extracted_bw = references()[(load, corner)]
     found_zt, found_bw = figure(output, "zt_dbohm"), figure(output, "bw_ghz")
     assert model.agrees("zt_dbohm", found_zt, extracted_zt), f"{found_zt} dBohm against {extracted_zt}"
@@ -143,12 +138,12 @@ def eye_height(folder):
 # side, each timed; the ratio of their times is printed as a figure, not held to a bound
 def test_model_eye_and_speed(osdi, tmp_path):
     assert EXTRACTED.exists(), "run make first"
-    extracted = BENCH.format(title="* extracted TIA", header=kit_header("tt"), root=ROOT,
-                             device=f".include {EXTRACTED}\nxdut INP INN OUTP OUTN VCC 0 tia", load=50,
-                             source=EYE_SOURCE, osdi="", analysis=TRANSIENT)
+    extracted = DECK.format(title="* extracted TIA", header=kit_header("tt"), root=ROOT, osdi="",
+                            circuit=circuit("eye.sp", f".include {EXTRACTED}\nxdut INP INN OUTP OUTN VCC 0 tia", 50),
+                            analysis=TRANSIENT)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         slow = pool.submit(run, tmp_path / "extracted", extracted)
-        fast = pool.submit(run, tmp_path / "model", model_deck(osdi, "tt", 50, TRANSIENT, EYE_SOURCE))
+        fast = pool.submit(run, tmp_path / "model", model_deck(osdi, "tt", 50, TRANSIENT, "eye.sp"))
         (_, extracted_seconds), (_, model_seconds) = slow.result(), fast.result()
     model_eye, extracted_eye = eye_height(tmp_path / "model"), eye_height(tmp_path / "extracted")
     print(f"eye at tt, noise off: model {model_eye * 1e3:.1f} mV in {model_seconds:.1f} s, extraction "

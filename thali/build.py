@@ -17,15 +17,20 @@ def arrays():
     return list(found.values())
 
 
+def tile(array):
+    """A layout of the kit's technology holding the array's drawn cell, and that cell."""
+    layout = db.Layout()
+    layout.dbu = pdk.DBU
+    layout.technology_name = pdk.TECHNOLOGY
+    return layout, tiler.tile(layout, array)
+
+
 def write_array(array, out):
     """One array's GDS, its netlist for ngspice and its netlist for the kit's KLayout LVS, under
     out/gds and out/netlist; returns its outline in um."""
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = pdk.DBU
-    layout.technology_name = pdk.TECHNOLOGY
-    cell = tiler.tile(layout, array)
+    layout, cell = tile(array)
     layout.write(os.path.join(out, "gds", array.name + ".gds"))
     netlist.write(array, os.path.join(out, "netlist", array.name + ".spice"), "kit")
     netlist.write(array, os.path.join(out, "netlist", array.name + ".cdl"), "klayout")

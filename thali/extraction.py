@@ -590,8 +590,7 @@ def _kit_terminal(device, kit_device, position, found):
     if name not in pair:
         return name
     other = pair[1] if name == pair[0] else pair[0]
-    far = device.nets[TERMINALS[device.kind].index(next(entry for entry in TERMINALS[device.kind]
-                                                          if entry[0] == other))]
+    far = device.nets[[terminal for terminal, _ in TERMINALS[device.kind]].index(other)]
     own = kit_device.nets[name][1], kit_device.nets[other][1]
     net = device.nets[position]
     if net in found:
@@ -625,7 +624,7 @@ def extract(cell, gds, magic_path, report):
                      for position, ((name, metal), on) in enumerate(zip(TERMINALS[device.kind], device.nets))
                      if on == net and metal is not None and name not in GATES.get(device.kind, ())]
         if not terminals:
-            # only body terminals, which reach the net through the substrate
+            # only body terminals, which reach the net through the substrate, and gates
             continue
         labels = nets.labels.get(net, [])
         if labels:

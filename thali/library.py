@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from thali.primitives import Array, Device, Pattern, Ring
+from thali.primitives import COUNTS, Array, Device, Pattern, Ring
 
 HBT_UNIT = Device("npn13G2", {"Nx": 1, "le": 0.9e-6, "we": 0.07e-6})
 
@@ -145,7 +145,7 @@ ARRAYS = [
 
 
 def describe(array):
-    device = ", ".join(f"{name} {value * 1e6:g} um" if name not in ("Nx", "b", "ng") else f"{name} {value:g}"
+    device = ", ".join(f"{name} {value * 1e6:g} um" if name not in COUNTS else f"{name} {value:g}"
                        for name, value in array.device.params.items())
     rows = "/".join(array.pattern.rows)
     kind = f"ratioed about {array.reference}" if array.reference else "matched" if len(array.pattern.labels) > 1 \
@@ -165,7 +165,8 @@ def main(argv=None):
     arrays = {array.name: array for array in build.arrays()}
     if args.list:
         for array in arrays.values():
-            size = tiled_size(array)
+            layout, cell = build.tile(array)
+            size = cell.dbbox()
             print(f"{array.name}: {describe(array)}, {size.width():.2f} um x {size.height():.2f} um")
         return 0
     if not args.name:
@@ -177,16 +178,6 @@ def main(argv=None):
     print(f"wrote {args.out}/gds/{args.name}.gds, {args.out}/netlist/{args.name}.spice and "
           f"{args.out}/netlist/{args.name}.cdl, {outline.width():.2f} um x {outline.height():.2f} um")
     return 0
-
-
-def tiled_size(array):
-    import klayout.db as db
-
-    from thali import pdk, tiler
-    layout = db.Layout()
-    layout.dbu = pdk.DBU
-    layout.technology_name = pdk.TECHNOLOGY
-    return tiler.tile(layout, array).dbbox()
 
 
 if __name__ == "__main__":
