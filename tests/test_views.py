@@ -11,6 +11,8 @@ from thali.views import lef, symbol
 from thali.views.lef import LefError
 
 BUILT = ROOT / "build" / "views" / "tia.lef"
+COMMITTED = ROOT / "views" / "tia.lef"
+CASES = ROOT / "tests" / "cases"
 
 
 def test_lef_holds_the_ports_alone():
@@ -49,6 +51,47 @@ def test_unreadable_layout_fails(tmp_path, name):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(LefError):
         lef.pins(tmp_path / "absent.lef")
+
+
+# a placer's power grid reaches only the pins typed POWER or GROUND
+@pytest.mark.parametrize("path", [COMMITTED, BUILT], ids=["committed", "built"])
+def test_supply_pins_carry_their_use(path):
+    assert path.exists(), "run make first"
+    lef.check_uses(path, tia.SUPPLIES)
+    uses = lef.pin_uses(path)
+    assert (uses["VCC"], uses["VSS"]) == ("POWER", "GROUND")
+    assert [uses[pin] for pin in ("INP", "INN", "OUTP", "OUTN")] == [None] * 4
+
+
+def test_typed_supplies_pass():
+    lef.check_uses(CASES / "lef_supplies_typed.lef", tia.SUPPLIES)
+
+
+# lef_vcc_untyped.lef holds the supply pins of the abstract as Magic wrote it before each
+# supply's use was set
+@pytest.mark.parametrize("name, message", [
+    ("lef_vcc_untyped.lef", "VCC is None, not POWER"),
+    ("lef_vss_untyped.lef", "VSS is None, not GROUND"),
+    ("lef_supplies_swapped.lef", "VCC is GROUND, not POWER; VSS is POWER, not GROUND"),
+], ids=["vcc_untyped", "vss_untyped", "swapped"])
+def test_untyped_supply_fails(name, message):
+    with pytest.raises(LefError, match=re.escape(message)):
+        lef.check_uses(CASES / name, tia.SUPPLIES)
+
+
+def test_absent_supply_fails():
+    with pytest.raises(LefError, match="VDD is absent, not POWER"):
+        lef.check_uses(CASES / "lef_supplies_typed.lef", {"VDD": "POWER", "VSS": "GROUND"})
+
+
+@pytest.mark.parametrize("name, message", [
+    ("lef_garbled_use.lef", "line 18: unreadable USE of PIN VCC"),
+    ("lef_unclosed_pin.lef", "line 16: unreadable PIN"),
+    ("eye_header.txt", "no PIN"),
+], ids=["unknown_use", "unclosed_pin", "not_lef"])
+def test_garbled_lef_fails(name, message):
+    with pytest.raises(LefError, match=message):
+        lef.pin_uses(CASES / name)
 
 
 # the symbol's testbench, netlisted by xschem without a display, against the ac bench at tt on

@@ -17,9 +17,11 @@ gds read {gds}
 load {cell}
 select top cell
 expand
-lef write {lef} -hide
+{uses}lef write {lef} -hide
 quit -noprompt
 """
+
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 
 
 class LefError(RuntimeError):
@@ -54,16 +56,53 @@ def ports_only(gds, cell_name, ports, path):
     layout.write(path)
 
 
-def pins(lef):
-    """Names of the PIN entries of a LEF file."""
+def pin_uses(lef):
+    """The USE of each PIN of a LEF file in the file's order, None where a pin states none."""
     try:
         with open(lef) as handle:
-            return [line.split()[1] for line in handle if line.strip().startswith("PIN ")]
+            lines = handle.read().splitlines()
     except OSError as error:
         raise LefError(f"{lef}: {error.strerror}")
+    uses, pin = {}, None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            if pin is not None or len(words) != 2:
+                raise LefError(f"{lef}, line {number}: unreadable PIN: {line.strip()}")
+            pin = words[1]
+            if pin in uses:
+                raise LefError(f"{lef}, line {number}: PIN {pin} given twice")
+            uses[pin] = None
+        elif pin is not None and words == ["END", pin]:
+            pin = None
+        elif pin is not None and words[0] == "USE":
+            if words[2:] != [";"] or words[1] not in USES or uses[pin] is not None:
+                raise LefError(f"{lef}, line {number}: unreadable USE of PIN {pin}: {line.strip()}")
+            uses[pin] = words[1]
+    if pin is not None:
+        raise LefError(f"{lef}: PIN {pin} has no END")
+    if not uses:
+        raise LefError(f"{lef}: no PIN")
+    return uses
 
 
-def write(gds, cell, ports, out):
+def pins(lef):
+    """Names of the PIN entries of a LEF file."""
+    return list(pin_uses(lef))
+
+
+def check_uses(lef, supplies):
+    """Refuses an abstract in which a supply pin lacks its use, or is absent."""
+    uses = pin_uses(lef)
+    wrong = [f"{pin} is {uses.get(pin, 'absent')}, not {use.upper()}" for pin, use in supplies.items()
+             if uses.get(pin) != use.upper()]
+    if wrong:
+        raise LefError(f"{lef}: supply pins without their use: {'; '.join(wrong)}")
+
+
+def write(gds, cell, ports, out, supplies):
     os.makedirs(out, exist_ok=True)
     copy = os.path.abspath(os.path.join(out, cell + "_ports.gds"))
     lef = os.path.abspath(os.path.join(out, cell + ".lef"))
@@ -72,7 +111,10 @@ def write(gds, cell, ports, out):
     ports_only(gds, cell, ports, copy)
     script = os.path.abspath(os.path.join(out, cell + "_lef.tcl"))
     with open(script, "w") as handle:
-        handle.write(SCRIPT.format(gds=copy, cell=cell, lef=lef))
+        # LEF's default use is SIGNAL, and Magic types by itself only the nets that the kit's
+        # magicrc names as supply and ground (VDD and VSS), so each supply's use is set here
+        uses = "".join(f"port {pin} use {use.lower()}\n" for pin, use in supplies.items())
+        handle.write(SCRIPT.format(gds=copy, cell=cell, lef=lef, uses=uses))
     rcfile = os.path.join(pdk.kit_root(), "libs.tech", "magic", "ihp-sg13g2.magicrc")
     log = os.path.join(out, cell + "_lef.log")
     with open(log, "w") as handle:
@@ -86,6 +128,7 @@ def write(gds, cell, ports, out):
     written = pins(lef)
     if sorted(written) != sorted(ports):
         raise LefError(f"{lef}: pins {sorted(written)}, the block's ports are {sorted(ports)}")
+    check_uses(lef, supplies)
     return lef
 
 
@@ -99,7 +142,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/views")
     args = parser.parse_args(argv)
     try:
-        path = write(os.path.join(args.build, "gds", "tia.gds"), "tia", list(tia.TIA.ports), args.out)
+        path = write(os.path.join(args.build, "gds", "tia.gds"), "tia", list(tia.TIA.ports), args.out,
+                     tia.SUPPLIES)
     except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 2
