@@ -337,7 +337,7 @@ The fast part of the TIA is laid out as its own cell, `tia_core`, which the bloc
 
 `thali/assemble.py` places each instance's array cell at its place in the floorplan, which lies in `thali/blocks/tia.py` below the sizing. Each net is drawn on named tracks: horizontal tracks on Metal3 or Metal5, vertical ones on Metal4, and each pin reaches a track of its net through a straight stub at right angles with the kit's vias. Ports run out to their edge and are labelled there, and the probed nets are labelled on their first track. The assembler refuses two instances whose outlines overlap, a port or pin that no track reaches, a track, tap or edge of a net that the block does not have, tracks of one net that are not joined, and wires of two nets that touch each other or a pin of another net. It writes `build/gds/tia_core.gds`, and the netlister writes `build/netlist/tia_core.spice` and its KLayout form.
 
-The core is drawn in rows. From the bottom they are the bias resistor and mirror, the tail tracks, the correction pair, feedback pair, second load and sense resistors, the input and output tracks, the two pairs side by side with the second pair mirrored and the degeneration turned on its right (Wiring resistance), the first-stage collector tracks, the first load and zero, and the compensation turned by 90 degrees. INP and INN enter on the left, OUTP and OUTN leave on the right, and the loop's six nets leave at the bottom. The input pair's bases and the second pair's collectors face the same channel, so the feedback pair sits between them under the input pair, with its input end under the bases. The fast tracks are on Metal5, the farthest metal from the substrate under the capacitors' plates, and the two sides of each pair run 2.6 um to 2.8 um apart, because their mutual capacitance counts twice for a differential signal. VCC and VSS run on tracks of 0.8 um to 2 um. The 2 um ones carry the mirror's 5.25 mA and the whole supply current at the right edge, and the loads' 2 mA and 3 mA run on 1.5 um and 1 um.
+The core is drawn in rows. From the bottom they are the bias resistor and mirror, the tail tracks, the correction pair, feedback pair, second load and sense resistors, the input and output tracks, the two pairs side by side with the second pair mirrored and the degeneration turned on its right (Wiring resistance), the first-stage collector tracks, the first load and zero, and the compensation turned by 90 degrees. INP and INN enter on the left, OUTP and OUTN leave on the right, and the loop's six nets leave at the bottom. The input pair's bases and the second pair's collectors face the same channel, so the feedback pair sits between them under the input pair, with its input end under the bases. The fast tracks are on Metal5, the farthest metal from the substrate under the capacitors' plates, and the two sides of each pair run 2.6 um to 2.8 um apart, because their mutual capacitance counts twice for a differential signal. VCC and VSS run on tracks of 0.8 um to 6.6 um. The whole supply current runs on 3.4 um tracks at the right edge (`vcc_right`, `vss_right`), the mirror's on `vss_bias` (3.4 um) and `vss_mirror` (6.6 um), and the loads' 2 mA and 3 mA on 1.5 um and 2 um (`vcc_loads`, `vcc_outputs`).
 
 Each output leaves the second pair through one stub from its collector strap to the output track, which also carries the feedback string's end, the second load, the sense resistor and the port. The fault `open_output_strap` leaves that stub out of the OUTP net, and signoff's LVS of `tia_core` must fail.
 
@@ -499,7 +499,7 @@ By hand, the VCC port strap (5 um of Metal3) carries the block's whole supply cu
 
 ## Block layout
 
-The block `tia` is one cell, `build/gds/tia.gds`, 149.3 um wide and 649.2 um tall (96912 um2 by signoff's lvs at 6cea364), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core, and VCC and VSS leave at the bottom. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
+The block `tia` is one cell, `build/gds/tia.gds`, 149.3 um wide and 649.2 um tall (96912 um2 by signoff's lvs at 6cea364), with `tia_core` at the top and the rest of the offset loop and the decoupling below it. `thali/assemble.py` places the core from its own floorplan first and then the block's instances around it, so an array that both levels place (`hbt_pair_2`, the input pair and the loop's second pair) is one cell. The block floorplan, `TIA_FLOORPLAN`, lies below the core's in `thali/blocks/tia.py`. INP and INN enter at the core's left edge and OUTP and OUTN leave at its right edge, as in the core. VCC and VSS leave at the right edge too, below the outputs. The core's own VCC and VSS ports and the loop's six nets leave the core at its bottom edge, so no wire of the block crosses the core.
 
 | Row, from the top | Cells |
 |---|---|
@@ -512,7 +512,7 @@ The block `tia` is one cell, `build/gds/tia.gds`, 149.3 um wide and 649.2 um tal
 | filter | `tia_loop_filter`, turned by 270 degrees |
 | capacitors | `tia_loop_common`, `tia_loop_capacitor` |
 
-Every pin of the two loop rows reaches its track in the channel between them through a stub on Metal4, so the rows share one set of tracks. The loop's gates and filter inputs run on Metal4 down the left margin and under the capacitors' plates, which use Metal5 and the top metals only. The correction pair's source degeneration lies just under the core, because wiring capacitance on loop_sp and loop_sn bypasses the degeneration and lets the pair's channel noise reach INP and INN. With the resistors in the resistor row the two source nets ran 480 um beside the gate tracks and under the decoupling's plate and held about 50 fF each, and the loop's share of the input noise read 0.50 uA rms at ff_rwcs_hbcs in `signoff sim signoff/tia.toml noise`, 2026-12-21. Under the core they hold 12 fF and the share reads 0.41 uA rms there. The capacitors' top plates are reached from TopMetal2 tracks on their strips, joined to the Metal4 and Metal3 tracks outside the plates. VCC and VSS run down from the core on 2 um Metal4 tracks to the bottom edge and feed the loop rows through 1 um Metal3 tracks. VSS is the one substrate net, and every substrate ring of the block is tied to it.
+Every pin of the two loop rows reaches its track in the channel between them through a stub on Metal4, so the rows share one set of tracks. The loop's gates and filter inputs run on Metal4 down the left margin and under the capacitors' plates, which use Metal5 and the top metals only. The correction pair's source degeneration lies just under the core, because wiring capacitance on loop_sp and loop_sn bypasses the degeneration and lets the pair's channel noise reach INP and INN. With the resistors in the resistor row the two source nets ran 480 um beside the gate tracks and under the decoupling's plate and held about 50 fF each, and the loop's share of the input noise read 0.50 uA rms at ff_rwcs_hbcs in `signoff sim signoff/tia.toml noise`, 2026-12-21. Under the core they hold 12 fF and the share reads 0.41 uA rms there. The capacitors' top plates are reached from TopMetal2 tracks on their strips, joined to the Metal4 and Metal3 tracks outside the plates. VCC and VSS run down from the core on 3.4 um Metal4 tracks, VCC as far as the resistor row and VSS on to `tia_loop_common`, and feed the loop rows through 1 um Metal3 tracks. VSS is the one substrate net, and every substrate ring of the block is tied to it.
 
 The block's own wiring adds 0.55 fF to ground on OUTP and on OUTN (their tracks run 15 um past the core to the block's right edge) and 0.04 fF on INP and INN. `python3 -m thali.parasitics build/extracted/tia.spice` after `signoff extract signoff/tia.toml tia`, 2026-12-21, reads INP 7.67 fF, INN 7.54 fF, OUTP 9.55 fF and OUTN 11.23 fF, the other nets and pairs as in the core's table.
 
