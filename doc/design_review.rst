@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. LY1 to LY3 were found by reading the layout plan beside the built netlist, with schematic runs that had capacitors added where the layout puts wiring, one ``signoff extract`` of ``hbt_pair_2`` and one timed eye deck. EX1 was found by extracting the emitter wiring of the built core with ``klayout.pex``, and RX1 to RX5 by working the receiver's plan through the extracted TIA's ac data, noise spectra and a linear eye model. Each row gives the failing case, the change made, what covers it and its state.
+The findings are those of Design review of the TIA plan. DR1 to DR11 were found by reading the requirements, the plan, the locked table and the pending list side by side, with small ngspice sweeps and one KLayout LVS run. SR1 to SR3 were found by reading the plan against the specification, with no simulation, and OL1 to OL5 by reading the offset loop that SR1 added, partly with ngspice runs of ideal elements. LY1 to LY3 were found by reading the layout plan beside the built netlist, with schematic runs that had capacitors added where the layout puts wiring, one ``signoff extract`` of ``hbt_pair_2`` and one timed eye deck. EX1 was found by extracting the emitter wiring of the built core with ``klayout.pex``, and RX1 to RX5 by working the receiver's plan through the extracted TIA's ac data, noise spectra and a linear eye model. RX6 and RX7 were found by a second reading of the receiver's plan with the same model and the plan's gains. Each row gives the failing case, the change made, what covers it and its state.
 
 A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.toml`` as ``make test`` runs it in ``.ci/run``, and its date is the date of the change that last moved the row. SR1 was found by arithmetic. Its case is shown without the TIA by ``test_one_sided_output_fails_about_zero``, where the photodiode into 50 ohm, read about zero, gives -3.2 mV as it is and +3.6 mV against its own mean, and with the TIA by the removed_correction fault. SR2's case is run as ``test_broken_rppd_order_gives_the_hand_calculated_offset``, on an rppd pair drawn with its sides out of order.
 
@@ -183,5 +183,17 @@ A state names the run that shows it. "CI signoff" is ``signoff run signoff/tia.t
      - The own extraction gives VCC, VSS and every net with more than 50 uA of DC a network for the check, and a test narrows a VCC strap past its limit.
      - the current_density row at nine corners, ``test_narrowed_vcc_strap_fails`` and ``test_port_strap_against_hand``
      - met. The own extraction gives a network to VCC, VSS and every net that can carry DC (68 nets of ``tia``), and the ``current_density`` bench reads each resistor's current against the Process Specification's section 2.15. ``signoff sim signoff/tia.toml current_density``, 2026-12-22: worst ratio 3.40 to 4.33 over nine corners on dd2a701, set by the arrays' own wiring (load heads, HBT collector stubs, the mirror's ring and drain tracks), and 0.62 to 0.79 on 6cea364 after the re-layout, with the bandwidth at least 9.00 GHz (TIA, Current density)
+   * - RX6
+     - The TIA alone spreads its zero crossings by 0.388 UI mean at ss_rwcs_hwcs (sigma 0.024 UI), and trnoise does not repeat between runs, so a met eye width row would fail CI at random.
+     - serious
+     - Every transient with the photodiode's noise draws it from a fixed-seed trrandom source. The width's spread over twenty seeds at ss_rwcs_hwcs and ss_rbcs_hwcs is a study, and the limiting amplifier's added spread is budgeted at about 0.03 UI.
+     - rx_eye_width at nine corners on a fixed seed, and the seed study in the receiver's design notes
+     - open: the receiver is not built (unbuilt:cell:receiver)
+   * - RX7
+     - Near 5.5 GHz the chain's gain is about 150 kohm with about 90 degrees of lag, so 0.3 fF from RXP to INN (or RXN to INP) gives a loop gain of 1.6, and no op bench sees the oscillation.
+     - serious
+     - A coupling budget of 0.02 fF a side from RXP, RXN and the later stages' outputs to INP and INN, and 0.1 fF to the limiting amplifier's inputs, the receiver laid out in a line with VSS shields, and the rx_ringing row.
+     - rx_ringing at nine corners, and the coupling table against its budget
+     - open: the receiver is not built (unbuilt:cell:receiver)
 
 The broken_centroid figure agrees with the hand value. The patch turns the first row ``DABBAD`` into ``DBABAD``, so side A sits at columns 2, 4, 2 and 3 and side B at columns 1, 3, 1 and 4. The centroids lie half a column apart, and the column pitch is the npn13G2 PCell's width of 6.7 um, which gives 3350 nm.
