@@ -87,8 +87,10 @@ def test_absent_supply_fails():
 @pytest.mark.parametrize("name, message", [
     ("lef_garbled_use.lef", "line 18: unreadable USE of PIN VCC"),
     ("lef_unclosed_pin.lef", "line 16: unreadable PIN"),
+    ("lef_pin_twice.lef", "line 24: PIN VCC given twice"),
+    ("lef_truncated.lef", "PIN VCC has no END"),
     ("eye_header.txt", "no PIN"),
-], ids=["unknown_use", "unclosed_pin", "not_lef"])
+], ids=["unknown_use", "unclosed_pin", "pin_twice", "truncated", "not_lef"])
 def test_garbled_lef_fails(name, message):
     with pytest.raises(LefError, match=message):
         lef.pin_uses(CASES / name)
