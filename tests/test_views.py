@@ -7,12 +7,13 @@ import pytest
 from spice import ROOT, figure, kit_header, ngspice
 
 from thali.blocks import tia
-from thali.views import lef, symbol
+from thali.views import datasheet, lef, symbol
 from thali.views.lef import LefError
 
 BUILT = ROOT / "build" / "views" / "tia.lef"
 COMMITTED = ROOT / "views" / "tia.lef"
 CASES = ROOT / "tests" / "cases"
+SUPPLIES = lef.supplies(datasheet.PORTS)
 
 
 def test_lef_holds_the_ports_alone():
@@ -57,14 +58,14 @@ def test_missing_lef_fails(tmp_path):
 @pytest.mark.parametrize("path", [COMMITTED, BUILT], ids=["committed", "built"])
 def test_supply_pins_carry_their_use(path):
     assert path.exists(), "run make first"
-    lef.check_uses(path, tia.SUPPLIES)
+    lef.check_uses(path, SUPPLIES)
     uses = lef.pin_uses(path)
-    assert (uses["VCC"], uses["VSS"]) == ("POWER", "GROUND")
     assert [uses[pin] for pin in ("INP", "INN", "OUTP", "OUTN")] == [None] * 4
 
 
 def test_typed_supplies_pass():
-    lef.check_uses(CASES / "lef_supplies_typed.lef", tia.SUPPLIES)
+    assert SUPPLIES == {"VCC": "POWER", "VSS": "GROUND"}
+    lef.check_uses(CASES / "lef_supplies_typed.lef", SUPPLIES)
 
 
 # lef_vcc_untyped.lef holds the supply pins of the abstract as Magic wrote it before each
@@ -76,7 +77,7 @@ def test_typed_supplies_pass():
 ], ids=["vcc_untyped", "vss_untyped", "swapped"])
 def test_untyped_supply_fails(name, message):
     with pytest.raises(LefError, match=re.escape(message)):
-        lef.check_uses(CASES / name, tia.SUPPLIES)
+        lef.check_uses(CASES / name, SUPPLIES)
 
 
 def test_absent_supply_fails():

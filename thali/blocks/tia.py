@@ -3,7 +3,6 @@ from thali.assemble import Floorplan, Place, Tap, Track
 from thali.primitives import Block, Device, Instance
 
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCC", "VSS")
-SUPPLIES = {"VCC": "POWER", "VSS": "GROUND"}
 
 # input pair, 1 mA a side from the tail, 0.5 mA per emitter
 input_pair = library.find("hbt_pair_2")

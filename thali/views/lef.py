@@ -22,6 +22,7 @@ quit -noprompt
 """
 
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
+SUPPLY_USES = {"supply": "POWER", "ground": "GROUND"}
 
 
 class LefError(RuntimeError):
@@ -93,16 +94,21 @@ def pins(lef):
     return list(pin_uses(lef))
 
 
-def check_uses(lef, supplies):
+def supplies(ports):
+    """The LEF use of each supply and ground port of a port table of name, kind and description."""
+    return {name: SUPPLY_USES[kind] for name, kind, _ in ports if kind in SUPPLY_USES}
+
+
+def check_uses(lef, wanted):
     """Refuses an abstract in which a supply pin lacks its use, or is absent."""
     uses = pin_uses(lef)
-    wrong = [f"{pin} is {uses.get(pin, 'absent')}, not {use.upper()}" for pin, use in supplies.items()
-             if uses.get(pin) != use.upper()]
+    wrong = [f"{pin} is {uses.get(pin, 'absent')}, not {use}" for pin, use in wanted.items()
+             if uses.get(pin) != use]
     if wrong:
         raise LefError(f"{lef}: supply pins without their use: {'; '.join(wrong)}")
 
 
-def write(gds, cell, ports, out, supplies):
+def write(gds, cell, ports, out, uses):
     os.makedirs(out, exist_ok=True)
     copy = os.path.abspath(os.path.join(out, cell + "_ports.gds"))
     lef = os.path.abspath(os.path.join(out, cell + ".lef"))
@@ -113,8 +119,8 @@ def write(gds, cell, ports, out, supplies):
     with open(script, "w") as handle:
         # LEF's default use is SIGNAL, and Magic types by itself only the nets that the kit's
         # magicrc names as supply and ground (VDD and VSS), so each supply's use is set here
-        uses = "".join(f"port {pin} use {use.lower()}\n" for pin, use in supplies.items())
-        handle.write(SCRIPT.format(gds=copy, cell=cell, lef=lef, uses=uses))
+        settings = "".join(f"port {pin} use {use.lower()}\n" for pin, use in uses.items())
+        handle.write(SCRIPT.format(gds=copy, cell=cell, lef=lef, uses=settings))
     rcfile = os.path.join(pdk.kit_root(), "libs.tech", "magic", "ihp-sg13g2.magicrc")
     log = os.path.join(out, cell + "_lef.log")
     with open(log, "w") as handle:
@@ -128,12 +134,13 @@ def write(gds, cell, ports, out, supplies):
     written = pins(lef)
     if sorted(written) != sorted(ports):
         raise LefError(f"{lef}: pins {sorted(written)}, the block's ports are {sorted(ports)}")
-    check_uses(lef, supplies)
+    check_uses(lef, uses)
     return lef
 
 
 def main(argv=None):
     from thali.blocks import tia
+    from thali.views.datasheet import PORTS
 
     parser = argparse.ArgumentParser(prog="python3 -m thali.views.lef",
                                      description="LEF abstract of the TIA by Magic, pins on their own metal and the "
@@ -143,7 +150,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         path = write(os.path.join(args.build, "gds", "tia.gds"), "tia", list(tia.TIA.ports), args.out,
-                     tia.SUPPLIES)
+                     supplies(PORTS))
     except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 2

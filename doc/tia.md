@@ -546,7 +546,7 @@ The entry `removed_correction` deletes the correction pair from the core, so the
 
 | View | Made by | Checked by |
 |---|---|---|
-| `views/tia.lef` | `python3 -m thali.views.lef`: Magic's `lef write -hide` on a copy of `build/gds/tia.gds` that keeps the labels of the six ports alone, so that the probe labels of the inner nets do not become pins, with VCC set to `USE POWER` and VSS to `USE GROUND` first | signoff's lef check (size, each pin on its own net's metal, all metal under a PIN or OBS), and `tests/test_views.py` for the six pins and the supplies' use in the committed and the built abstract |
+| `views/tia.lef` | `python3 -m thali.views.lef`: Magic's `lef write -hide` on a copy of `build/gds/tia.gds` that keeps the labels of the six ports alone, so that the probe labels of the inner nets do not become pins, with each supply's use set first from the datasheet's port table (VCC `USE POWER`, VSS `USE GROUND`) | signoff's lef check (size, each pin on its own net's metal, all metal under a PIN or OBS), and `tests/test_views.py` for the six pins and the supplies' use in the committed and the built abstract |
 | `views/tia.sym`, `views/tia_tb.sch` | `python3 -m thali.views.symbol` from the port table: INP and INN on the left, OUTP and OUTN on the right, VCC at the top and VSS at the bottom | `test_symbol_testbench_against_the_ac_bench`: xschem netlists the testbench without a display, and ngspice reads 59.41 dBohm through it at tt on the schematic, as the ac bench does |
 | `doc/tia-datasheet.md` and its plots in `doc/datasheet/` | `python3 -m thali.views.datasheet` from `spec/table.md`, `spec/values.csv` and the bench outputs (the ac bench's response, the eye run and the noise spectra) of the signoff run that it names, and `python3 -m thali.views.loads` for the output load table | the run that it names; `tests/test_datasheet.py` for its margins, its choice of the worst corner and its refusal of a missing or garbled run |
 
